@@ -1,0 +1,50 @@
+Divide-by-four sensitivity from a 100 ohm sine source
+
+.param fin=25e9 pin_dbm=-6
+.param level_p=0 level_n=0
+
+.include ../circuits/div4.sp
+
+* supply ramp
+Vcc vcc 0 dc {vdd} pwl(0 0 100p {vdd})
+
+* 100 ohm differential source
+* Each side carries half of the open-circuit amplitude 2*sqrt(2*P*100).
+Vsource_p source_p 0 sin(0 {sqrt(0.2*10**(pin_dbm/10))} {fin})
+Vsource_n source_n 0 sin(0 {-sqrt(0.2*10**(pin_dbm/10))} {fin})
+Rsource_p source_p in_p 50
+Rsource_n source_n in_n 50
+
+Xdut in_p in_n out_p out_n vcc 0 div4
+
+* board input
+* The board's DC block is taken as settled, so each 50 ohm load returns to its pin's
+* own operating-point level, ramped in with the supply. A real cap here would still
+* be charging, and its droop would add to the swing.
+Rboard_p out_p level_p 50
+Rboard_n out_n level_n 50
+Vlevel_p level_p 0 pwl(0 0 100p {level_p})
+Vlevel_n level_n 0 pwl(0 0 100p {level_n})
+
+* start-up kick
+* .noise at xdut.xfirst.m_p gives 42 pA/rtHz, which is 14 uA rms over the 100 GHz
+* that a 5 ps step carries. The kick keeps the start from resting on round-off.
+Ikick xdut.xfirst.m_p 0 dc 0 trrandom(2 5p 0 14u 0)
+
+.control
+* pin levels with the loads lifted
+alter Rboard_p 1e12
+alter Rboard_n 1e12
+op
+let pin_p = v(out_p)
+let pin_n = v(out_n)
+alterparam level_p = $&pin_p
+alterparam level_n = $&pin_n
+reset
+
+stop after 20000
+tran 0.5p 3n 0 1p
+write div_sens.raw
+.endc
+
+.end

@@ -1,0 +1,42 @@
+"""Shared helpers for the testbench post scripts."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+from fleqo.waves import MeasureError
+
+
+def run_folder():
+    """The run folder that signoff gives in SIGNOFF_DIR."""
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(name)
+    if not folder.is_dir():
+        raise MeasureError(f"run folder {folder} does not exist")
+    return folder
+
+
+def _check_name(name):
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        raise MeasureError(f"figure name {name!r} is not lower-case letters, digits and underscores")
+
+
+def emit(name, value):
+    """Print 'name = value' for signoff, or nothing when value is None."""
+    _check_name(name)
+    if value is None:
+        return
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def emit_where(name, value, device, time):
+    """Print where a worst case happened, in a line signoff does not read as a figure."""
+    _check_name(name)
+    if value is None:
+        return
+    print(f"{name} at {time * 1e9:.4g} ns on {device}", flush=True)

@@ -1,0 +1,57 @@
+"""Figures of the chain bench."""
+
+import sys
+
+from fleqo import counter, stress, swing
+from fleqo.benches import emit, emit_where, run_folder
+from fleqo.waves import MeasureError, read_raw
+
+# Must match the deck's tran line
+STOP = 6e-9
+
+# The VCO starts within about 1.5 ns and the divider follows it, so the last
+# 2.5 ns hold about 15 output cycles.
+SETTLED = 3.5e-9
+MIN_CYCLES = 8
+
+
+def main():
+    folder = run_folder()
+    waves = read_raw(folder / "chain.raw")
+    t = waves.time
+    if t[-1] < STOP * (1 - 1e-6):
+        print(f"chain stopped at {t[-1] * 1e9:.3f} ns of {STOP * 1e9:g} ns", file=sys.stderr)
+        return 1
+
+    # division ratio, VCO tap against the board output
+    tap = waves["xchip.tap_p"] - waves["xchip.tap_n"]
+    output = waves["out_p"] - waves["out_n"]
+    f_vco = counter.frequency(t, tap, SETTLED, STOP, 4 * MIN_CYCLES)
+    f_out = counter.frequency(t, output, SETTLED, STOP, MIN_CYCLES)
+    emit("ratio", counter.ratio(f_vco, f_out))
+    if f_vco is not None:
+        emit("f_vco_ghz", f_vco / 1e9)
+
+    # supply power, from the settled window
+    current = -waves["i(vcc)"]
+    vdd = swing.mean(t, waves["vcc"], SETTLED, STOP)
+    emit("power_mw", 1e3 * vdd * swing.mean(t, current, SETTLED, STOP))
+
+    # swings
+    sides = {side: swing.peak_to_peak(t, waves[side], SETTLED, STOP) for side in ("out_p", "out_n")}
+    emit("swing_mv", 1e3 * swing.worst_min(sides)[1])
+    emit("tx_swing_mv", 1e3 * swing.peak_to_peak(t, waves["tx_p"] - waves["tx_n"], SETTLED, STOP))
+
+    # stress from t = 0
+    worst = stress.worst(folder, waves)
+    for key in ("vce_max", "vvar_max", "vmos_max"):
+        if worst[key] is None:
+            raise MeasureError(f"no device for {key}")
+        value, device, time = worst[key]
+        emit(f"{key}_v", value)
+        emit_where(f"{key}_v", value, device, time)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

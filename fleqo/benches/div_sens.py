@@ -1,0 +1,99 @@
+"""Figures of the div_sens bench."""
+
+import sys
+
+from fleqo import counter, stress, swing
+from fleqo.benches import emit, emit_where, run_folder
+from fleqo.waves import MeasureError, read_raw
+
+# Must match the deck's tran line
+STOP = 3e-9
+
+SETTLED = 1e-9
+MIN_CYCLES = 8
+OUTPUT_PERIODS = 4
+
+# Input and output nets of each latch
+LATCHES = {
+    "first master": (("xdut.half_n", "xdut.half_p"), ("xdut.xfirst.m_p", "xdut.xfirst.m_n")),
+    "first slave": (("xdut.xfirst.m_p", "xdut.xfirst.m_n"), ("xdut.half_p", "xdut.half_n")),
+    "second master": (("xdut.quarter_n", "xdut.quarter_p"), ("xdut.xsecond.m_p", "xdut.xsecond.m_n")),
+    "second slave": (("xdut.xsecond.m_p", "xdut.xsecond.m_n"), ("xdut.quarter_p", "xdut.quarter_n")),
+}
+
+
+def voltage(waves, net):
+    return 0 * waves.time if net == "0" else waves[net]
+
+
+def extreme(waves, devices, quantity, largest):
+    """(value, device, time) of the least or largest quantity after settling."""
+    t = waves.time
+    settled = t >= SETTLED
+    best = None
+    for device in devices:
+        values = quantity(device)[settled]
+        k = int(values.argmax() if largest else values.argmin())
+        if best is None or (values[k] > best[0] if largest else values[k] < best[0]):
+            best = (float(values[k]), device.name, float(t[settled][k]))
+    if best is None:
+        raise MeasureError("no device to measure")
+    return best
+
+
+def main():
+    folder = run_folder()
+    waves = read_raw(folder / "div_sens.raw")
+    t = waves.time
+    if t[-1] < STOP * (1 - 1e-6):
+        print(f"div_sens stopped at {t[-1] * 1e9:.3f} ns of {STOP * 1e9:g} ns", file=sys.stderr)
+        return 1
+
+    # division ratio
+    f_in = counter.frequency(t, waves["in_p"] - waves["in_n"], SETTLED, STOP, MIN_CYCLES)
+    f_out = counter.frequency(t, waves["out_p"] - waves["out_n"], SETTLED, STOP, MIN_CYCLES)
+    emit("ratio", counter.ratio(f_in, f_out))
+    if f_in is None:
+        raise MeasureError("the input shows no regular cycles")
+
+    # output swing into 50 ohm
+    sides = {side: swing.peak_to_peak(t, waves[f"out_{side}"] - waves[f"level_{side}"], SETTLED, STOP) for side in "pn"}
+    emit("swing_mv", 1e3 * swing.worst_min(sides)[1])
+
+    # latch common modes, over whole output cycles
+    start = STOP - OUTPUT_PERIODS * 4 / f_in
+    offsets = {}
+    for latch, (inputs, outputs) in LATCHES.items():
+        levels = [sum(swing.mean(t, voltage(waves, net), start, STOP) for net in nets) / 2 for nets in (inputs, outputs)]
+        offsets[latch] = abs(levels[1] - levels[0])
+    emit("cm_offset_mv", 1e3 * swing.worst_max(offsets)[1])
+
+    # stress from t = 0
+    worst = stress.worst(folder, waves)
+    for key in ("vce_max", "vmos_max"):
+        if worst[key] is None:
+            raise MeasureError(f"no device for {key}")
+        value, device, time = worst[key]
+        emit(f"{key}_v", value)
+        emit_where(f"{key}_v", value, device, time)
+
+    # clock tails and driver after settling
+    devices = stress.devices(folder)
+    tails = [d for d in devices if d.name.startswith("xdut.xfirst.") and d.model == "sg13_lv_nmos"]
+    drivers = [d for d in devices if d.name.startswith("xdut.xdriver.xqdrive")]
+    if len(tails) != 2 or len(drivers) != 2:
+        raise MeasureError(f"found {len(tails)} first-stage tails and {len(drivers)} driver transistors, not 2 each")
+
+    figures = {
+        "tail_vds_min_v": extreme(waves, tails, lambda d: voltage(waves, d.nets["d"]) - voltage(waves, d.nets["s"]), False),
+        "drv_vce_min_v": extreme(waves, drivers, lambda d: voltage(waves, d.nets["c"]) - voltage(waves, d.nets["e"]), False),
+        "drv_vbc_max_v": extreme(waves, drivers, lambda d: voltage(waves, d.nets["b"]) - voltage(waves, d.nets["c"]), True),
+    }
+    for name, (value, device, time) in figures.items():
+        emit(name, value)
+        emit_where(name, value, device, time)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

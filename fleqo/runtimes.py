@@ -1,0 +1,41 @@
+"""Run time of every bench run under a signoff output folder."""
+
+import sys
+from pathlib import Path
+
+
+def runs(top):
+    """(run folder, seconds) for every folder that holds a deck and its log."""
+    found = []
+    for deck in sorted(Path(top).rglob("run.sp")):
+        log = deck.with_name("run.log")
+        if not log.exists():
+            raise FileNotFoundError(f"{deck.parent} has a deck and no log")
+        found.append((deck.parent, log.stat().st_mtime - deck.stat().st_mtime))
+    return found
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m fleqo.runtimes SIGNOFF_OUTPUT_FOLDER", file=sys.stderr)
+        return 2
+    top = Path(argv[1])
+    found = runs(top)
+    if not found:
+        print(f"no bench run under {top}", file=sys.stderr)
+        return 1
+
+    # one line a run, then the total per bench
+    totals = {}
+    for folder, seconds in found:
+        name = folder.relative_to(top)
+        print(f"{seconds:8.1f} s  {name}")
+        bench = name.parts[1] if len(name.parts) > 1 else name.parts[0]
+        totals[bench] = totals.get(bench, 0.0) + seconds
+    for bench, seconds in sorted(totals.items()):
+        print(f"{seconds:8.1f} s  all runs of {bench}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,214 @@
+"""Worst device voltages over a run, from the flattened netlist."""
+
+import itertools
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from fleqo.waves import MeasureError
+
+TERMINALS = {
+    "npn13g2": ("c", "b", "e", "bn"),
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
+}
+
+# Kit devices that carry no stress figure here. Any other subcircuit without a
+# definition is an error, so that a device we don't know is never skipped.
+PASSIVE = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim"}
+
+GROUND = "0"
+
+# ngspice grounds every net named gnd, even a subcircuit port wired to some
+# other net, so we do the same rather than follow the port.
+GROUND_NAMES = {"0", "gnd"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nets: dict
+
+    @property
+    def own_name(self):
+        return self.name.rsplit(".", 1)[-1]
+
+
+@dataclass
+class _Subckt:
+    name: str
+    ports: list
+    body: list
+
+
+def _logical_lines(path, skip_title):
+    """Lines of one file with comments dropped and '+' continuations joined."""
+    lines = []
+    raw = path.read_text(errors="replace").splitlines()
+    if skip_title:
+        raw = raw[1:]
+    for line in raw:
+        line = re.split(r";|\$ ", line, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{path}: continuation line with nothing before it")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def _words(line):
+    """Whitespace-separated words, with expressions and 'key = value' kept whole."""
+    line = re.sub(r"\{[^}]*\}|'[^']*'", lambda match: re.sub(r"\s+", "", match[0]), line)
+    line = re.sub(r"\s*=\s*", "=", line)
+    return line.split()
+
+
+def _included(word, folder):
+    path = Path(os.path.expandvars(word.strip("\"'")))
+    return path if path.is_absolute() else folder / path
+
+
+def _read(path, top, subckts, globals_, skip_title, kit_root, seen):
+    """Fill subckts with every definition in path and its includes, and return the top-level cards."""
+    if not path.is_file():
+        raise MeasureError(f"netlist file {path} is missing")
+    resolved = path.resolve()
+    if resolved in seen:
+        raise MeasureError(f"{path} includes itself")
+    seen = seen | {resolved}
+
+    stack = []
+    in_control = False
+    for line in _logical_lines(path, skip_title):
+        # ngspice lowers the case of everything but file names
+        words = _words(line)
+        card = words[0].lower()
+        if card not in (".include", ".inc"):
+            words = [word.lower() for word in words]
+        if in_control:
+            in_control = card != ".endc"
+            continue
+        if card == ".control":
+            in_control = True
+        elif card in (".include", ".inc"):
+            if len(words) < 2:
+                raise MeasureError(f"{path}: .include without a file")
+            other = _included(words[1], path.parent)
+            if kit_root and other.resolve().is_relative_to(kit_root):
+                continue
+            _read(other, stack[-1].body if stack else top, subckts, globals_, False, kit_root, seen)
+        elif card == ".subckt":
+            if len(words) < 2:
+                raise MeasureError(f"{path}: .subckt without a name")
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            stack.append(_Subckt(words[1], ports, []))
+        elif card == ".ends":
+            if not stack:
+                raise MeasureError(f"{path}: .ends without .subckt")
+            done = stack.pop()
+            subckts.setdefault(done.name, done)
+        elif card == ".global":
+            globals_.update(words[1:])
+        elif card == ".end":
+            break
+        elif card.startswith("x"):
+            (stack[-1].body if stack else top).append(words)
+    if stack:
+        raise MeasureError(f"{path}: .subckt {stack[-1].name} has no .ends")
+    return top
+
+
+def _flatten(cards, prefix, mapping, subckts, globals_, found, depth=0):
+    if depth > 50:
+        raise MeasureError("subcircuits nest more than 50 deep, probably recursively")
+
+    def net(word):
+        if word in GROUND_NAMES:
+            return GROUND
+        if word in globals_:
+            return word
+        if word in mapping:
+            return mapping[word]
+        return prefix + word
+
+    for words in cards:
+        instance = words[0]
+        rest = [word for word in words[1:] if "=" not in word and word != "params:"]
+        if len(rest) < 2:
+            raise MeasureError(f"instance {prefix}{instance} names no nets or no subcircuit")
+        model, nodes = rest[-1], [net(word) for word in rest[:-1]]
+        name = prefix + instance
+
+        if model in TERMINALS:
+            terminals = TERMINALS[model]
+            if len(nodes) != len(terminals):
+                raise MeasureError(f"{name} ({model}) has {len(nodes)} nets, not {len(terminals)}")
+            found.append(Device(name, model, dict(zip(terminals, nodes))))
+        elif model in subckts:
+            inner = subckts[model]
+            if len(nodes) != len(inner.ports):
+                raise MeasureError(f"{name} gives {len(nodes)} nets to {model}, which has {len(inner.ports)} ports")
+            _flatten(inner.body, name + ".", dict(zip(inner.ports, nodes)), subckts, globals_, found, depth + 1)
+        elif model not in PASSIVE:
+            raise MeasureError(f"{name} uses {model}, which is neither defined nor a known kit device")
+
+
+def devices(run_folder):
+    """Every npn13G2 and sg13_lv MOS of the run, with its flat terminal nets."""
+    folder = Path(run_folder)
+    kit = os.environ.get("PDK_ROOT")
+    kit_root = Path(kit).resolve() if kit else None
+    subckts, globals_ = {}, set()
+    top = _read(folder / "run.sp", [], subckts, globals_, True, kit_root, frozenset())
+
+    found = []
+    _flatten(top, "", {}, subckts, globals_, found)
+    return found
+
+
+def _voltage(waves, net, cache):
+    if net not in cache:
+        cache[net] = np.zeros_like(waves.time) if net == GROUND else waves[net]
+    return cache[net]
+
+
+def _largest(waves, pairs, magnitude):
+    """(value, device, time) of the largest v(a) - v(b), or of its magnitude, over the pairs."""
+    best = None
+    cache = {}
+    for device, a, b in pairs:
+        difference = _voltage(waves, a, cache) - _voltage(waves, b, cache)
+        if magnitude:
+            difference = np.abs(difference)
+        k = int(np.argmax(difference))
+        if best is None or difference[k] > best[0]:
+            best = (float(difference[k]), device.name, float(waves.time[k]))
+    return best
+
+
+def worst(run_folder, waves):
+    """{'vce_max', 'vmos_max', 'vvar_max'}: each (value, device, time), or None without such a device."""
+    found = devices(run_folder)
+    npn = [device for device in found if device.model == "npn13g2"]
+    mos = [device for device in found if device.model != "npn13g2"]
+    varactors = [device for device in mos if device.own_name.startswith("xvar")]
+
+    def terminal_pairs(group):
+        for device in group:
+            for a, b in itertools.combinations(device.nets.values(), 2):
+                yield device, a, b
+
+    return {
+        "vce_max": _largest(waves, ((device, device.nets["c"], device.nets["e"]) for device in npn), False),
+        "vmos_max": _largest(waves, terminal_pairs(mos), True),
+        "vvar_max": _largest(waves, terminal_pairs(varactors), True),
+    }
