@@ -25,9 +25,9 @@ Vlevel_p level_p 0 pwl(0 0 100p {level_p})
 Vlevel_n level_n 0 pwl(0 0 100p {level_n})
 
 * start-up kicks
-* Sized from .noise at each node: 15 pA/rtHz at the VCO base over the 250 GHz of a
+* Sized from .noise at each node: 16 pA/rtHz at the VCO base over the 250 GHz of a
 * 2 ps step, and 42 pA/rtHz at the first master's output over the 100 GHz of a 5 ps step.
-Ikick_vco xchip.xcore.base_p 0 dc 0 trrandom(2 2p 0 7.5u 0)
+Ikick_vco xchip.xcore.base_p 0 dc 0 trrandom(2 2p 0 8u 0)
 Ikick_div xchip.xdiv.xfirst.m_p 0 dc 0 trrandom(2 5p 0 14u 0)
 
 .control

@@ -21,9 +21,9 @@ Rtx tx_p tx_n 100
 Xdivider tap_p tap_n clock_p clock_n vcc 0 div_input
 
 * start-up kick
-* .noise at xcore.base_p gives 15 pA/rtHz from 22 to 30 GHz (20 pA/rtHz at
-* 20 GHz), which is 7.5 uA rms over the 250 GHz that a 2 ps step carries.
-Ikick xcore.base_p 0 dc 0 trrandom(2 2p 0 7.5u 0)
+* .noise at xcore.base_p gives 16 pA/rtHz from 24 to 30 GHz (18 pA/rtHz at
+* 22 GHz), which is 8 uA rms over the 250 GHz that a 2 ps step carries.
+Ikick xcore.base_p 0 dc 0 trrandom(2 2p 0 8u 0)
 
 .control
 * one run a tune point, each written to its own raw file

@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from fleqo.phase import antiphase_error_deg, phase_deg

@@ -5,7 +5,7 @@ import os
 import re
 from pathlib import Path
 
-from fleqo.waves import MeasureError
+from fleqo.waves import MeasureError, read_raw
 
 
 def run_folder():
@@ -17,6 +17,15 @@ def run_folder():
     if not folder.is_dir():
         raise MeasureError(f"run folder {folder} does not exist")
     return folder
+
+
+def load(name, stop):
+    """A raw file of this run, which must reach the deck's stop time."""
+    waves = read_raw(run_folder() / name)
+    end = waves.time[-1]
+    if end < stop * (1 - 1e-6):
+        raise MeasureError(f"{name} ends at {end * 1e9:.3f} ns of {stop * 1e9:g} ns, cut short by the step cap")
+    return waves
 
 
 def _check_name(name):

@@ -3,8 +3,8 @@
 import sys
 
 from fleqo import counter, stress, swing
-from fleqo.benches import emit, emit_where, run_folder
-from fleqo.waves import MeasureError, read_raw
+from fleqo.benches import emit, emit_where, load, run_folder
+from fleqo.waves import MeasureError
 
 # Must match the deck's tran line
 STOP = 6e-9
@@ -17,11 +17,8 @@ MIN_CYCLES = 8
 
 def main():
     folder = run_folder()
-    waves = read_raw(folder / "chain.raw")
+    waves = load("chain.raw", STOP)
     t = waves.time
-    if t[-1] < STOP * (1 - 1e-6):
-        print(f"chain stopped at {t[-1] * 1e9:.3f} ns of {STOP * 1e9:g} ns", file=sys.stderr)
-        return 1
 
     # division ratio, VCO tap against the board output
     tap = waves["xchip.tap_p"] - waves["xchip.tap_n"]

@@ -3,8 +3,8 @@
 import sys
 
 from fleqo import counter, stress, swing
-from fleqo.benches import emit, emit_where, run_folder
-from fleqo.waves import MeasureError, read_raw
+from fleqo.benches import emit, emit_where, load, run_folder
+from fleqo.waves import MeasureError
 
 # Must match the deck's tran line
 STOP = 3e-9
@@ -43,11 +43,8 @@ def extreme(waves, devices, quantity, largest):
 
 def main():
     folder = run_folder()
-    waves = read_raw(folder / "div_sens.raw")
+    waves = load("div_sens.raw", STOP)
     t = waves.time
-    if t[-1] < STOP * (1 - 1e-6):
-        print(f"div_sens stopped at {t[-1] * 1e9:.3f} ns of {STOP * 1e9:g} ns", file=sys.stderr)
-        return 1
 
     # division ratio
     f_in = counter.frequency(t, waves["in_p"] - waves["in_n"], SETTLED, STOP, MIN_CYCLES)
@@ -77,12 +74,12 @@ def main():
         emit(f"{key}_v", value)
         emit_where(f"{key}_v", value, device, time)
 
-    # clock tails and driver after settling
+    # every NMOS tail (four latches and the driver) and the driver pair, after settling
     devices = stress.devices(folder)
-    tails = [d for d in devices if d.name.startswith("xdut.xfirst.") and d.model == "sg13_lv_nmos"]
+    tails = [d for d in devices if d.name.endswith(".xmtail") and d.model == "sg13_lv_nmos"]
     drivers = [d for d in devices if d.name.startswith("xdut.xdriver.xqdrive")]
-    if len(tails) != 2 or len(drivers) != 2:
-        raise MeasureError(f"found {len(tails)} first-stage tails and {len(drivers)} driver transistors, not 2 each")
+    if len(tails) != 5 or len(drivers) != 2:
+        raise MeasureError(f"found {len(tails)} NMOS tails and {len(drivers)} driver transistors, not 5 and 2")
 
     figures = {
         "tail_vds_min_v": extreme(waves, tails, lambda d: voltage(waves, d.nets["d"]) - voltage(waves, d.nets["s"]), False),
