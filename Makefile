@@ -4,7 +4,7 @@ CONFIG := signoff/fleqo.toml
 CORNER ?= tt
 BENCHES := div_sens vco_band vco_balance vco_startup
 
-.PHONY: all setup chain test signoff $(BENCHES)
+.PHONY: all setup chain test signoff results $(BENCHES)
 
 all: test chain
 
@@ -27,3 +27,10 @@ $(BENCHES): setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# sign-off run whose table and figures the README quotes
+results: setup
+	signoff run $(CONFIG)
+	mkdir -p doc/results
+	cp build/signoff/fleqo/spec/table.md build/signoff/fleqo/spec/values.csv doc/results/
+	git rev-parse --short HEAD > doc/results/commit

@@ -5,8 +5,8 @@ The plan was reviewed once before design work began, and a second set of cases w
 worked from the plan and the specification afterwards. Each finding below names the
 failing case, its severity, the fix taken in the design (or why there is none), the
 test or run that covers it, and whether that run has been made. Figures in the last
-column come from ``signoff run signoff/fleqo.toml`` on the schematic (run named in
-the results table of the README).
+column come from ``make results`` (``signoff run signoff/fleqo.toml``) on commit
+eacca85, on the schematic, whose table is in ``doc/results``.
 
 First review
 ------------
@@ -30,7 +30,8 @@ First review
        divider has no npn current source left (followers use rppd pull-downs, tails
        are NMOS), and its bias rails are lifted with the ramp by small caps to vcc.
      - Rows vce_chain and vce_band at every corner, with vce_max_v taken from t = 0 and
-       the device and time printed. Run: worst 1.50 V (chain, fast_cold).
+       the device and time printed. Run: worst 1.52 V (chain, fast_cold, vtune 1.2 V, the
+       TX cascode after settling, not during the ramp).
    * - R2
      - The resistor-fed tail spreads the core current by -20% to +25% over the corners,
        so drive falls near +2 dBm at the slow corners and the varactor peak passes
@@ -39,7 +40,7 @@ First review
      - Drive target of about +5 dBm at tt; Vvar and the varactor coupling set for a
        fast-corner peak near 1.2 V.
      - vco_band prints p_min_dbm, p_tap_min_dbm and i_tail_ma at every corner (rows
-       drive, varactor_band). Run: least drive +3.8 dBm (slow_hot), varactor peak
+       drive, varactor_band). Run: least drive +2.56 dBm (slow_hot), varactor peak
        1.20 V (fast_cold).
    * - R3
      - A model whose varactor capacitance is the small-signal C-V misses the
@@ -61,9 +62,10 @@ First review
      - medium
      - No npn current source remains in the divider: followers use rppd pull-downs
        and the driver's tail is an NMOS.
-     - chain at fast_hot at both vtune ends and div_sens at every corner print
-       vce_max_v (rows vce_chain, vce_divider). The 0 dBm tap level has been run by
-       hand only (1.47 V at slow_cold, 23.8 GHz); it is no row yet.
+     - chain at both vtune ends and div_sens at every corner print vce_max_v (rows
+       vce_chain, vce_divider, and vce_divider_strong at a 0 dBm input). Run: 1.52 V
+       in the chain (fast_cold, in the VCO's CB pair), 1.49 V in the divider
+       (slow_cold, 0 dBm).
    * - R6
      - The second div2's coupling caps charge slowly after power-up, so its NMOS tails
        reach 1.61 to 1.67 V at fast_hot.
@@ -72,7 +74,7 @@ First review
        input centre tap, so the extra Vbe keeps the tails low while the caps charge.
        Every bench prints vmos_max_v from t = 0.
      - Rows vmos_chain and vmos_divider (at most 1.32 V) of the project's own. Run:
-       worst 1.18 V (chain, fast_cold, on a varactor) and 0.97 V in the divider.
+       worst 1.20 V (chain, fast_cold, on a varactor) and 0.97 V in the divider.
    * - R7
      - A VCO that never starts passes t90, because the noise floor is its own final
        amplitude, and so does a run that ends while the amplitude still grows.
@@ -128,7 +130,7 @@ Second review
        an sg13_lv NMOS, and the second stage's clock comes through re-biased
        followers.
      - Rows tail_headroom (every NMOS tail, at least 0.25 V) and vmos_chain (at most
-       1.32 V) of the project's own. Run: 0.34 V at slow_cold and 1.18 V worst.
+       1.32 V) of the project's own. Run: 0.34 V at slow_cold and 1.20 V worst.
    * - S2
      - The driver's off transistor reaches Vce = 1.74 V at slow_cold, because the
        follower level shift lowers the common emitter.

@@ -5,13 +5,19 @@ from pathlib import Path
 
 
 def runs(top):
-    """(run folder, seconds) for every folder that holds a deck and its log."""
+    """(run folder, seconds) for every folder that holds a deck and its log.
+
+    A run lasts from the deck's writing to the last write of its ngspice log or
+    its post script's log.
+    """
     found = []
     for deck in sorted(Path(top).rglob("run.sp")):
         log = deck.with_name("run.log")
         if not log.exists():
             raise FileNotFoundError(f"{deck.parent} has a deck and no log")
-        found.append((deck.parent, log.stat().st_mtime - deck.stat().st_mtime))
+        post = deck.with_name("post.log")
+        end = max(log.stat().st_mtime, post.stat().st_mtime if post.exists() else 0.0)
+        found.append((deck.parent, end - deck.stat().st_mtime))
     return found
 
 
