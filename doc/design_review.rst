@@ -126,16 +126,18 @@ Second review
      - Degenerated npn tails leave no headroom in the second div2 (clock-pair emitters
        near 0.3 V at slow_cold) or under the output driver.
      - high
-     - Held for the plan and fixed before it was built: every tail in the divider is
-       an sg13_lv NMOS, and the second stage's clock comes through re-biased
-       followers.
+     - Held for the plan by hand; the plan's npn tails were never built, so the case
+       was not simulated in that form. Every tail in the divider is an sg13_lv
+       NMOS, and the second stage's clock comes through re-biased followers.
      - Rows tail_headroom (every NMOS tail, at least 0.25 V) and vmos_chain (at most
        1.32 V) of the project's own. Run: 0.34 V at slow_cold and 1.20 V worst.
    * - S2
      - The driver's off transistor reaches Vce = 1.74 V at slow_cold, because the
        follower level shift lowers the common emitter.
      - high
-     - Held for the plan. Both 50 ohm back-terminations hang from a shared, bypassed
+     - Held for the plan. With the shared resistor shorted in a copy of the driver,
+       div_sens at 23.8 GHz put 1.70 V (tt) and 1.78 V (slow_cold) across the
+       driver pair. Both 50 ohm back-terminations now hang from a shared, bypassed
        28 ohm resistor that drops 0.36 V.
      - Row vce_divider (every npn13G2 in div_sens, at most 1.6 V, every corner). Run:
        1.49 V worst at slow_cold.

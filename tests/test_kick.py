@@ -27,12 +27,15 @@ def div_sens(folder):
 # Design review R8 expected a balanced divider to stay put without the kick. In
 # ngspice 45 the first master leaves balance on solver round-off (about 2e-14 V at
 # the first step) and divides anyway, so this case is a listed miss.
-@pytest.mark.xfail(strict=True, reason="round-off starts the divider without the kick")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="round-off starts the divider without the kick")
 def test_divider_without_kick_gives_no_ratio(tmp_path):
     copy_project(tmp_path)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
-    assert "Ikick" not in (tmp_path / "benches" / "div_sens.sp").read_text()
+    if "Ikick" in (tmp_path / "benches" / "div_sens.sp").read_text():
+        pytest.fail("the patch left the kick in place")
 
+    # A run that prints no line of its own has failed, which is no answer either way
     printed = div_sens(tmp_path)
-    assert "div_sens tt" in printed, printed
+    if "div_sens tt" not in printed:
+        pytest.fail(f"div_sens did not run:\n{printed}")
     assert not re.search(r"\bratio=", printed), printed

@@ -1,0 +1,22 @@
+* VCO and buffer with their loads, shared by the VCO testbenches
+
+.include ../circuits/div_input.sp
+
+* tuning voltage, through a loop-filter stand-in
+Vtune tune_source 0 dc {vtune}
+Rtune tune_source vtune 1k
+Ctune vtune 0 5p
+
+Xcore vtune col_p col_n vcc 0 vco_core
+Xbuffer col_p col_n tx_p tx_n tap_p tap_n vcc 0 vco_buffer
+
+* loads
+* The transmit chain is a floating 100 ohm across tx_p and tx_n. Its DC and
+* common mode return through the buffer's own load coils to vcc.
+Rtx tx_p tx_n 100
+Xdivider tap_p tap_n clock_p clock_n vcc 0 div_input
+
+* start-up kick
+* .noise at xcore.base_p gives 16 pA/rtHz from 24 to 30 GHz (18 pA/rtHz at
+* 22 GHz), which is 8 uA rms over the 250 GHz that a 2 ps step carries.
+Ikick xcore.base_p 0 dc 0 trrandom(2 2p 0 8u 0)

@@ -86,7 +86,8 @@ signoff lists vco_core, vco_buffer and div4 as cells. The chain testbench includ
 The testbenches are plain ngspice decks in `benches/`. Each writes its waveforms to a
 raw file, and a post script in `fleqo/benches/` reduces them with the measurement
 package `fleqo/` (frequency counter, phase error, swing and fundamental power, t90,
-and the largest device voltages from t = 0).
+and the largest device voltages from t = 0). The three VCO testbenches share the
+circuit and its loads in `benches/vco_loads.sp`.
 
 | Bench | What it holds | What it prints |
 |---|---|---|
