@@ -106,9 +106,9 @@ First review
        faults.
      - medium
      - A budget of 120 CPU-minutes for a whole CI run; short benches.
-     - The CI log prints every bench run's time. Run: the whole configuration takes
-       about 9 CPU-minutes on the schematic. The faults and the divider's own
-       configuration are not built yet.
+     - The CI log prints every bench run's time. Run: the whole configuration took
+       8.6 CPU-minutes on the schematic in the ``make results`` run, and CI took 95 s
+       on 8 cores. The faults and the divider's own configuration are not built yet.
 
 Second review
 -------------

@@ -78,6 +78,10 @@ estimate, the planted faults and the datasheet.
 | div4 | `circuits/div4.sp` | in_p in_n out_p out_n | 33.3 mA in all |
 | fleqo | `circuits/fleqo.sp` | vtune tx_p tx_n out_p out_n | 55.5 mA in all |
 
+The div4 and fleqo currents are measured: 33.3 mA in a single `signoff sim` run of
+div_sens at tt, 25 GHz, and 138.8 mW / 2.5 V from the power row of the run above. The
+other currents are the design values that set the devices' sizes.
+
 signoff lists vco_core, vco_buffer and div4 as cells. The chain testbench includes
 `circuits/fleqo.sp`.
 
