@@ -4,7 +4,7 @@ CONFIG := signoff/fleqo.toml
 CORNER ?= tt
 BENCHES := div_sens vco_band vco_balance vco_startup
 
-.PHONY: all setup chain test signoff results $(BENCHES)
+.PHONY: all setup chain test signoff results gds layout-png $(BENCHES)
 
 all: test chain
 
@@ -25,12 +25,24 @@ test: setup
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-signoff: setup
+signoff: setup gds
 	signoff run $(CONFIG)
+	signoff run signoff/div4.toml
 
 # sign-off run whose table and figures the README quotes
-results: setup
+results: setup gds
 	signoff run $(CONFIG)
+	signoff run signoff/div4.toml
 	mkdir -p doc/results
 	cp build/signoff/fleqo/spec/table.md build/signoff/fleqo/spec/values.csv doc/results/
+	cp build/signoff/div4/spec/table.md doc/results/div4_table.md
+	cp build/signoff/div4/spec/values.csv doc/results/div4_values.csv
 	git rev-parse --short HEAD > doc/results/commit
+
+# drawn divider, built afresh from its script on the kit's PCells
+gds: setup
+	python3 layout/div4.py build/gds/div4.gds
+
+# picture of the layout for the docs, committed
+layout-png: gds
+	klayout -zz -r layout/picture.py -rd gds=build/gds/div4.gds -rd png=doc/div4_layout.png

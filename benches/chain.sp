@@ -5,11 +5,18 @@ Whole Fleqo chain from a supply ramp
 
 .include ../circuits/fleqo.sp
 
-* supply ramp, with the tune voltage rising alongside
+* supply ramp
 Vcc vcc 0 dc {vdd} pwl(0 0 100p {vdd})
-Vtune tune_source 0 dc {vtune} pwl(0 0 100p {vtune})
-Rtune tune_source vtune 1k
-Ctune vtune 0 5p
+
+* loop-filter stand-in and bond wire
+* A PLL can hold vtune anywhere before the supply comes up, so the tune voltage
+* is at its setting from t = 0: the operating point charges the stand-in for a
+* 1 MHz loop filter (shunt capacitor and zero resistor, with a stiff source in
+* place of its large capacitor).
+Vtune tune_source 0 dc {vtune}
+Rloop tune_source loop 1k
+Cloop loop 0 330p
+Lbond loop vtune 1n
 
 Xchip vtune tx_p tx_n out_p out_n vcc 0 fleqo
 
@@ -26,9 +33,10 @@ Vlevel_n level_n 0 pwl(0 0 100p {level_n})
 
 * start-up kicks
 * Sized from .noise at each node: 16 pA/rtHz at the VCO base over the 250 GHz of a
-* 2 ps step, and 42 pA/rtHz at the first master's output over the 100 GHz of a 5 ps step.
+* 2 ps step, and 44 pA/rtHz at the first divide-by-two's output over the 100 GHz of a
+* 5 ps step. half_p is a net of div4 itself, so it keeps its name once div4 is extracted.
 Ikick_vco xchip.xcore.base_p 0 dc 0 trrandom(2 2p 0 8u 0)
-Ikick_div xchip.xdiv.xfirst.m_p 0 dc 0 trrandom(2 5p 0 14u 0)
+Ikick_div xchip.xdiv.half_p 0 dc 0 trrandom(2 5p 0 15u 0)
 
 .control
 * pin levels with the loads lifted

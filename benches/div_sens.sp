@@ -27,9 +27,11 @@ Vlevel_p level_p 0 pwl(0 0 100p {level_p})
 Vlevel_n level_n 0 pwl(0 0 100p {level_n})
 
 * start-up kick
-* .noise at xdut.xfirst.m_p gives 42 pA/rtHz, which is 14 uA rms over the 100 GHz
-* that a 5 ps step carries. The kick keeps the start from resting on round-off.
-Ikick xdut.xfirst.m_p 0 dc 0 trrandom(2 5p 0 14u 0)
+* half_p keeps its name in the extracted div4, where an inner net would not.
+* .noise at xdut.half_p gives 44 pA/rtHz (1 to 16 GHz, tt), which is 15 uA rms
+* over the 100 GHz that a 5 ps step carries. The kick keeps the start from
+* resting on round-off.
+Ikick xdut.half_p 0 dc 0 trrandom(2 5p 0 15u 0)
 
 .control
 * pin levels with the loads lifted

@@ -2,10 +2,14 @@
 
 .include ../circuits/div_input.sp
 
-* tuning voltage, through a loop-filter stand-in
+* loop-filter stand-in and bond wire
+* A 1 MHz loop filter's shunt capacitor and zero resistor, with a stiff source
+* in place of its large capacitor. The operating point charges it, so the pin
+* holds the setting from t = 0.
 Vtune tune_source 0 dc {vtune}
-Rtune tune_source vtune 1k
-Ctune vtune 0 5p
+Rloop tune_source loop 1k
+Cloop loop 0 330p
+Lbond loop vtune 1n
 
 Xcore vtune col_p col_n vcc 0 vco_core
 Xbuffer col_p col_n tx_p tx_n tap_p tap_n vcc 0 vco_buffer

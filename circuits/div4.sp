@@ -10,7 +10,7 @@
 * input and first divide-by-two
 Xinput in_p in_n ck1_p ck1_n vcc gnd div_input
 Xfirst ck1_p ck1_n half_p half_n bias vcc gnd div2
-+ tail_fingers=10 load_width=4u load_length=1.58u pair_nx=2
++ tail_fingers=10 load_width=4u load_length=1.58u
 
 * interstage coupling
 XCcouple_p half_p base2_p cap_cmim w=18u l=18u   $ 0.5 pF, passes 0.93 of the swing into the follower
@@ -24,12 +24,12 @@ XRrebias_n replica base2_n gnd rppd w=1u l=7.5u b=0   $ matches XRrebias_p
 * under 1.32 V until the caps charge.
 XQfollow_p vcc base2_p ck2_p gnd npn13G2 Nx=1     $ 1 mA, near the input followers' current density
 XQfollow_n vcc base2_n ck2_n gnd npn13G2 Nx=1     $ matches XQfollow_p
-XRpull_p ck2_p gnd gnd rppd w=1u l=5.3u b=0       $ 1.43 kohm, 1 mA at the clock level
-XRpull_n ck2_n gnd gnd rppd w=1u l=5.3u b=0       $ matches XRpull_p
+XRpull_p ck2_p gnd gnd rppd w=1.2u l=6.4u b=0     $ 1.43 kohm, 1 mA at the clock level, 1.2 um for the 1.23 mA at fast_hot
+XRpull_n ck2_n gnd gnd rppd w=1.2u l=6.4u b=0     $ matches XRpull_p
 
 * second divide-by-two and driver
 Xsecond ck2_p ck2_n quarter_p quarter_n bias vcc gnd div2
-+ tail_fingers=6 load_width=2u load_length=1.27u pair_nx=1
++ tail_fingers=6 load_width=2u load_length=1.27u
 Xdriver quarter_p quarter_n out_p out_n vcc gnd out_driver
 
 * replica of the input center tap
@@ -41,13 +41,5 @@ XCreplica replica vcc cap_cmim w=26u l=26u              $ 1 pF to vcc, rises wit
 XRbias vcc bias gnd rppd w=1u l=14u b=0          $ 3.7 kohm, 0.5 mA reference
 XMbias bias bias gnd gnd sg13_lv_nmos w=9u l=0.3u ng=2 as=3.06p ad=1.71p ps=19.4u pd=9.76u   $ 1/5 of a first-stage tail
 XCbias bias vcc cap_cmim w=7.7u l=7.7u           $ 0.09 pF to vcc, lifts the gates with the supply ramp
-
-* wire estimates
-Cwhalf_p half_p gnd 5f     $ wire estimate
-Cwhalf_n half_n gnd 5f     $ wire estimate
-Cwbase2_p base2_p gnd 3f   $ wire estimate
-Cwbase2_n base2_n gnd 3f   $ wire estimate
-Cwck2_p ck2_p gnd 5f       $ wire estimate
-Cwck2_n ck2_n gnd 5f       $ wire estimate
 
 .ends div4

@@ -5,8 +5,8 @@
 * level shift
 XQfollow_p vcc in_p base_p gnd npn13G2 Nx=2       $ 1.5 mA into the driver pair's input capacitance
 XQfollow_n vcc in_n base_n gnd npn13G2 Nx=2       $ matches XQfollow_p
-XRpull_p base_p gnd gnd rppd w=1u l=3.6u b=0      $ 1 kohm, 1.5 mA at the 1.5 V follower level
-XRpull_n base_n gnd gnd rppd w=1u l=3.6u b=0      $ matches XRpull_p
+XRpull_p base_p gnd gnd rppd w=2u l=7.43u b=0     $ 1 kohm, 1.5 mA at the 1.5 V follower level, 2 um for the 1.82 mA at fast_hot
+XRpull_n base_n gnd gnd rppd w=2u l=7.43u b=0     $ matches XRpull_p
 
 * driver pair
 XQdrive_p out_n base_p tail gnd npn13G2 Nx=8      $ Nx = 8 carries the 13 mA tail below the high-injection knee
@@ -15,8 +15,8 @@ XQdrive_n out_p base_n tail gnd npn13G2 Nx=8      $ matches XQdrive_p
 * back-termination
 * Both terminations hang from a shared bypassed resistor. Its 0.36 V drop keeps the off
 * transistor's Vce under 1.5 V at slow_cold while the on transistor stays out of saturation.
-XRback_p top out_p gnd rppd w=8u l=1.27u b=0      $ 50 ohm back-termination
-XRback_n top out_n gnd rppd w=8u l=1.27u b=0      $ matches XRback_p
+XRback_p top out_p gnd rppd w=12u l=2.04u b=0     $ 50 ohm back-termination, 12 um for the 11.6 mA of the on side at fast_hot
+XRback_n top out_n gnd rppd w=12u l=2.04u b=0     $ matches XRback_p
 XRshare vcc top gnd rppd w=20u l=1.88u b=0        $ 28 ohm, wide for the 13 mA
 XCtop top gnd cap_cmim w=36u l=36u                $ 2 pF, holds top steady at the output rate
 
@@ -25,12 +25,5 @@ XMtail tail rail gnd gnd sg13_lv_nmos w=126u l=0.3u ng=28 as=25.3p ad=23.9p ps=1
 XMref rail rail gnd gnd sg13_lv_nmos w=9u l=0.3u ng=2 as=3.06p ad=1.71p ps=19.4u pd=9.76u      $ 1/14 of the tail
 XRref vcc rail gnd rppd w=1u l=6.9u b=0           $ 1.85 kohm, 0.93 mA reference
 XCrail rail vcc cap_cmim w=8u l=8u                $ 0.1 pF to vcc, lifts the gate with the supply ramp
-
-* wire estimates
-Cwbase_p base_p gnd 3f     $ wire estimate
-Cwbase_n base_n gnd 3f     $ wire estimate
-Cwtail tail gnd 5f         $ wire estimate
-Cwout_p out_p gnd 10f      $ wire estimate, route to the pad
-Cwout_n out_n gnd 10f      $ wire estimate, route to the pad
 
 .ends out_driver

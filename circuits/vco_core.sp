@@ -21,11 +21,19 @@ XCemit emit_p emit_n cap_cmim w=18u l=18u   $ 0.49 pF, 1 pF per side in differen
 XRtail_p emit_p gnd gnd rppd w=10u l=2.8u b=0   $ 80 ohm, 7.3 mA from the 0.58 V emitter level
 XRtail_n emit_n gnd gnd rppd w=10u l=2.8u b=0   $ matches XRtail_p
 
+* tune filter
+* The varactors' common-mode charge moves their source and drain node as the
+* swing builds. This RC holds the node and damps the 1 nH bond wire from the
+* board (zeta 3.1). Keep the resistor small, because its thermal noise
+* frequency-modulates the VCO.
+XRtune vtune tune gnd rppd w=10u l=3.3u b=0    $ 93 ohm, -100.6 dBc/Hz at 1 MHz from its noise at 10.6 GHz/V
+XCtune tune gnd cap_cmim w=54u l=54u           $ 4.4 pF, corner 390 MHz, twice what damping needs, which halves the ripple and made solver stops rarer
+
 * varactors
 XCcouple_p base_p gate_p cap_cmim w=15u l=15u   $ 0.34 pF, passes 0.5 to 0.8 of the base swing to the gate
 XCcouple_n base_n gate_n cap_cmim w=15u l=15u   $ matches XCcouple_p
-XvarP vtune gate_p vtune gnd sg13_lv_nmos w=60u l=0.5u ng=60 as=11.6p ad=11.6p ps=84u pd=84u   $ 360 to 80 fF over vtune, the 1.5:1 tank ratio of a 22.5 to 28 GHz range
-XvarN vtune gate_n vtune gnd sg13_lv_nmos w=60u l=0.5u ng=60 as=11.6p ad=11.6p ps=84u pd=84u   $ matches XvarP
+XvarP tune gate_p tune gnd sg13_lv_nmos w=60u l=0.5u ng=60 as=11.6p ad=11.6p ps=84u pd=84u   $ 360 to 80 fF over vtune, the 1.5:1 tank ratio of a 22.5 to 28 GHz range
+XvarN tune gate_n tune gnd sg13_lv_nmos w=60u l=0.5u ng=60 as=11.6p ad=11.6p ps=84u pd=84u   $ matches XvarP
 XRgate_p gate_p vvar gnd rppd w=0.5u l=1.65u b=0   $ 1 kohm, the gate's power-up step decays in 0.4 ns
 XRgate_n gate_n vvar gnd rppd w=0.5u l=1.65u b=0   $ matches XRgate_p
 

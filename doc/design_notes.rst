@@ -126,3 +126,508 @@ Tap too strong after the divider input changed
 Without a kick the VCO never starts
    Unlike the divider, the VCO stays balanced with no kick (tx below 0.5 uV), and
    vco_startup then prints no t90_ns. Every VCO bench carries its kick.
+
+Divider layout
+--------------
+
+The checks below are ``signoff run signoff/div4.toml --only drc,lvs,pex`` on the GDS
+that ``make gds`` writes, unless another run is named.
+
+Cut arrays off the 5 nm grid
+   The first whole drawing gave 744 via2_drw_Offgrid errors, as many for Via3 and Via4,
+   and V2.a to V4.a width errors on the driver's emitter strap. A cut array centred in
+   a box whose width is no multiple of 10 nm starts between grid points. The script now
+   snaps the first cut of every array and row to the grid.
+
+Contact bars at the corners of the substrate ring
+   Four ptap1 bars that overlapped at the corners put their contacts on top of each
+   other, and DRC read the merged contacts as contact bars (CntB.a1, CntB.b, CntB.b2,
+   M1.c1). The ring's sides now stop 0.4 um short of the top and bottom bars, and
+   Metal1 bridges the gaps.
+
+Cap plate left open
+   LVS found the driver's rail cap with its top plate on a net of its own. The cmim
+   PCell keeps its TopMetal1 plate 0.07 to 0.4 um inside the MIM depending on the size
+   (0.07 um at 7.7 um, 0.22 um at 8 um, 0.4 um at 26 um), and the feed stopped 0.12 um
+   short of it, which was also a TM1.b notch. The script now reads the plate from the
+   PCell and runs each feed 1 um into it.
+
+Rail cap feed on out_p
+   The same feed first stood on the Metal4 wire of out_p, and LVS reported out_p with
+   the gates of the tail mirror on it. The feed's via stack now stands above that wire,
+   and only its TopMetal1 crosses it.
+
+Latch pairs come back merged from the extraction
+   The schematic splits each latch pair into Nx = 1 units (design review R16), and LVS
+   matches them one by one. The extracted netlist, however, is written from emitters:
+   signoff gives each set of emitters on the same three nets the largest Nx of the
+   schematic that divides their number. div4 also holds Nx = 2 followers, so each pair
+   of units comes back as one Nx = 2 device, and build/extracted/div4.spice holds 24
+   Nx = 2 latch transistors where the schematic has 48 Nx = 1 units. The extracted
+   latches therefore carry the Nx = 2 collector-substrate capacitance and one mismatch
+   draw for each pair. This is not fixed. It matters for the mismatch rows once they
+   run on the extracted divider.
+
+Names in the extracted netlist
+   The extracted div4 is flat. Nets of div4 itself keep their names (half_p, ck2_p,
+   quarter_p), and inner nets keep their schematic path with underscores (xfirst.m_p
+   becomes xfirst_m_p, xdriver.tail becomes xdriver_tail). An npn13G2 that is alone on
+   its nets keeps its instance name in the same way (Xdriver_XQdrive_p,
+   Xinput_XQfollow_p, XQfollow_p). The latch transistors and every MOS are renumbered
+   (X4, X47, ...), and each MOS comes back finger by finger, so the first stage's tail
+   is ten 4.5 um devices. A bench that probes inner devices must find them through their
+   nets.
+
+Current density in the latches and at the driver
+   The first drawing met the kit's current limits on the rails and supply stacks but
+   not inside the latches. A unit of the on pair took its current through one cut a
+   level, and the q tracks, lanes and emitter bars were 0.3 to 0.6 um wide. The
+   driver's collector had one row of 31 Via1 cuts on the PCell's 0.44 um bar. Every
+   current path is now widened and given cut arrays as in the table below, and the gap
+   between the hold and track rows is 0.6 um taller to make room for the wider collector
+   tracks. A lane now runs 41.5 um from its load to the far data track (39 um before).
+
+   The limits are those of the IHP SG13G2 process specification (section Maximum
+   Current Densities, 11 years at 105 C, above the 85 C of fast_hot): Metal1 1 mA/um
+   (0.36 mA up to 0.36 um wide), Metal2 to Metal5 2 mA/um (0.6 mA at 0.2 to 0.3 um),
+   TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA a cut for Via1 to Via4, 1.4 mA for
+   TopVia1, 10 mA for TopVia2 and 1.2 mA/um for rppd. The currents are one operating
+   point of the schematic at fast_hot (``signoff sim`` of an operating-point deck,
+   40.5 mA from the supply). A switching pair is taken with its whole tail on one side,
+   which is 3.10 mA in a first-stage latch, 1.87 mA in a second-stage latch and 15.5 mA
+   in the driver. Latch figures are for the first stage, with the second stage in
+   brackets where it differs. Cut counts were read from the GDS. The PCells' own
+   contacts and vias are the kit's and are not counted.
+
+   =========================================  ==============  ==================================  ==============
+   Path                                       Current (mA)    As drawn                            Allowed (mA)
+   =========================================  ==============  ==================================  ==============
+   Latch unit collector bar                   1.55 (0.94)     4 Via1                              1.6
+   Collector plate to its Metal3 track        1.55            6 or 12 Via2                        2.4
+   Clock collector to hold or track bar       1.55            Metal2, 0.9 um                      1.8
+   Tail emitter bar                           3.10 (1.87)     Metal2, 1.76 um                     3.5
+   Hold and track emitter bars                1.55            Metal2, 1.55 um                     3.1
+   Collector tracks                           3.10            Metal3, 1.6 um                      3.2
+   Collector track to lane                    3.10            12 Via3                             4.8
+   q lanes, load to hold collectors           3.10            Metal4, 1.75 um                     3.5
+   Load to lane                               3.10 (1.87)     24 (12) cuts a level, Via1-Via3     9.6 (4.8)
+   Load resistor                              3.10 (1.87)     rppd, 4 (2) um                      4.8 (2.4)
+   Tail drain and source bars                 3.10            Metal2, 1.6 um                      3.2
+   Tail finger straps                         0.62            Metal2, 0.46 um                     0.92
+   Both tails of a div2 to gnd                6.20 (3.75)     28 Via2, 6 TopVia1, 1 TopVia2       11.2, 8.4, 10
+   Input follower collector                   3.03            8 Via1                              3.2
+   Shared input collector wire                6.06            Metal4, 3.2 um                      6.4
+   Input follower emitter                     3.03            Metal2, 1.58 um                     3.2
+   Input pull-down top                        3.03            12 Via1                             4.8
+   Input pull-down to gnd                     3.03            6 TopVia1, 1 TopVia2                8.4, 10
+   Input pull-down resistor                   3.03            rppd, 3 um                          3.6
+   Second-stage follower collector            1.23            4 Via1, Metal4 1 um                 1.6, 2.0
+   Second-stage pull-down top                 1.23            4 Via1                              1.6
+   Second-stage pull-down resistor            1.23            rppd, 1.2 um                        1.44
+   Driver follower collector                  1.82            8 Via1, Metal4 1 um                 3.2, 2.0
+   Driver follower emitter                    1.82            Metal2, 0.99 um                     1.98
+   Driver pull-down top                       1.82            8 Via1                              3.2
+   Driver pull-down resistor                  1.82            rppd, 2 um                          2.4
+   Latch bias reference                       0.60            Metal1 0.7 um, 4 Via1               0.7, 1.6
+   Driver tail reference                      1.10            Metal1 1.2 um, 4 Via1               1.2, 1.6
+   Centre tap, Rtap_top to Rtap_bottom        0.6             Metal2 0.8 um, 4 Via1, Metal1 0.8   1.6, 1.6, 0.8
+   Replica string                             0.6             2 cuts a level, Metal4 0.4 um       0.8, 0.8
+   Driver collector to back-termination       15.5            Metal1 plate, 217 Via1 to Via4      86.8
+   Back-termination contact                   11.6            Metal1 12 um, 25 Via1               22
+   Back-termination resistor                  11.6            rppd, 12 um                         14.4
+   Driver emitter                             15.5            93 Via2-Via4, 17 TopVia1            37, 23.8
+   Driver tail drain                          15.5            126 Via2 to Via4, 70 TopVia1        50, 98
+   Driver tail source strap, Metal1 share     0.26 to 0.35    Metal1 0.5 um under Metal2-Metal4   0.5
+   Driver tail source strap to gnd column     1.11            Metal2 0.46 um, Metal3-4 0.44 um    2.68
+   Reference diode drain, Metal1 share        0.33 to 0.44    Metal1 0.5 um under Metal2-Metal3   0.5
+   Reference diode drain to its bar           1.10            Metal2 and Metal3, 0.46 um          1.84
+   Driver tail to gnd                         15.5            44 TopVia1, 10 TopVia2              61.6, 100
+   out_p and out_n                            3.9 (AC only)   Metal4, 2 um                        4.0
+   Shared back-termination resistor           15.5            rppd, 20 um                         24
+   Rails                                      40.5            TopMetal2, 8 um                     128
+   =========================================  ==============  ==================================  ==============
+
+   The driver's collector leaves its bar through a row of 31 cuts on it and through a
+   Metal1 plate, 14.8 um wide, to six more rows above. The back-termination takes the
+   on-side current less the half of the swing current that the board's 50 ohm load
+   carries (7.8 mA on average), and reaches its contact bar both through Metal1 and
+   through the 25 cuts on the bar.
+
+   Four resistor bodies were narrower than their current needs at fast_hot, and they
+   are now widened in the schematic at the same resistance. Each length was scaled with
+   the width until an ngspice run of the kit's rppd model gave the old value within
+   0.2 % at the tt, bcs and wcs resistor corners.
+
+   ============================================  ============  ==============  ==============
+   Resistor                                      Current (mA)  Before (w x l)  Now (w x l)
+   ============================================  ============  ==============  ==============
+   Input pull-downs, XRpull_p/n in div_input     3.03          2 x 4.2 um      3 x 6.42 um
+   Second-stage pull-downs, XRpull_p/n in div4   1.23          1 x 5.3 um      1.2 x 6.4 um
+   Driver pull-downs, XRpull_p/n in out_driver   1.82          1 x 3.6 um      2 x 7.43 um
+   Back-terminations, XRback_p/n in out_driver   11.6          8 x 1.27 um     12 x 2.04 um
+   ============================================  ============  ==============  ==============
+
+   Only the input pull-downs sit where capacitance matters, on the first stage's clock
+   nodes. The model puts 1.19 fF on ck1_p where the old body put 0.60 fF (an ac run of
+   the resistor alone at tt). The other three add 0.15 to 0.87 fF on follower emitters
+   and on the 50 ohm outputs.
+
+   In the drawing the input and second-stage pull-downs grow upwards, and the followers'
+   emitter plates reach their new top contacts on Metal2. The driver's pull-downs stand
+   0.5 um further left, because a wider body in the old place broke pSD.b and EXTB.c
+   against the follower. Their shared gnd stack reaches left under them on Metal1 to
+   Metal5, while its TopMetal1 stays 1.64 um clear of the second div2's. The
+   back-terminations now start at the left end of the driver's collector plate, and
+   out_n and out_p leave the plate on a 2.3 um Metal4 riser to their right.
+
+   The driver tail's source strips now carry Metal3 and Metal4 straps above Metal1 and
+   Metal2, joined by a row of nine Via2 and nine Via3 cuts along each strip, and the two
+   upper straps run on to the gnd column. The drains rise through Metal3 and Metal4
+   islands of the same 0.44 um width to a Metal5 plate over the whole tail, which takes
+   the place of the old Metal3 plate. A strip's 1.11 mA divides by the conductance of
+   each level. With the sheet resistances of the process specification (section
+   Resistances, Line Width Deltas, Temperature Coefficients: Metal1 85 to 135 mohm,
+   Metal2 to Metal4 73 to 103 mohm), Metal1 takes 0.26 mA at typical values and 0.35 mA
+   with Metal1 at its lowest and the others at their highest. With Metal2 alone above it,
+   Metal1 took 0.52 to 0.63 mA. The 0.7 um of strap between the fingers and the gnd
+   column also carried the whole 1.11 mA on 0.46 um of Metal2 before, and now has Metal3
+   and Metal4 beside it. The reference diode's drain strip is doubled on Metal3 in the
+   same way, with nine Via2 cuts along it and four at its Via1 pad, so Metal1 takes 0.33
+   to 0.44 mA of its 1.10 mA and the 0.9 um run to its drain bar has both levels.
+
+   The block's outline did not change (28417 um2). Its extracted wiring capacitance rose
+   from 728 fF to 877 fF with the wider latch paths, and to 942 fF with the wider
+   resistors and the stacked tail straps (``signoff run signoff/div4.toml --only
+   drc,lvs,pex`` before and after each change). Of the last 65 fF, 49 fF are on the
+   driver's tail node (112 fF to 161 fF), between the drain islands and the source
+   straps. The conducting pair transistor's emitter holds that node at about 2 ohm
+   (1/gm at 15.5 mA). On the extracted divider at tt, div_sens divides by four at 23.8, 25.0 and
+   26.2 GHz from -6 dBm, with 368 to 372 mV of output swing (361 to 366 mV before the
+   resistors were widened) and 0.53 V across the latch tails (out folders h4-divsens and
+   h5-divsens). Every div_sens row is met at all five corners, both on the extracted
+   divider (h5-divsens) and on the schematic (h5-divsens-sch).
+
+Divider benches and rows
+------------------------
+
+These entries come from ``signoff sim -j 3 signoff/fleqo.toml div_sens`` on the split
+latches (every pair two Nx = 1 units a side, no wire estimates), with the out folder
+under build/signoff named in each entry. Schematic runs were made with
+``--schematic`` or before div4 had its layout. The runs on the drawn divider all used
+one extraction, the one with 877 fF of wiring.
+
+Kick lost in the drawn chain
+   The chain kicked ``xchip.xdiv.xfirst.m_p``. When div4 is extracted, signoff
+   rewrites a deck's inner names (``xdut.xfirst.m_p`` becomes ``xdut.xfirst_m_p``),
+   but only for an instance of the cell at the top of the deck. Inside ``xchip`` the
+   name stayed as written, so the kick drove a node of its own. The chain divided
+   anyway (ratio 4.00007, tt, vtune = 0), and only the probe check below caught it
+   (``kick ikick_div on xchip.xdiv.xfirst.m_p reaches no device of xchip``, out folder
+   h3-oldkick, run on a copy of the project with the old kick). Both benches now kick
+   ``half_p``, a net of div4 itself, whose name is the same in both netlists.
+
+   We sized the new kick from ngspice's .noise on div_sens's tt run.sp (25 GHz,
+   -6 dBm), with a 1 A ac current source on ``xdut.half_p`` as the noise input, so that
+   inoise is the node's noise current. It is 44 pA/rtHz from 1 to 16 GHz and
+   14.8 uA rms up to 100 GHz, so the kick is ``trrandom(2 5p 0 15u 0)``. With it
+   div_sens divides at tt (3.9999 to 4.0001 at 23.8, 25 and 26.2 GHz, h3-kick).
+   With its current set to zero (tests/cases/no_kick.patch) the drawn divider still
+   divides at tt (4.0003 to 4.0004), so design review R8's case stays a listed miss on
+   the drawn divider too.
+
+Probes on the drawn divider
+   fleqo/probes.py looks up every kick, net and device that a post script uses in the
+   run's own netlist (run.sp and cells.spice, flattened by fleqo/stress.py), prints a
+   line for each, and fails the run when one reaches no device of the block. A net is
+   tried as written and in its extracted form. Devices can't be found by name, because
+   the extraction renumbers the latch transistors and every MOS, merges each pair of
+   latch units into one Nx = 2 device, and splits a tail of ng fingers into ng devices
+   with drain and source either way round. So a device is looked up in the schematic
+   and found in the run by its nets, and keeps the schematic's terminal order. The post
+   log of the tt, 25 GHz, -6 dBm run on the drawn divider (h3-div-ext) shows, for
+   example::
+
+      kick ikick on xdut.half_p reaches 6 device terminals
+      probe xdut.xfirst.m_p is xdut.xfirst_m_p and reaches 5 device terminals
+      probe xdut.xfirst.xmaster.xmtail is xdut.x16, one of 10 in parallel
+      probe xdut.xdriver.xqdrive_p is xdut.xdriver_xqdrive_p
+
+   The chain checks its two kicks the same way. stress.py now reads every element line
+   of the netlist, the extraction's wire capacitors included, and refuses an element
+   it does not know (a bare Q, M or D line) rather than skipping it.
+
+Limit of the latch common-mode offset
+   cm_offset_mv is the largest difference, over the four latches, between a latch's
+   output common mode and its input's. An input that sits δ above the output adds δ
+   to the Vbc of the track pair's on transistor, whose base is the input and whose
+   collector the output (ΔV + δ instead of ΔV). An input δ below the output lowers the
+   track node by δ and adds δ to the Vbc of the clock pair under it. The NMOS tail's
+   Vds follows the clock level, not the data common mode, so it is not the limit.
+
+   For the onset of forward bias we swept Vbc on one Nx = 1 npn13G2 at 1.25 mA of
+   emitter current (a first-stage unit), in ngspice with the kit's hbt_typ, hbt_wcs and
+   hbt_bcs models. At 85 C the base current is least at Vbc = 0.45 V in all three, and
+   the junction injects above it. fT falls from 241 to 202 GHz between 0.45 and 0.55 V
+   (hbt_typ). At -20 C the base current is still falling at 0.6 V. So we take 0.45 V as
+   the bound for every pair at the hot corners.
+
+   The largest Vbc of a track or hold transistor, and of a clock transistor, settled
+   (data_vbc_max_v and clock_vbc_max_v, out folder h3-div):
+
+   ==========  ==================  ==================  ==================
+   Corner      Data pair, -6 dBm   Data pair, 0 dBm    Clock pair, 0 dBm
+   ==========  ==================  ==================  ==================
+   tt          0.333 V             0.355 V             0.177 V
+   slow_cold   0.283 V             0.317 V             0.210 V
+   slow_hot    0.279 V             0.310 V             0.215 V
+   fast_cold   0.382 V             0.389 V             0.151 V
+   fast_hot    0.376 V             0.384 V             0.156 V
+   ==========  ==================  ==================  ==================
+
+   The data pair's margin is least at fast_hot, 0.45 - 0.384 = 66 mV at the strongest
+   tap. The clock pair keeps at least 0.45 - 0.215 = 235 mV. Over the 20 mismatch runs
+   at tt the data pair's Vbc moves from 0.333 V to between 0.322 and 0.350 V
+   (h3-mm), so mismatch takes about 16 mV of the 66. The rows cm_offset and
+   cm_offset_mismatch therefore hold the offset to 50 mV. Measured, it is 0.22 to
+   1.03 mV over the corners (h3-div), 0.43 to 4.55 mV over the mismatch runs
+   (h3-mm). On the drawn divider it is 0.16 to 1.02 mV over the corners
+   (h3-div-ext) and 0.27 to 3.99 mV over the mismatch runs (h3-mm-ext), where the
+   data pair's Vbc is at most 0.362 V at fast_hot. The bench lists cm_offset_mv as
+   printed, because signoff takes a figure so far under its limit for one in the wrong
+   unit.
+
+Rows on the split latches
+   Worst of each divider row over the five corners at 23.8, 25 and 26.2 GHz (-6 dBm,
+   0 dBm for vce_divider_strong). The first cut is the sign-off run of doc/results.
+   The split schematic is out folder h3-div (h3-mm for the mismatch rows, 20 runs at
+   tt), and the drawn divider h3-div-ext. Every row is met.
+
+   ===================  ===================  ===================  ===================
+   Row                  First cut            Split, schematic     Split, drawn
+   ===================  ===================  ===================  ===================
+   sens, tt             4.0001 to 4.0002     3.9999 to 4.0001     4.0001 to 4.0004
+   sens                 4.0000 to 4.0002     3.9999 to 4.0001     3.9998 to 4.0004
+   sens_mismatch        3.9999 to 4.0002     3.9998 to 4.0003     3.9997 to 4.0006
+   output, tt           354.7 mV             348.6 mV             361.4 mV
+   output               287.7 mV, slow_hot   286.4 mV, slow_hot   294.9 mV, slow_hot
+   vmos_divider         0.968 V, fast_hot    1.003 V, fast_hot    0.962 V, fast_hot
+   vce_divider          1.487 V, slow_cold   1.568 V, slow_cold   1.479 V, slow_cold
+   tail_headroom        0.341 V, slow_cold   0.340 V, slow_cold   0.340 V, slow_cold
+   driver_vce           0.709 V, fast_hot    0.696 V, fast_hot    0.689 V, fast_hot
+   driver_vbc           0.165 V, fast_hot    0.175 V, fast_hot    0.186 V, fast_hot
+   vce_divider_strong   1.491 V, slow_cold   1.562 V, slow_cold   1.494 V, slow_cold
+   cm_offset            1.0 mV               1.03 mV, slow_hot    1.02 mV, slow_hot
+   cm_offset_mismatch   4.1 mV               4.55 mV              3.99 mV
+   ===================  ===================  ===================  ===================
+
+   The first cut's cm_offset figures are the architecture's (section The divider and
+   its balance). The drawn divider's mismatch runs are h3-mm-ext. Its latch pairs come
+   back as Nx = 2 devices, so they draw one mismatch sample a pair.
+
+   vce_divider lost most of its margin on the split schematic. The largest Vce is on a
+   first-stage clock unit at 0.10 ns, during the supply ramp, and is 32 mV under the
+   limit at slow_cold. The drawn divider is back at 1.479 V.
+
+Clock pair above its Vbc budget at the strongest tap
+   The voltage budget holds the clock pair's Vbc to 0.2 V at a 0 dBm tap. The first
+   stage's clock pair reaches 0.200 to 0.215 V at slow_cold and slow_hot on the split
+   schematic (h3-div) and 0.200 to 0.208 V at three crossings (h3-cross). The drawn
+   divider is higher, 0.203 to 0.229 V at tt and the slow corners (h3-div-ext) and up to
+   0.247 V at fast_mos_cold (h3-cross-ext). At -6 dBm it stays under 0.13 V. The cause
+   has not been traced and nothing is mended, because no row holds this figure. The
+   hot cases stay at least 0.20 V from the 0.45 V at which the junction injects at 85 C
+   (see the common-mode limit above).
+
+Sensitivity of the drawn divider
+   We stepped the input down in 2 dB steps from -10 dBm, then in 1 dB steps at the
+   edge, at tt and at the worst corners. On the schematic the worst corner is fast_hot,
+   which fails at -18 dBm at all three frequencies, where slow_hot fails at two and the
+   other corners at none (h3-sens-sch, all five corners). The drawn divider is worst at
+   slow_hot, so both are listed. A level counts when the ratio lies within 4 ± 0.001
+   and every higher level divided too. The table gives the lowest such level.
+
+   ===========  ======  ======  =========  =========  =========  =========
+   Input        tt                slow_hot             fast_hot
+   -----------  --------------  --------------------  --------------------
+   frequency    sch.    drawn   sch.       drawn      sch.       drawn
+   ===========  ======  ======  =========  =========  =========  =========
+   23.8 GHz     -18     -45     -17        -24        -16        -32
+   25.0 GHz     -18     -37     -17        -21        -16        -36
+   26.2 GHz     -18     -32     -18        -19        -16        -48
+   ===========  ======  ======  =========  =========  =========  =========
+
+   Levels are in dBm. The schematic runs are out folders h3-sens-sch, h3-sens-sch1,
+   h3-sens-sch2 and h3-sens-bracket (``--schematic --at pin_dbm=...``), the drawn ones
+   h3-sens-ext to h3-sens-ext8. So the extraction costs no sensitivity in the band. It
+   gains 1 to 32 dB, because the wiring moves the divider's free-running frequency into
+   the band. With -50 dBm at 25 GHz the drawn divider's first stage runs free at
+   11.77 GHz at tt, an input frequency of 23.5 GHz, against 30.35 GHz (60.7 GHz) on
+   the schematic at -30 dBm. Over the corners the drawn divider runs free at 19.9
+   (slow_hot), 21.1 (slow_cold), 23.5 (tt), 26.4 (fast_hot) and 27.2 GHz (fast_cold)
+   input frequency (h3-free). Its latch outputs carry 40 to 52 fF of wiring each.
+   From -6 dBm it still divides at 22.3, 28 and 29 GHz at tt, slow_cold and slow_hot
+   (h3-range), the VCO's range with some to spare.
+
+A ratio inside the row's window need not be locked
+   sens and sens_mismatch accept 3.99 to 4.01. Close to its free-running frequency the
+   drawn divider pulls towards the input without locking and can read inside that
+   window, for example 3.9965 at fast_hot, 25 GHz, -38 dBm (h3-sens-ext2) and 3.9903
+   at fast_hot, 26.2 GHz, -56 dBm (h3-sens-ext4). Every run from -6 dBm read within
+   4 ± 0.0006, so the rows are not fooled at their own level, but the sensitivity
+   step-down above uses 4 ± 0.001.
+
+Crossings of the ranges
+   div_sens ran once at each crossing of benches/crossings.toml, at 23.8, 25 and
+   26.2 GHz from -6 dBm and at 23.8 and 26.2 GHz from 0 dBm, with ``signoff sim -j 3
+   benches/crossings.toml div_sens --corner NAMES --samples 0``. Out folder h3-cross
+   holds the split schematic's runs, made before div4 had its layout, and h3-cross-ext
+   the drawn divider's. Every divider row is met at every crossing, and the
+   ratio lies within 3.9998 to 4.0004 throughout. Each cell gives the schematic's
+   figure, then the drawn divider's. Vce is the largest of both input levels.
+
+   ==============  ===========  =============  =============  =============  ===========
+   Crossing        Output (mV)  Vce (V)        Tail Vds (V)   Driver Vce     cm_offset
+                                                              (V)            (mV)
+   ==============  ===========  =============  =============  =============  ===========
+   slow_high_cold  348 / 366    1.566 / 1.477  0.548 / 0.545  0.973 / 0.959  0.66 / 0.52
+   slow_high_hot   340 / 353    1.409 / 1.404  0.706 / 0.704  0.830 / 0.828  1.23 / 1.21
+   fast_low_hot    345 / 351    1.285 / 1.277  0.539 / 0.536  0.825 / 0.820  0.33 / 0.32
+   slow_mos_cold   328 / 333    1.468 / 1.467  0.379 / 0.375  1.033 / 1.021  0.26 / 0.14
+   slow_mos_hot    319 / 324    1.322 / 1.300  0.543 / 0.541  0.883 / 0.878  0.33 / 0.33
+   fast_mos_cold   374 / 394    1.566 / 1.482  0.545 / 0.541  0.911 / 0.896  0.58 / 0.52
+   fast_mos_hot    366 / 380    1.412 / 1.404  0.701 / 0.699  0.770 / 0.766  1.23 / 1.21
+   ==============  ===========  =============  =============  =============  ===========
+
+   The thinnest margin is the schematic's Vce at slow_high_cold and fast_mos_cold,
+   34 mV under 1.6 V, again on a first-stage clock unit during the supply ramp. No
+   crossing needed a mend, so none became a row. At the hot crossings the data pair's
+   Vbc is at most 0.383 V (fast_mos_hot, 0 dBm, schematic), inside the common-mode
+   limit's 0.384 V.
+
+Tune port
+---------
+
+Unless another run is named, the figures below come from
+``signoff sim -j 3 signoff/fleqo.toml BENCH --samples 0`` at the corner given, and the
+crossings from the same command on ``benches/crossings.toml``. The chain ran with the
+extracted div4.
+
+Chain counted below its tune setting
+   The chain ramped vtune from 0 through 1 kohm into 5 pF, so a run set to 1.2 V counted
+   the VCO while its varactors were still rising (design review R11). At tt it gave
+   27.675 GHz and a ratio of 4.0012. The tune source is now at its value from t = 0,
+   behind a stand-in for a 1 MHz loop filter (1 kohm into 330 pF, charged by the
+   operating point) and a 1 nH bond wire. Every VCO bench takes the same stand-in from
+   benches/vco_loads.sp. The chain's post script reads vtune_v at the varactors
+   (xchip.xcore.tune) and prints no ratio when it is more than 10 mV from the setting.
+   It takes the setting from the last ``.param vtune`` of run.sp, which is the one
+   ngspice uses, and stops when SIGNOFF_VTUNE disagrees. At tt and 1.2 V the chain now
+   runs at 28.089 GHz with vtune_v = 1.2001 V. It counts 28.092 GHz in the first half
+   of its window and 28.086 GHz in the second (f_drift_mhz = -5.8), and divides by
+   4.0002. Over the five corners and the seven crossings vtune_v stays within 1 mV of
+   its setting.
+
+   We also ran the chain on the schematic divider with the board's weak 1 kohm and
+   5 pF in place of the stand-in, at tt and fast_cold with the 2.2 pF filter described
+   below. There vtune_v
+   sits 19 and 23 mV high at vtune 0 and no ratio is printed, as design review R19
+   expected.
+
+Tune pin held by nothing on chip
+   The varactors' source and drain draw their common-mode charge from the tune pin,
+   which rang through the bond wire during start-up (design review R12). vco_core now
+   filters the pin itself, with XRtune (rppd, 93 ohm) in series and XCtune (cmim) to gnd
+   at the varactors. The resistor stays under 100 ohm because its thermal noise
+   frequency-modulates the VCO. At 10.6 GHz/V, the steepest KVCO vco_band measures at
+   fast_cold (kvco_ghz_per_v, between 0.3 and 0.6 V), 93 ohm gives KVCO² · 4kTR /
+   (2 fm²) = -100.6 dBc/Hz at 1 MHz. With 2.2 pF the filter has a damping ratio of 2.2
+   and a corner of 780 MHz. With the weak board source above it held the varactors at
+   1.284 V and the cascode's Vce at 1.532 V at fast_cold and 1.2 V, the same as with the
+   loop-filter stand-in. XCtune is now 4.4 pF (damping ratio 3.1, corner 390 MHz), for
+   the solver stops described further down. The corner is still far above a PLL's loop
+   bandwidth, and the noise does not change.
+
+Ripple at twice the VCO frequency
+   Once the VCO runs, the tune node carries a ripple of 5 to 23 mV peak-to-peak with
+   4.4 pF (9 to 45 mV with 2.2 pF), largest at vtune 0. Its spectrum sits at twice the
+   VCO frequency (45.2 GHz at vtune 0 and 56 GHz at 1.2 V, chain at tt with 2.2 pF), so
+   it is the varactors' common-mode current in XCtune and not a moving tune voltage.
+   Averaged over each VCO period (tune_ripple_slow_mv) it stays under 0.4 mV at every
+   corner and crossing, which moves the frequency by less than 4 MHz at 10.6 GHz/V.
+
+   The rows tune_ripple_chain and tune_ripple_band hold the peak-to-peak ripple to
+   40 mV, for these reasons:
+
+   * At vtune 1.2 V the varactors' source and drain junction then sees at most 1.2 V,
+     plus half the ripple, plus the 10 mV that vtune_v may be off, which is 1.23 V and
+     90 mV under the 1.32 V limit.
+   * A ripple r at 2 f0 modulates the frequency by KVCO · r / 2 at a rate of 2 f0. Its
+     first sidebands, at 20 log10(KVCO · r / (8 f0)), fall on the carrier and on the
+     third harmonic, so they distort the waveform and make no spur. For 40 mV at
+     10.6 GHz/V and the lowest f0 of 21.3 GHz they are at -52 dBc.
+   * A slow ripple would move the frequency the PLL sees. The 10 mV check on vtune_v
+     bounds that to 106 MHz at 10.6 GHz/V, and the period average above shows that
+     none is there.
+   * The limit is 1.7 times the largest figure (23.0 mV, chain, fast_cold, vtune 0),
+     and it fails the design with 2.2 pF (44.9 mV at the same point) and without
+     XCtune (78.2 mV, chain, tt, vtune 0).
+
+Solver stops in the core
+   With the first filter (2.0 pF) vco_band stopped at fast_hot and vtune 1.2 V with
+   "timestep too small" in xcore.xq_n at 1.48 ns. At the top of each base swing the
+   core runs deep in saturation. Its internal base-collector voltage reaches 0.81 V at
+   fast_hot, 0.86 V at slow_cold and 0.90 V at fast_cold (vco_band, vtune 1.2 V,
+   4.4 pF), and every stop came as a core or cascode transistor turned off from there.
+   Which run stops is chaotic, so we made the kick's size a parameter in a copy of the
+   project and swept it over 8 to 16 values, mostly at vtune 0.9 and 1.2 V where the
+   swing is largest (0.6 V too in the first sweeps, all five points with trtol):
+
+   ================================================  ===========================
+   Tune node and bench                               fast_hot runs that stopped
+   ================================================  ===========================
+   first-cut bench, 5 pF at the pin, no filter       0 of 24
+   2.2 pF                                            9 of 80
+   2.2 pF, time step held to 0.4 ps                  3 of 48
+   4.4 pF                                            1 of 56
+   4.4 pF, trtol = 10                                2 of 60
+   6.6 pF                                            1 of 24
+   ================================================  ===========================
+
+   No run stopped at slow_mos_hot (48), fast_low_hot (24) or fast_cold (32) with
+   2.2 pF, nor at slow_cold (60) with 4.4 pF and trtol = 10. With the kick the benches
+   carry, self-heating switched off (selft = 0) and itl4 = 100 still stopped at
+   fast_hot. Two core changes did not help either. Doubling the cascode's units (Nx = 8
+   and 2) lowered the external Vbc by 0.04 to 0.1 V but the internal one by at most
+   0.03 V, and cost 0.3 dB of drive at slow_hot. Two Nx = 10 devices a side moved the
+   band down by 11% and raised the swing, and slow_hot did not oscillate at vtune 0.
+
+   This is not mended. With 4.4 pF and the benches' own kick, vco_band stops at
+   slow_cold (vtune 0.9 V, 1.25 ns) and fast_hot (vtune 0.9 V, 1.53 ns), while the chain
+   runs clean at all five corners. The cure must keep the core out of saturation at the
+   fast and cold corners, which the tune port does not set.
+
+Crossings
+   Each crossing ran vco_band, the chain at vtune 0 and 1.2 V, and vco_startup once,
+   with 4.4 pF and the extracted div4. Band, drive, Vce and
+   varactor figures are vco_band's, the ratio and vtune_v the chain's at 0 and 1.2 V.
+   Every figure meets its row.
+
+   ==============  ==============  =======  ========  ========  ========  =============  =====
+   Crossing        Band (GHz)      Drive    Vce max   Varactor  t90 (ns)  Chain ratio    Met
+                                   (dBm)    (V)       max (V)
+   ==============  ==============  =======  ========  ========  ========  =============  =====
+   slow_high_cold  21.78 to 27.25  4.18     1.46      1.217     1.67      4.0000/4.0000  yes
+   slow_high_hot   21.63 to 26.85  3.95     1.45      1.217     1.83      4.0002/4.0002  yes
+   fast_low_hot    23.25 to 28.93  5.97     1.34      1.217     1.34      4.0002/4.0000  yes
+   slow_mos_cold   23.68 to 29.24  5.98     1.46      1.217     1.29      4.0001/4.0003  yes
+   slow_mos_hot    23.56 to 29.09  5.93     1.30      1.217     1.30      4.0001/3.9998  yes
+   fast_mos_cold   21.49 to 27.10  4.35     1.50      1.218     1.71      4.0001/3.9998  yes
+   fast_mos_hot    21.34 to 26.70  3.96     1.48      1.218     1.89      3.9998/3.9999  yes
+   ==============  ==============  =======  ========  ========  ========  =============  =====
+
+   Vce and varactor are the larger of vco_band's and the chain's. The thinnest margins are
+   the band's low edge at slow_mos_cold (0.12 GHz under 23.8 GHz), the band's high edge
+   at fast_mos_hot (0.50 GHz over 26.2 GHz) and Vce at fast_mos_cold (0.10 V under
+   1.6 V). The tune ripple at the crossings is at most 19.3 mV (chain, slow_mos_cold,
+   vtune 0). With 2.2 pF the same runs met every row too, except
+   vco_band at slow_mos_hot, which stopped at vtune 0.9 V as described above.

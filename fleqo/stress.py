@@ -18,7 +18,31 @@ TERMINALS = {
 
 # Kit devices that carry no stress figure here. Any other subcircuit without a
 # definition is an error, so that a device we don't know is never skipped.
-PASSIVE = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim"}
+PASSIVE = {
+    "rppd": ("1", "2", "bn"),
+    "rsil": ("1", "2", "bn"),
+    "rhigh": ("1", "2", "bn"),
+    "cap_cmim": ("plus", "minus"),
+    "cap_rfcmim": ("plus", "minus", "bn"),
+    "ptap1": ("1", "2"),
+    "ntap1": ("1", "2"),
+}
+
+# Ideal elements by their first letter, with the nets they may name. An extracted
+# netlist adds its wire capacitors (and resistors) to the devices.
+IDEAL = {
+    "r": ("+", "-"),
+    "c": ("+", "-"),
+    "l": ("+", "-"),
+    "v": ("+", "-"),
+    "i": ("+", "-"),
+    "b": ("+", "-"),
+    "f": ("+", "-"),
+    "h": ("+", "-"),
+    "e": ("+", "-", "c+", "c-"),
+    "g": ("+", "-", "c+", "c-"),
+    "k": (),
+}
 
 GROUND = "0"
 
@@ -29,6 +53,8 @@ GROUND_NAMES = {"0", "gnd"}
 
 @dataclass(frozen=True)
 class Device:
+    """A kit device (model is its kit name) or an ideal element (model is "")."""
+
     name: str
     model: str
     nets: dict
@@ -43,6 +69,14 @@ class _Subckt:
     name: str
     ports: list
     body: list
+
+
+@dataclass
+class Netlist:
+    """A run's circuit, flat: every element, and each subcircuit instance with its outer nets."""
+
+    elements: list
+    instances: dict
 
 
 def _logical_lines(path, skip_title):
@@ -120,14 +154,28 @@ def _read(path, top, subckts, globals_, skip_title, kit_root, seen):
             globals_.update(words[1:])
         elif card == ".end":
             break
-        elif card.startswith("x"):
+        elif card[0].isalpha():
             (stack[-1].body if stack else top).append(words)
+        elif not card.startswith("."):
+            raise MeasureError(f"{path}: can't read the line {line!r}")
     if stack:
         raise MeasureError(f"{path}: .subckt {stack[-1].name} has no .ends")
     return top
 
 
-def _flatten(cards, prefix, mapping, subckts, globals_, found, depth=0):
+def _ideal(name, words, net):
+    """An ideal element, with the nets that its line names."""
+    terminals = IDEAL[name.rsplit(".", 1)[-1][0]]
+    nodes = words[1:1 + len(terminals)]
+    # Controlled sources given by an expression or a polynomial name only their output nets
+    if len(terminals) == 4 and (len(words) < 6 or any("=" in word or word.startswith("poly") for word in words[3:5])):
+        terminals, nodes = terminals[:2], words[1:3]
+    if len(nodes) != len(terminals) or any("=" in word or "(" in word for word in nodes):
+        raise MeasureError(f"{name} names too few nets")
+    return Device(name, "", dict(zip(terminals, map(net, nodes))))
+
+
+def _flatten(cards, prefix, mapping, subckts, globals_, found, instances, depth=0):
     if depth > 50:
         raise MeasureError("subcircuits nest more than 50 deep, probably recursively")
 
@@ -142,6 +190,11 @@ def _flatten(cards, prefix, mapping, subckts, globals_, found, depth=0):
 
     for words in cards:
         instance = words[0]
+        if instance[0] != "x":
+            if instance[0] not in IDEAL:
+                raise MeasureError(f"{prefix}{instance} is an element that we don't read (only x and {' '.join(IDEAL)})")
+            found.append(_ideal(prefix + instance, words, net))
+            continue
         rest = [word for word in words[1:] if "=" not in word and word != "params:"]
         if len(rest) < 2:
             raise MeasureError(f"instance {prefix}{instance} names no nets or no subcircuit")
@@ -157,22 +210,48 @@ def _flatten(cards, prefix, mapping, subckts, globals_, found, depth=0):
             inner = subckts[model]
             if len(nodes) != len(inner.ports):
                 raise MeasureError(f"{name} gives {len(nodes)} nets to {model}, which has {len(inner.ports)} ports")
-            _flatten(inner.body, name + ".", dict(zip(inner.ports, nodes)), subckts, globals_, found, depth + 1)
-        elif model not in PASSIVE:
+            instances[name] = (model, nodes)
+            _flatten(inner.body, name + ".", dict(zip(inner.ports, nodes)), subckts, globals_, found, instances, depth + 1)
+        elif model in PASSIVE:
+            terminals = PASSIVE[model]
+            if len(nodes) != len(terminals):
+                raise MeasureError(f"{name} ({model}) has {len(nodes)} nets, not {len(terminals)}")
+            found.append(Device(name, model, dict(zip(terminals, nodes))))
+        else:
             raise MeasureError(f"{name} uses {model}, which is neither defined nor a known kit device")
+
+
+def _kit_root():
+    kit = os.environ.get("PDK_ROOT")
+    return Path(kit).resolve() if kit else None
+
+
+def netlist(run_folder):
+    """The run's whole circuit from run.sp and the files it includes, kit models aside."""
+    subckts, globals_ = {}, set()
+    top = _read(Path(run_folder) / "run.sp", [], subckts, globals_, True, _kit_root(), frozenset())
+    found, instances = [], {}
+    _flatten(top, "", {}, subckts, globals_, found, instances)
+    return Netlist(found, instances)
+
+
+def cell(path, name, prefix, nets):
+    """The elements of subcircuit name, defined in path, as an instance named prefix on the outer nets given."""
+    subckts, globals_ = {}, set()
+    _read(Path(path), [], subckts, globals_, False, _kit_root(), frozenset())
+    if name not in subckts:
+        raise MeasureError(f"{path} defines no subcircuit {name}")
+    inner = subckts[name]
+    if len(nets) != len(inner.ports):
+        raise MeasureError(f"{prefix} gives {len(nets)} nets to {name}, which has {len(inner.ports)} ports")
+    found = []
+    _flatten(inner.body, prefix + ".", dict(zip(inner.ports, nets)), subckts, globals_, found, {})
+    return found
 
 
 def devices(run_folder):
     """Every npn13G2 and sg13_lv MOS of the run, with its flat terminal nets."""
-    folder = Path(run_folder)
-    kit = os.environ.get("PDK_ROOT")
-    kit_root = Path(kit).resolve() if kit else None
-    subckts, globals_ = {}, set()
-    top = _read(folder / "run.sp", [], subckts, globals_, True, kit_root, frozenset())
-
-    found = []
-    _flatten(top, "", {}, subckts, globals_, found)
-    return found
+    return [element for element in netlist(run_folder).elements if element.model in TERMINALS]
 
 
 def _voltage(waves, net, cache):

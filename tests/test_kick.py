@@ -31,8 +31,12 @@ def div_sens(folder):
 def test_divider_without_kick_gives_no_ratio(tmp_path):
     copy_project(tmp_path)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
-    if "Ikick" in (tmp_path / "benches" / "div_sens.sp").read_text():
-        pytest.fail("the patch left the kick in place")
+    # The post script refuses a bench with no kick at all, so the patch only takes its current away
+    if "trrandom" in (tmp_path / "benches" / "div_sens.sp").read_text():
+        pytest.fail("the patch left the kick's current in place")
+
+    # The copy holds no built files, and div_sens runs on the drawn divider
+    subprocess.run(["make", "gds"], cwd=tmp_path, check=True, capture_output=True, timeout=300)
 
     # A run that prints no line of its own has failed, which is no answer either way
     printed = div_sens(tmp_path)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from fleqo.stress import devices, worst
+from fleqo.stress import devices, netlist, worst
 from fleqo.waves import MeasureError, Waves, read_raw
 
 FLAT = {
@@ -143,3 +143,29 @@ def test_gnd_is_ground_even_as_a_port(tmp_path):
         "* deck\n.subckt cell in gnd\nXQ1 in in gnd 0 npn13G2\nXQ2 in in sub gnd npn13G2\n.ends\nX1 a c cell\n")
     nets = [device.nets for device in devices(tmp_path)]
     assert nets == [{"c": "a", "b": "a", "e": "0", "bn": "0"}, {"c": "a", "b": "a", "e": "x1.sub", "bn": "0"}]
+
+
+def test_unknown_elements_fail(tmp_path):
+    # A bare Q or M line would escape the stress figures, so it is refused
+    for line in ("Q1 c b 0 npnmodel", "M1 d g 0 0 nmosmodel", "D1 a 0 dmodel"):
+        (tmp_path / "run.sp").write_text(f"* deck\n.subckt cell a c\n{line}\n.ends\nX1 a c cell\n")
+        with pytest.raises(MeasureError, match="element that we don't read"):
+            devices(tmp_path)
+
+
+def test_ideal_elements_are_read(tmp_path):
+    (tmp_path / "run.sp").write_text(
+        "* deck\n.subckt cell a c gnd\nCw0 a gnd 1.5e-15\nRw1 a c 2\nE1 c gnd a gnd 2\nBload c gnd i=v(a)*1m\n.ends\n"
+        "X1 in out 0 cell\nVin in 0 dc 1\nIkick out 0 dc 0 trrandom(2 5p 0 1u 0)\n")
+    found = {element.name: element.nets for element in netlist(tmp_path).elements}
+    assert found == {
+        "x1.cw0": {"+": "in", "-": "0"}, "x1.rw1": {"+": "in", "-": "out"},
+        "x1.e1": {"+": "out", "-": "0", "c+": "in", "c-": "0"}, "x1.bload": {"+": "out", "-": "0"},
+        "vin": {"+": "in", "-": "0"}, "ikick": {"+": "out", "-": "0"}}
+    assert devices(tmp_path) == []
+
+
+def test_passive_terminals_are_counted(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\nXR1 a b rppd w=1u l=1u\n")
+    with pytest.raises(MeasureError, match="has 2 nets, not 3"):
+        netlist(tmp_path)

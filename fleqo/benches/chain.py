@@ -1,8 +1,12 @@
 """Figures of the chain bench."""
 
+import os
+import re
 import sys
 
-from fleqo import counter, stress, swing
+import numpy as np
+
+from fleqo import counter, probes, stress, swing
 from fleqo.benches import emit, emit_where, load, run_folder
 from fleqo.waves import MeasureError
 
@@ -14,20 +18,101 @@ STOP = 6e-9
 SETTLED = 3.5e-9
 MIN_CYCLES = 8
 
+# The varactors' source and drain node inside vco_core
+TUNE_NET = "xchip.xcore.tune"
+TUNE_TOLERANCE = 10e-3
+
+_VTUNE = re.compile(r"(?<![\w.])vtune\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", re.I)
+
+
+def tune_setting(folder):
+    """The tune voltage the run was set to, from the last .param in run.sp.
+
+    ngspice takes the last .param, so that is the setting. signoff also passes
+    it as SIGNOFF_VTUNE, which must agree.
+    """
+    path = folder / "run.sp"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.strip().lower().startswith(".param"):
+            found += _VTUNE.findall(line)
+    if not found:
+        raise MeasureError(f"{path} sets no vtune")
+    try:
+        setting = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{path} sets vtune to {found[-1]}, which is not a number") from None
+
+    told = os.environ.get("SIGNOFF_VTUNE")
+    if told is not None:
+        try:
+            agrees = abs(float(told) - setting) <= 1e-9
+        except ValueError:
+            agrees = False
+        if not agrees:
+            raise MeasureError(f"SIGNOFF_VTUNE is {told} but run.sp sets vtune = {found[-1]}")
+    return setting
+
+
+def tune_figures(t, tune, setting, start, stop):
+    """(mean, peak-to-peak ripple, whether the mean is within TUNE_TOLERANCE of the setting)."""
+    level = swing.mean(t, tune, start, stop)
+    ripple = swing.peak_to_peak(t, tune, start, stop)
+    return level, ripple, abs(level - setting) <= TUNE_TOLERANCE
+
+
+def slow_ripple(t, tune, freq, start, stop, points=200):
+    """Peak-to-peak of the tune voltage averaged over each VCO period.
+
+    The varactors put a ripple at twice the VCO frequency on the tune node. The
+    average over one period removes it and leaves what the frequency follows.
+    """
+    period = 1 / freq
+    if stop - start < 2 * period:
+        raise MeasureError(f"a window of {(stop - start) * 1e9:.3g} ns holds under two VCO periods")
+    times = np.arange(start, stop, period / points)
+    averaged = np.convolve(np.interp(times, t, tune), np.ones(points) / points, mode="valid")
+    return float(averaged.max() - averaged.min())
+
+
+def drift(t, v, start, stop, min_cycles):
+    """Frequencies counted over the first and the second half of the window."""
+    middle = (start + stop) / 2
+    return counter.frequency(t, v, start, middle, min_cycles), counter.frequency(t, v, middle, stop, min_cycles)
+
 
 def main():
     folder = run_folder()
     waves = load("chain.raw", STOP)
     t = waves.time
 
+    # tune voltage at the varactors
+    setting = tune_setting(folder)
+    vtune, ripple, on_setting = tune_figures(t, waves[TUNE_NET], setting, SETTLED, STOP)
+    emit("vtune_v", vtune)
+    emit("tune_ripple_mv", 1e3 * ripple)
+
     # division ratio, VCO tap against the board output
     tap = waves["xchip.tap_p"] - waves["xchip.tap_n"]
     output = waves["out_p"] - waves["out_n"]
     f_vco = counter.frequency(t, tap, SETTLED, STOP, 4 * MIN_CYCLES)
     f_out = counter.frequency(t, output, SETTLED, STOP, MIN_CYCLES)
-    emit("ratio", counter.ratio(f_vco, f_out))
+    if on_setting:
+        emit("ratio", counter.ratio(f_vco, f_out))
+    else:
+        print(f"no ratio: vtune is {vtune:.4f} V at the varactors against a setting of {setting:g} V", file=sys.stderr)
     if f_vco is not None:
         emit("f_vco_ghz", f_vco / 1e9)
+        emit("tune_ripple_slow_mv", 1e3 * slow_ripple(t, waves[TUNE_NET], f_vco, SETTLED, STOP))
+
+    # VCO drift over the window
+    first, second = drift(t, tap, SETTLED, STOP, 2 * MIN_CYCLES)
+    if first is not None and second is not None:
+        emit("f_vco_first_ghz", first / 1e9)
+        emit("f_vco_second_ghz", second / 1e9)
+        emit("f_drift_mhz", (second - first) / 1e6)
 
     # supply power, from the settled window
     current = -waves["i(vcc)"]
@@ -38,6 +123,9 @@ def main():
     sides = {side: swing.peak_to_peak(t, waves[side], SETTLED, STOP) for side in ("out_p", "out_n")}
     emit("swing_mv", 1e3 * swing.worst_min(sides)[1])
     emit("tx_swing_mv", 1e3 * swing.peak_to_peak(t, waves["tx_p"] - waves["tx_n"], SETTLED, STOP))
+
+    # both kicks reach their devices
+    probes.Circuit(folder, "xchip").kicks(2)
 
     # stress from t = 0
     worst = stress.worst(folder, waves)

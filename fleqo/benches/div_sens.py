@@ -2,7 +2,7 @@
 
 import sys
 
-from fleqo import counter, stress, swing
+from fleqo import counter, probes, stress, swing
 from fleqo.benches import emit, emit_where, load, run_folder
 from fleqo.waves import MeasureError
 
@@ -13,7 +13,7 @@ SETTLED = 1e-9
 MIN_CYCLES = 8
 OUTPUT_PERIODS = 4
 
-# Input and output nets of each latch
+# Input and output nets of each latch, as the schematic names them
 LATCHES = {
     "first master": (("xdut.half_n", "xdut.half_p"), ("xdut.xfirst.m_p", "xdut.xfirst.m_n")),
     "first slave": (("xdut.xfirst.m_p", "xdut.xfirst.m_n"), ("xdut.half_p", "xdut.half_n")),
@@ -46,6 +46,12 @@ def main():
     waves = load("div_sens.raw", STOP)
     t = waves.time
 
+    # kick and probes on the nets and devices of this run
+    circuit = probes.Circuit(folder, "xdut", {"div4": probes.schematic("div4.sp")})
+    circuit.kicks(1)
+    for port in ("in_p", "in_n", "out_p", "out_n"):
+        circuit.net(port)
+
     # division ratio
     f_in = counter.frequency(t, waves["in_p"] - waves["in_n"], SETTLED, STOP, MIN_CYCLES)
     f_out = counter.frequency(t, waves["out_p"] - waves["out_n"], SETTLED, STOP, MIN_CYCLES)
@@ -61,7 +67,7 @@ def main():
     start = STOP - OUTPUT_PERIODS * 4 / f_in
     offsets = {}
     for latch, (inputs, outputs) in LATCHES.items():
-        levels = [sum(swing.mean(t, voltage(waves, net), start, STOP) for net in nets) / 2 for nets in (inputs, outputs)]
+        levels = [sum(swing.mean(t, voltage(waves, circuit.net(net)), start, STOP) for net in nets) / 2 for nets in (inputs, outputs)]
         offsets[latch] = abs(levels[1] - levels[0])
     emit("cm_offset_mv", 1e3 * swing.worst_max(offsets)[1])
 
@@ -74,17 +80,23 @@ def main():
         emit(f"{key}_v", value)
         emit_where(f"{key}_v", value, device, time)
 
-    # every NMOS tail (four latches and the driver) and the driver pair, after settling
-    devices = stress.devices(folder)
-    tails = [d for d in devices if d.name.endswith(".xmtail") and d.model == "sg13_lv_nmos"]
-    drivers = [d for d in devices if d.name.startswith("xdut.xdriver.xqdrive")]
+    # every NMOS tail (four latches and the driver), the latch pairs and the driver pair, after settling
+    tails = circuit.devices("xdut.*.xmtail", "sg13_lv_nmos")
+    data = circuit.devices("xdut.*.xqtrack_*", "npn13g2") + circuit.devices("xdut.*.xqhold_*", "npn13g2")
+    clocks = circuit.devices("xdut.*.xqclock_*", "npn13g2")
+    drivers = circuit.devices("xdut.xdriver.xqdrive*", "npn13g2")
     if len(tails) != 5 or len(drivers) != 2:
         raise MeasureError(f"found {len(tails)} NMOS tails and {len(drivers)} driver transistors, not 5 and 2")
 
+    def difference(a, b):
+        return lambda d: voltage(waves, d.nets[a]) - voltage(waves, d.nets[b])
+
     figures = {
-        "tail_vds_min_v": extreme(waves, tails, lambda d: voltage(waves, d.nets["d"]) - voltage(waves, d.nets["s"]), False),
-        "drv_vce_min_v": extreme(waves, drivers, lambda d: voltage(waves, d.nets["c"]) - voltage(waves, d.nets["e"]), False),
-        "drv_vbc_max_v": extreme(waves, drivers, lambda d: voltage(waves, d.nets["b"]) - voltage(waves, d.nets["c"]), True),
+        "tail_vds_min_v": extreme(waves, tails, difference("d", "s"), False),
+        "data_vbc_max_v": extreme(waves, data, difference("b", "c"), True),
+        "clock_vbc_max_v": extreme(waves, clocks, difference("b", "c"), True),
+        "drv_vce_min_v": extreme(waves, drivers, difference("c", "e"), False),
+        "drv_vbc_max_v": extreme(waves, drivers, difference("b", "c"), True),
     }
     for name, (value, device, time) in figures.items():
         emit(name, value)

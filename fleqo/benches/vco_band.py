@@ -4,6 +4,7 @@ import sys
 
 from fleqo import counter, stress, swing
 from fleqo.benches import emit, emit_where, load, run_folder
+from fleqo.benches.chain import TUNE_TOLERANCE, tune_figures
 from fleqo.waves import MeasureError
 
 # Must match the deck's foreach and tran lines
@@ -36,15 +37,32 @@ def main():
     for point in POINTS:
         runs[point] = load(f"vco_band_{point}.raw", STOP)
 
+    # tune voltage at the varactors, over the window
+    tune = {point: tune_figures(waves.time, waves["xcore.tune"], float(point), STOP - WINDOW, STOP) for point, waves in runs.items()}
+    point, offset = swing.worst_max({point: abs(level - float(point)) for point, (level, _, _) in tune.items()})
+    emit("tune_offset_mv", 1e3 * offset)
+    print(f"tune_offset_mv at vtune {point} V")
+    point, ripple = swing.worst_max({point: ripple for point, (_, ripple, _) in tune.items()})
+    emit("tune_ripple_mv", 1e3 * ripple)
+    print(f"tune_ripple_mv at vtune {point} V")
+    off = [point for point, (_, _, on_setting) in tune.items() if not on_setting]
+
     # band and power
     results = {point: measure(waves) for point, waves in runs.items()}
     silent = [point for point, result in results.items() if result is None]
     if silent:
         print(f"no oscillation at vtune {', '.join(silent)} V", file=sys.stderr)
+    elif off:
+        print(f"no band: the varactors are more than {1e3 * TUNE_TOLERANCE:g} mV off vtune {', '.join(off)} V", file=sys.stderr)
     else:
         frequencies = {point: result[0] for point, result in results.items()}
         emit("f_min_ghz", swing.worst_min(frequencies)[1] / 1e9)
         emit("f_max_ghz", swing.worst_max(frequencies)[1] / 1e9)
+        slopes = {f"{low} to {high}": (frequencies[high] - frequencies[low]) / (float(high) - float(low))
+                  for low, high in zip(POINTS, POINTS[1:])}
+        span, slope = swing.worst_max(slopes)
+        emit("kvco_ghz_per_v", slope / 1e9)
+        print(f"kvco_ghz_per_v from vtune {span} V")
         for name, column in (("p_min_dbm", 1), ("p_tap_min_dbm", 2)):
             point, value = swing.worst_min({point: result[column] for point, result in results.items()})
             emit(name, value)
