@@ -314,7 +314,8 @@ These entries come from ``signoff sim -j 3 signoff/fleqo.toml div_sens`` on the 
 latches (every pair two Nx = 1 units a side, no wire estimates), with the out folder
 under build/signoff named in each entry. Schematic runs were made with
 ``--schematic`` or before div4 had its layout. The runs on the drawn divider all used
-one extraction, the one with 877 fF of wiring.
+one extraction, the one with 877 fF of wiring, before the resistors were widened
+(942 fF now, see Divider layout), and all ran with Gear integration.
 
 Kick lost in the drawn chain
    The chain kicked ``xchip.xdiv.xfirst.m_p``. When div4 is extracted, signoff
@@ -601,10 +602,29 @@ Solver stops in the core
    0.03 V, and cost 0.3 dB of drive at slow_hot. Two Nx = 10 devices a side moved the
    band down by 11% and raised the swing, and slow_hot did not oscillate at vtune 0.
 
-   This is not mended. With 4.4 pF and the benches' own kick, vco_band stops at
-   slow_cold (vtune 0.9 V, 1.25 ns) and fast_hot (vtune 0.9 V, 1.53 ns), while the chain
-   runs clean at all five corners. The cure must keep the core out of saturation at the
-   fast and cold corners, which the tune port does not set.
+   With 4.4 pF and the benches' own kick, vco_band then stopped at slow_cold and
+   fast_hot (vtune 0.9 V), while the chain ran clean. In the next whole sign-off run,
+   after the divider's pull-downs were widened (``make results`` on commit 3fa30b3),
+   the stops moved: vco_band stopped at fast_hot (2.41 ns, xcore.xq_p) and the chain
+   at fast_hot, vtune 1.2 V (5.27 ns, the TX cascode), and slow_cold ran. Which run
+   stops follows any change anywhere in the circuit, so it can't be listed run by run.
+
+   The stops come from the integration method rather than the circuit. On a copy of
+   the project with the kick's size as a parameter, vco_band at fast_hot with ten kick
+   sizes (5 to 14 uA) stopped 3 times with Gear, 3 times with Gear of order 2, once
+   with Gear and rshunt = 1e12, and never with trapezoidal integration. A whole
+   ``signoff run`` of both configurations with trapezoidal integration on the same
+   copy then ran every bench at every corner with no stop: 10 chain runs, 5 vco_band
+   runs, 20 vco_balance runs, 2 start-up runs and every div_sens run, the 60 mismatch
+   runs included. Its figures agree with Gear's where both ran (vco_band at fast_hot:
+   f_min 23.247 against 23.237 GHz, drive 7.065 against 7.059 dBm; start-up 1.870 and
+   2.116 ns against 1.87 and 2.12 ns). Both configurations now run with
+   ``method=trap reltol=1e-4``. The crossings above and below were run with Gear
+   before this change.
+
+   The core still runs deep in quasi-saturation at the top of each swing at the fast
+   and cold corners. That costs nothing in the rows, but it matters for phase noise
+   and is left for the phase-noise estimate to weigh.
 
 Crossings
    Each crossing ran vco_band, the chain at vtune 0 and 1.2 V, and vco_startup once,

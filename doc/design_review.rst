@@ -5,8 +5,10 @@ The plan was reviewed once before design work began, and a second set of cases w
 worked from the plan and the specification afterwards. Each finding below names the
 failing case, its severity, the fix taken in the design (or why there is none), the
 test or run that covers it, and whether that run has been made. Figures in the last
-column come from ``make results`` (``signoff run signoff/fleqo.toml``) on commit
-eacca85, on the schematic, whose table is in ``doc/results``.
+column come from ``make results`` (``signoff run`` on ``signoff/fleqo.toml`` and
+``signoff/div4.toml``) on commit c9376dc, whose tables are in ``doc/results``. The
+divider ran there on its extracted layout, the VCO on its schematic. A figure from
+another run names it.
 
 First review
 ------------
@@ -30,8 +32,8 @@ First review
        divider has no npn current source left (followers use rppd pull-downs, tails
        are NMOS), and its bias rails are lifted with the ramp by small caps to vcc.
      - Rows vce_chain and vce_band at every corner, with vce_max_v taken from t = 0 and
-       the device and time printed. Run: worst 1.52 V (chain, fast_cold, vtune 1.2 V, the
-       TX cascode after settling, not during the ramp).
+       the device and time printed. Run: worst 1.54 V (chain, fast_cold, vtune 1.2 V, the
+       TX cascode at 2.1 ns, after settling, not during the ramp).
    * - R2
      - The resistor-fed tail spreads the core current by -20% to +25% over the corners,
        so drive falls near +2 dBm at the slow corners and the varactor peak passes
@@ -40,8 +42,8 @@ First review
      - Drive target of about +5 dBm at tt; Vvar and the varactor coupling set for a
        fast-corner peak near 1.2 V.
      - vco_band prints p_min_dbm, p_tap_min_dbm and i_tail_ma at every corner (rows
-       drive, varactor_band). Run: least drive +2.56 dBm (slow_hot), varactor peak
-       1.20 V (fast_cold).
+       drive, varactor_band). Run: least drive +2.60 dBm (slow_hot), varactor peak
+       1.20 V (fast_cold) in vco_band and 1.28 V in the chain at its true tune end.
    * - R3
      - A model whose varactor capacitance is the small-signal C-V misses the
        transistor frequency at mid tune by 1.3 to 4.5%.
@@ -54,8 +56,8 @@ First review
      - medium
      - Emitter followers level-shift the last latch into the driver pair.
      - div_sens prints drv_vce_min_v and drv_vbc_max_v; rows driver_vce (at least
-       0.6 V) and driver_vbc (at most 0.3 V) of the project's own. Run: 0.71 V and
-       0.17 V at fast_hot.
+       0.6 V) and driver_vbc (at most 0.3 V) of the project's own. Run: 0.68 V and
+       0.19 V at fast_hot.
    * - R5
      - npn current sources under the followers and the driver, with 0.1 to 0.2 V of
        degeneration, see Vce of 1.69 to 1.79 V at fast_hot.
@@ -63,7 +65,7 @@ First review
      - No npn current source remains in the divider: followers use rppd pull-downs
        and the driver's tail is an NMOS.
      - chain at both vtune ends and div_sens at every corner print vce_max_v (rows
-       vce_chain, vce_divider, and vce_divider_strong at a 0 dBm input). Run: 1.52 V
+       vce_chain, vce_divider, and vce_divider_strong at a 0 dBm input). Run: 1.54 V
        in the chain (fast_cold, in the VCO's CB pair), 1.49 V in the divider
        (slow_cold, 0 dBm).
    * - R6
@@ -74,7 +76,8 @@ First review
        input centre tap, so the extra Vbe keeps the tails low while the caps charge.
        Every bench prints vmos_max_v from t = 0.
      - Rows vmos_chain and vmos_divider (at most 1.32 V) of the project's own. Run:
-       worst 1.20 V (chain, fast_cold, on a varactor) and 0.97 V in the divider.
+       worst 1.28 V (chain, fast_cold, vtune 1.2 V, on a varactor) and 0.96 V in the
+       divider.
    * - R7
      - A VCO that never starts passes t90, because the noise floor is its own final
        amplitude, and so does a run that ends while the amplitude still grows.
@@ -88,12 +91,14 @@ First review
        divider row fails.
      - medium
      - Every divider bench injects a seeded trrandom current, sized from .noise, into
-       the first master's output. The counter prints nothing with too few edges.
+       half_p, the first divide-by-two's output. The counter prints nothing with too
+       few edges.
      - Unit test of the counter on a stuck output: pass. div_sens at tt with the kick
        removed (a planted patch in the tests) was expected to fail, but the divider
        still divides by four there, because solver round-off (about 2e-14 V at the
-       first step) breaks the balance. That test is kept as a listed miss. With the
-       kick, ratio is 4.000 at all three frequencies.
+       first step) breaks the balance, on the schematic and on the drawn divider.
+       That test is kept as a listed miss. With the kick, ratio is 4.000 at all three
+       frequencies.
    * - R9
      - The planned Vbe values were 40 to 160 mV low, so with Nx = 1 the NMOS clock tail
        leaves saturation at slow_cold.
@@ -106,9 +111,11 @@ First review
        faults.
      - medium
      - A budget of 120 CPU-minutes for a whole CI run; short benches.
-     - The CI log prints every bench run's time. Run: the whole configuration took
-       8.6 CPU-minutes on the schematic in the ``make results`` run, and CI took 95 s
-       on 8 cores. The faults and the divider's own configuration are not built yet.
+     - The CI log prints every bench run's time. Run: ``signoff/fleqo.toml`` took
+       66 CPU-minutes (10 minutes on 8 cores) with the extracted divider, of which
+       div_sens took 37 (23 to 40 s a run) and the chain 22 (about 130 s a run), and
+       ``signoff/div4.toml`` with its layout fault took about 1 minute. The two circuit
+       faults are not built yet.
 
 Second review
 -------------
@@ -130,7 +137,7 @@ Second review
        was not simulated in that form. Every tail in the divider is an sg13_lv
        NMOS, and the second stage's clock comes through re-biased followers.
      - Rows tail_headroom (every NMOS tail, at least 0.25 V) and vmos_chain (at most
-       1.32 V) of the project's own. Run: 0.34 V at slow_cold and 1.20 V worst.
+       1.32 V) of the project's own. Run: 0.34 V at slow_cold and 1.28 V worst.
    * - S2
      - The driver's off transistor reaches Vce = 1.74 V at slow_cold, because the
        follower level shift lowers the common emitter.
@@ -140,4 +147,122 @@ Second review
        driver pair. Both 50 ohm back-terminations now hang from a shared, bypassed
        28 ohm resistor that drops 0.36 V.
      - Row vce_divider (every npn13G2 in div_sens, at most 1.6 V, every corner). Run:
-       1.49 V worst at slow_cold.
+       1.48 V worst at slow_cold, and 1.49 V from a 0 dBm input.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and its benches were rerun at
+points that CI does not run. Start-up, balance and division at -6 dBm held at
+every point tried. The cases below did not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R11
+     - The chain's tune voltage was still ramping through 1 kohm into 5 pF while the
+       chain was counted, so a run set to vtune = 1.2 V measured a VCO drifting from
+       27.5 to 27.9 GHz, and its stress figures were taken below the tune end.
+     - high
+     - The tune source holds its setting from t = 0, behind a loop-filter stand-in
+       charged by the operating point. The chain prints f_vco_ghz and vtune_v and
+       gives no ratio when vtune_v is more than 10 mV off its setting.
+     - chain at vtune 0 and 1.2 V at every corner. Run: vtune_v within 0.93 mV of its
+       setting in all ten runs, ratio 3.9997 to 4.0003, 28.09 GHz at tt and 1.2 V with -6.6
+       MHz of drift over the count.
+   * - R12
+     - Nothing on chip held the tune pin. Through a 1 nH bond wire the varactors'
+       common-mode charge rang the pin between 0.92 and 1.51 V, and the varactors
+       reached 1.51 to 1.56 V.
+     - high
+     - vco_core filters and damps vtune itself with a series rppd and a cmim to gnd
+       at the varactors. Every VCO bench and the chain feed the pin through the
+       bond wire.
+     - Rows varactor_chain, vce_chain and the tune ripple row of the project's own,
+       at both tune ends and every corner. Run: varactor 1.28 V and Vce 1.54 V worst
+       (fast_cold, vtune 1.2 V), ripple 23.2 mV worst (fast_cold, vtune 0) against a 40 mV
+       limit argued in the design notes.
+   * - R13
+     - div_sens has a fixed window, so below about 16 GHz fewer than 8 output cycles
+       fit and a sensitivity curve would show false failures.
+     - medium
+     - The sensitivity search scales its stop time with the input period.
+     - The search's unit test and the sensitivity curve from 10 GHz. Not built yet
+       (pending, with the model).
+   * - R14
+     - The latch common-mode balance was printed but judged by no row.
+     - medium
+     - Rows of the project's own on cm_offset_mv at every corner and over 20
+       mismatch runs, with the limit argued in the design notes.
+     - Rows cm_offset and cm_offset_mismatch, at most 50 mV. Run: 1.0 mV worst over the
+       corners and 6.0 mV over the 20 mismatch runs, on the extracted divider.
+   * - R15
+     - The crossings of the specification's ranges were never run.
+     - medium
+     - Each block's shortest bench was run once at seven crossing corners, outside CI.
+     - The crossing tables in the design notes. Run: div_sens, vco_band, vco_startup and
+       the chain at vtune 0 and 1.2 V met every row at all seven crossings (runs named in
+       the notes, with Gear integration). No crossing needed a mend.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R16
+     - A common-centroid row needs each Nx = 2 device drawn as two Nx = 1 units, which
+       LVS would read as Nx = 1, m = 2 against the schematic's Nx = 2, with other
+       parasitics and one shared mismatch draw.
+     - high
+     - Every latch pair is two Nx = 1 units a side in the schematic, as drawn, and the
+       divider rows were rerun on that schematic before drawing.
+     - LVS of div4 and the schematic rows. Run: LVS matches 100 devices. On the split
+       schematic every divider row was met at every corner, with vce_divider at 1.568 V
+       (slow_cold) the thinnest (design notes, Rows on the split latches).
+   * - R17
+     - The extracted div4 is flat with renamed inner nets, so a kick or probe named
+       by the schematic's hierarchy may land on a new, unconnected node.
+     - high
+     - The divider's kick sits on half_p, a div4-level net that keeps its name. The
+       post scripts check that every kick node and probe is a net of a device in the
+       netlist simulated, and fail when one is not.
+     - div_sens and chain on the extracted div4, with each kick and probe named in
+       the post log. Run: the post logs show the kick on half_p reaching 6 device terminals
+       and every probed net and device found in the extracted netlist. The old chain kick
+       was shown to land on a stray node (design notes).
+   * - R18
+     - A model tank of C0 + Cv leaves out the varactor's coupling cmim and reads
+       2.6 to 2.8% high at 0.3 V.
+     - high
+     - The model's tank is C0 + Cc·Cv/(Cc + Cv), compared at 0.15, 0.3 and 0.6 V.
+     - model_frequency at every corner. Not run: the model is not built yet.
+   * - R19
+     - A loop-filter stand-in of 1 kohm and 5 pF is pushed 15 to 20 mV off by the
+       varactors' charge, so the 10 mV check of R11 fails at vtune 0.
+     - high
+     - The stand-in has the capacitance of a real loop filter, and vtune_v is read at
+       the varactors inside vco_core.
+     - chain at vtune 0 and 1.2 V at every corner. Run: as R11. The weak 1 kohm and 5 pF
+       stand-in gave vtune_v 19 and 23 mV high at vtune 0 (tt and fast_cold, design notes),
+       as the case expected.
+   * - R20
+     - The tune filter's series resistor frequency-modulates the VCO with its thermal
+       noise (1 kohm alone gives -91 dBc/Hz at 1 MHz), which Leeson's expression
+       does not see.
+     - low
+     - The series rppd is kept near 100 ohm, and the phase-noise estimate is to add
+       the tune path's FM term.
+     - vco_noise with the FM term. Not run: the bench is not built yet.

@@ -14,55 +14,73 @@ synthesizer. The main figure is the divider's input sensitivity, held under mism
 ```
 
 Every block is a hand-written ngspice subcircuit in `circuits/` on the kit's npn13G2,
-sg13_lv MOS, rppd, rsil and cap_cmim devices. The coils are lumped models with a Q of
+sg13_lv MOS, rppd, rsil and cap_cmim devices. The divider is drawn by a klayout.db
+script on the kit's PCells (`layout/div4.py`). The coils are lumped models with a Q of
 15 at 25 GHz. The divider's latches put out the same common mode that they take in,
 so master and slave connect directly with no level shifter.
 
 ## Results
 
-All figures below come from one run, `make results` (`signoff run signoff/fleqo.toml`)
-on commit eacca85, whose full table and every value are in `doc/results/`. Every
-figure is from the schematic, with junction areas and estimated wire loads. Nothing is
-drawn or extracted yet, and the model does not exist yet. The tt column holds the worst
-tt value of the row's runs. The worst-corner column holds the worst value over all five
-corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and where it fell.
+All figures below come from one run, `make results` (`signoff run` on
+`signoff/fleqo.toml` and on `signoff/div4.toml`) on commit c9376dc, whose full tables
+and every value are in `doc/results/`. The divider rows ran on the extracted netlist
+of the drawn div4. The VCO rows ran on the schematic of vco_core and vco_buffer, which
+are not drawn yet, and the chain rows on the schematic VCO with the extracted div4.
+The tt column holds the tt value, or the span of the row's tt runs. The worst-corner
+column holds the worst value over all five corners (tt, slow_cold, slow_hot,
+fast_cold, fast_hot) and where it fell.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| sens: divide-by-four from -6 dBm at 23.8, 25.0 and 26.2 GHz | 3.99 to 4.01 | 4.0002 | 4.0002 (slow_hot, 25 GHz) | schematic |
-| sens_mismatch: the same, 20 mismatch runs | 3.99 to 4.01 | 3.9999 to 4.0002 | tt only | schematic |
-| output: divider swing per side into 50 ohm | at least 250 mV | 354.7 mV | 287.7 mV (slow_hot) | schematic |
-| band_low: lowest VCO frequency | at most 23.8 GHz | 22.49 GHz | 23.33 GHz (fast_cold) | schematic |
-| band_high: highest VCO frequency | at least 26.2 GHz | 28.06 GHz | 26.68 GHz (slow_hot) | schematic |
-| drive: least TX power into 100 ohm differential | at least +2 dBm | +5.18 dBm | +2.56 dBm (slow_hot) | schematic |
-| balance: TX outputs from antiphase, 20 mismatch runs | at most 3 deg | 0.83 deg | tt only | schematic |
+| sens: divide-by-four from -6 dBm at 23.8, 25.0 and 26.2 GHz | 3.99 to 4.01 | 4.0000 to 4.0004 | 3.9998 to 4.0004 | extracted div4 |
+| sens (div4.toml): the same at 25 GHz | 3.99 to 4.01 | 4.0003 | 4.0000 to 4.0003 | extracted div4 |
+| sens_mismatch: the same, 20 mismatch runs | 3.99 to 4.01 | 3.9997 to 4.0005 | tt only | extracted div4 |
+| output: divider swing per side into 50 ohm | at least 250 mV | 368.7 mV | 301.0 mV (slow_hot) | extracted div4 |
+| band_low: lowest VCO frequency | at most 23.8 GHz | 22.51 GHz | 23.34 GHz (fast_cold) | schematic |
+| band_high: highest VCO frequency | at least 26.2 GHz | 28.08 GHz | 26.71 GHz (slow_hot) | schematic |
+| drive: least TX power into 100 ohm differential | at least +2 dBm | +5.18 dBm | +2.60 dBm (slow_hot) | schematic |
+| balance: TX outputs from antiphase, 20 mismatch runs | at most 3 deg | 1.24 deg | tt only | schematic |
 | startup: t90 after a 100 ps supply ramp | at most 3 ns | slow corners only | 2.12 ns (slow_hot) | schematic |
-| chain_typical: whole chain divides by four | 3.99 to 4.01 | 4.0013 | tt only | schematic |
-| chain: whole chain divides by four | 3.99 to 4.01 | 4.0013 | 4.0039 (fast_hot, vtune 1.2 V) | schematic |
-| power: supply power of the whole chain | at most 200 mW | 138.8 mW | tt only | schematic |
-| vce_chain: largest npn13G2 Vce, whole chain | at most 1.6 V | 1.40 V | 1.52 V (fast_cold) | schematic |
-| varactor_chain: largest varactor voltage, whole chain | at most 1.32 V | 1.12 V | 1.20 V (fast_cold) | schematic |
-| vce_band: largest npn13G2 Vce, VCO band bench | at most 1.6 V | 1.31 V | 1.51 V (fast_cold) | schematic |
+| chain_typical: whole chain divides by four | 3.99 to 4.01 | 4.0000 and 4.0003 | tt only | schematic VCO, extracted div4 |
+| chain: whole chain divides by four | 3.99 to 4.01 | 4.0000 and 4.0003 | 3.9997 (slow_hot, vtune 0) | schematic VCO, extracted div4 |
+| power: supply power of the whole chain | at most 200 mW | 138.4 mW | tt only | schematic VCO, extracted div4 |
+| vce_chain: largest npn13G2 Vce, whole chain | at most 1.6 V | 1.40 V | 1.54 V (fast_cold, vtune 1.2 V) | schematic VCO, extracted div4 |
+| varactor_chain: largest varactor voltage, whole chain | at most 1.32 V | 1.22 V | 1.28 V (fast_cold, vtune 1.2 V) | schematic VCO, extracted div4 |
+| vce_band: largest npn13G2 Vce, VCO band bench | at most 1.6 V | 1.32 V | 1.51 V (fast_cold) | schematic |
 | varactor_band: largest varactor voltage, VCO band bench | at most 1.32 V | 1.20 V | 1.20 V (fast_cold) | schematic |
 | model_frequency: model against transistors | at most 1.5% | not measured | not measured | model not built |
 | phase_noise (stretch): Leeson estimate at 1 MHz | at most -95 dBc/Hz | not measured | not measured | estimate not built |
 
-The project's own rows, from the design reviews, hold the lv MOS voltages (at most
-1.32 V), every npn13G2 in the divider (at most 1.6 V, also from a 0 dBm input), the
-divider's NMOS tail headroom (at least 0.25 V) and the output pair's Vce and Vbc. All
-of them are met at every corner in the same run. `doc/design_review.rst` lists them
-with the findings that they cover.
+The project's own rows, from the design reviews, are met at every corner in the same
+run. They hold the lv MOS voltages (at most 1.32 V, worst 1.28 V in the chain and
+0.96 V in the divider), every npn13G2 in the divider (at most 1.6 V, worst 1.48 V,
+and 1.49 V from a 0 dBm input), the divider's NMOS tail headroom (at least 0.25 V,
+worst 0.34 V), the output pair's Vce (at least 0.6 V, worst 0.68 V) and Vbc (at most
+0.3 V, worst 0.19 V), the latch common-mode offset (at most 50 mV, worst 1.0 mV over
+the corners and 6.0 mV over the mismatch runs), and the settled tune ripple at the
+varactors (at most 40 mV, worst 23.2 mV). `doc/design_review.rst` lists them with the
+findings that they cover, and `doc/design_notes.rst` argues their limits.
 
-Other tt figures of the same run: the VCO tunes from 22.49 to 28.06 GHz, the tap
-delivers at least -2.3 dBm to the divider, each core tail carries 8.9 mA while
-oscillating, and each latch's output common mode sits within 0.5 mV of its input
-common mode. By hand (`signoff sim` at tt, 25 GHz, 0.5 dB steps) the divider still
-divides at -19.5 dBm and not at -20 dBm.
+Other tt figures of the same run: the VCO tunes from 22.51 to 28.08 GHz with a KVCO
+of 10.1 GHz/V between 0.3 and 0.6 V, the tap delivers at least -2.4 dBm to the
+divider, and each core tail carries 8.9 mA while oscillating. At vtune 1.2 V the chain
+runs at 28.09 GHz, with the tune voltage at the varactors 0.14 mV from its setting and
+a drift of -6.6 MHz between the two halves of its count. At the five corners the chain
+runs from 21.61 to 23.33 GHz at vtune 0 and from 26.73 to 29.09 GHz at 1.2 V.
 
-Only a line that ends SIGNOFF PASS is signed off. The run above ends SIGNOFF OPEN,
-because the rows and parts on `signoff/pending` are not built yet: the model, the
-sensitivity search and curves, the div4 layout with its extraction, the phase-noise
-estimate, the planted faults and the datasheet.
+The drawn divider is 28,417 um2 with 942 fF of extracted wiring. It is DRC clean,
+matches its schematic in LVS (100 devices), and its planted layout fault (a missing
+cut on the second stage's clock path) fails LVS as it should. By hand (`signoff sim`,
+2 dB then 1 dB steps, before the last resistor change) the drawn divider still
+divides at tt from -37 dBm at 25 GHz, against -18 dBm on the schematic, because its
+wiring moves the divider's free-running frequency into the band. The design notes
+give the step-down at three frequencies and three corners.
+
+![div4 layout](doc/div4_layout.png)
+
+`signoff/fleqo.toml` ends SIGNOFF OPEN, because the model and its row are not built
+yet, and `signoff/div4.toml` ends SIGNOFF PASS. Only a line that ends SIGNOFF PASS is
+signed off.
 
 ## Blocks
 
@@ -72,15 +90,17 @@ estimate, the planted faults and the datasheet.
 | vco_core | `circuits/vco_core.sp` | vtune col_p col_n | 2 x 7.3 mA DC, 8.9 mA oscillating, 1 mA bias |
 | vco_buffer | `circuits/vco_buffer.sp` | col_p col_n tx_p tx_n tap_p tap_n | shares the core's current, 2 x 1.5 mA bleed, 0.5 mA bias |
 | div_input | `circuits/div_input.sp` | in_p in_n ck_p ck_n | 2 x 2.5 mA, 0.5 mA tap |
-| latch | `circuits/latch.sp` | d_p d_n ck_p ck_n q_p q_n bias | 2.5 mA (first stage), 1.5 mA (second) |
+| latch | `circuits/latch.sp` | d_p d_n ck_p ck_n q_p q_n bias | 2.5 mA (first stage), 1.5 mA (second); each pair is two Nx = 1 units a side, drawn p n n p |
 | div2 | `circuits/div2.sp` | ck_p ck_n q_p q_n bias | two latches |
 | out_driver | `circuits/out_driver.sp` | in_p in_n out_p out_n | 13 mA, 2 x 1.5 mA followers, 1 mA reference |
 | div4 | `circuits/div4.sp` | in_p in_n out_p out_n | 33.3 mA in all |
 | fleqo | `circuits/fleqo.sp` | vtune tx_p tx_n out_p out_n | 55.5 mA in all |
 
-The div4 and fleqo currents are measured: 33.3 mA in a single `signoff sim` run of
-div_sens at tt, 25 GHz, and 138.8 mW / 2.5 V from the power row of the run above. The
-other currents are the design values that set the devices' sizes.
+The div4 current is measured, 33.3 mA in a single `signoff sim` run of div_sens on
+the schematic at tt, 25 GHz, before the layout. The fleqo current is 138.4 mW / 2.5 V
+from the power row of the run above. The other currents are the design values that
+set the devices' sizes. vco_core filters its own tune pin (93 ohm rppd in series,
+4.4 pF cmim to gnd at the varactors), so the board needs only its loop filter.
 
 signoff lists vco_core, vco_buffer and div4 as cells. The chain testbench includes
 `circuits/fleqo.sp`.
@@ -95,16 +115,21 @@ circuit and its loads in `benches/vco_loads.sp`.
 
 | Bench | What it holds | What it prints |
 |---|---|---|
-| div_sens | div4 from a 100 ohm sine source at fin and pin_dbm, 50 ohm loads, supply ramp | ratio, swing_mv, cm_offset_mv, vce_max_v, vmos_max_v, tail_vds_min_v, drv_vce_min_v, drv_vbc_max_v |
-| vco_band | vco_core, vco_buffer, div_input on the tap, 100 ohm TX load, vtune 0 to 1.2 V in five steps | f_min_ghz, f_max_ghz, p_min_dbm, p_tap_min_dbm, i_tail_ma, vce_max_v, vvar_max_v |
+| div_sens | div4 from a 100 ohm sine source at fin and pin_dbm, 50 ohm loads, supply ramp | ratio, swing_mv, cm_offset_mv, vce_max_v, vmos_max_v, tail_vds_min_v, drv_vce_min_v, drv_vbc_max_v, data_vbc_max_v, clock_vbc_max_v |
+| vco_band | vco_core, vco_buffer, div_input on the tap, 100 ohm TX load, vtune 0 to 1.2 V in five steps | f_min_ghz, f_max_ghz, kvco_ghz_per_v, p_min_dbm, p_tap_min_dbm, i_tail_ma, tune_ripple_mv, vce_max_v, vvar_max_v |
 | vco_balance | as vco_band at vtune 0.6 V | phase_err_deg |
 | vco_startup | as vco_band at vtune 0 V, from a 100 ps supply ramp | t90_ns |
-| chain | fleqo from a 100 ps supply ramp at vtune | ratio, f_vco_ghz, power_mw, swing_mv, tx_swing_mv, vce_max_v, vvar_max_v, vmos_max_v |
+| chain | fleqo from a 100 ps supply ramp, vtune held at its setting from t = 0 | ratio, f_vco_ghz, f_drift_mhz, vtune_v, tune_ripple_mv, power_mw, swing_mv, tx_swing_mv, vce_max_v, vvar_max_v, vmos_max_v |
+
+Every VCO bench and the chain feed the tune pin from a stand-in for a 1 MHz loop
+filter (1 kohm into 330 pF, charged by the operating point) through a 1 nH bond wire.
 
 A perfectly balanced oscillator never starts in ngspice, so every bench with the VCO
 injects a seeded trrandom current into one base, and every bench with the divider one
-into the first master latch's output. Each is sized from a .noise run at that node, as
-the deck says. Every deck caps its step count with `stop after`, and a post script that
+into half_p, the first divide-by-two's output, a net of div4 that keeps its name in
+the extracted netlist. Each is sized from a .noise run at that node, as the deck says.
+The post scripts look up every kick and probe in the netlist that was simulated and
+fail when one reaches no device. Every deck caps its step count with `stop after`, and a post script that
 finds the run cut short prints no figure.
 
 ## Running it
@@ -117,23 +142,32 @@ off. On a fresh machine either command below installs the Python packages first:
 ```
 make chain    # the whole chain at tt, both ends of vtune: ratio, power and swings
 make test     # the measurement package's tests and the start-up kick case
+make gds      # the drawn divider, build/gds/div4.gds, from layout/div4.py
 ```
+
+`make layout-png` redraws `doc/div4_layout.png`.
 
 `make div_sens CORNER=slow_cold` (likewise vco_band, vco_balance, vco_startup) runs one
 bench at one corner with nominal devices. `make signoff` runs every row at every
-corner, and `make results` does the same and copies its table into `doc/results/`.
-CI (`.ci/run`) installs what it uses, runs `make test` and then `signoff run` on every
-configuration in `signoff/`, and prints the pending list and each bench run's time.
+corner in both configurations, and `make results` does the same and copies their
+tables into `doc/results/`. CI (`.ci/run`) installs what it uses, runs `make test`,
+builds the GDS, runs `signoff run` on every configuration in `signoff/`, and prints the
+pending list and each bench run's time. `benches/crossings.toml` adds the crossings of
+the specification's ranges for runs by hand, outside CI.
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built. One test case
-is a listed miss: `tests/test_kick.py` expects a divider without its start-up kick to
-stay balanced (design review R8), but in ngspice 45 solver round-off starts it, so the
-case is marked as an expected failure.
+`signoff/pending` lists every row and part that is not met or not built: the model and
+its row, the sensitivity search and curves, the phase-noise estimate, the two circuit
+faults and the datasheet. One test case is a listed miss: `tests/test_kick.py` expects
+a divider without its start-up kick to stay balanced (design review R8), but in
+ngspice 45 solver round-off starts it, on the schematic and on the drawn divider, so
+the case is marked as an expected failure. vco_core and vco_buffer are not drawn, and
+the base and TX coils are lumped models (design notes, VCO and buffer).
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
-- `doc/results/`: the table and values of the run quoted above, copied by `make results`.
+- `doc/results/`: the tables and values of the run quoted above, copied by `make results`.
+- `doc/div4_layout.png`: the drawn divider, from `make layout-png`.
