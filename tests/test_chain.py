@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from fleqo.tune import slow_ripple, tune_figures, tune_setting
 from fleqo.benches import chain
 from fleqo.waves import MeasureError, Waves
 from signals import sine, uneven_time
@@ -28,30 +29,30 @@ def run_sp(folder, setting):
 # setting of the run
 def test_setting_is_the_last_param(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VTUNE", raising=False)
-    assert chain.tune_setting(run_sp(tmp_path, "1.2")) == 1.2
-    assert chain.tune_setting(run_sp(tmp_path, "0")) == 0
+    assert tune_setting(run_sp(tmp_path, "1.2")) == 1.2
+    assert tune_setting(run_sp(tmp_path, "0")) == 0
 
 
 def test_setting_agrees_with_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VTUNE", "1.2")
-    assert chain.tune_setting(run_sp(tmp_path, "1.2")) == 1.2
+    assert tune_setting(run_sp(tmp_path, "1.2")) == 1.2
     with pytest.raises(MeasureError):
-        chain.tune_setting(run_sp(tmp_path, "0"))
+        tune_setting(run_sp(tmp_path, "0"))
     monkeypatch.setenv("SIGNOFF_VTUNE", "high")
     with pytest.raises(MeasureError):
-        chain.tune_setting(run_sp(tmp_path, "1.2"))
+        tune_setting(run_sp(tmp_path, "1.2"))
 
 
 def test_setting_missing_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VTUNE", raising=False)
     with pytest.raises(MeasureError):
-        chain.tune_setting(tmp_path)
+        tune_setting(tmp_path)
     (tmp_path / "run.sp").write_text("title\n.param vdd=2.5\n.end\n")
     with pytest.raises(MeasureError):
-        chain.tune_setting(tmp_path)
+        tune_setting(tmp_path)
     run_sp(tmp_path, "{vmid}")
     with pytest.raises(MeasureError):
-        chain.tune_setting(tmp_path)
+        tune_setting(tmp_path)
 
 
 # level and ripple
@@ -59,7 +60,7 @@ def test_ripple_is_peak_to_peak_of_the_window():
     t = uneven_time(6e-9, 60000)
     tune = sine(t, 2 * F_VCO, 0.02, offset=1.2)
     tune[t < 1e-9] += 0.3
-    level, ripple, on_setting = chain.tune_figures(t, tune, 1.2, 3.5e-9, 6e-9)
+    level, ripple, on_setting = tune_figures(t, tune, 1.2, 3.5e-9, 6e-9)
     assert level == pytest.approx(1.2, abs=1e-4)
     assert ripple == pytest.approx(0.04, rel=1e-3)
     assert on_setting
@@ -69,17 +70,17 @@ def test_mean_off_by_more_than_tolerance():
     t = uneven_time(6e-9, 6000)
     for offset, expected in ((0.009, True), (-0.009, True), (0.011, False), (-0.011, False)):
         tune = np.full_like(t, 0.6 + offset)
-        assert chain.tune_figures(t, tune, 0.6, 3.5e-9, 6e-9)[2] is expected
+        assert tune_figures(t, tune, 0.6, 3.5e-9, 6e-9)[2] is expected
 
 
 def test_slow_ripple_drops_twice_the_vco_frequency():
     t = uneven_time(6e-9, 150000)
     fast = sine(t, 2 * F_VCO, 0.02, offset=0.6)
-    assert chain.slow_ripple(t, fast, F_VCO, 3.5e-9, 6e-9) < 1e-4
+    assert slow_ripple(t, fast, F_VCO, 3.5e-9, 6e-9) < 1e-4
     slow = fast + sine(t, 1e9, 0.002)
-    assert chain.slow_ripple(t, slow, F_VCO, 3.5e-9, 6e-9) == pytest.approx(0.004, rel=0.02)
+    assert slow_ripple(t, slow, F_VCO, 3.5e-9, 6e-9) == pytest.approx(0.004, rel=0.02)
     with pytest.raises(MeasureError):
-        chain.slow_ripple(t, slow, F_VCO, 3.5e-9, 3.55e-9)
+        slow_ripple(t, slow, F_VCO, 3.5e-9, 3.55e-9)
 
 
 def test_drift_halves():

@@ -4,7 +4,7 @@ import sys
 
 from fleqo import counter, stress, swing
 from fleqo.benches import emit, emit_where, load, run_folder
-from fleqo.benches.chain import TUNE_TOLERANCE, tune_figures
+from fleqo.tune import TUNE_TOLERANCE, tune_figures
 from fleqo.waves import MeasureError
 
 # Must match the deck's foreach and tran lines
