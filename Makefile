@@ -4,7 +4,7 @@ CONFIG := signoff/fleqo.toml
 CORNER ?= tt
 BENCHES := div_sens vco_band vco_balance vco_startup
 
-.PHONY: all setup chain test signoff results gds layout-png $(BENCHES)
+.PHONY: all setup chain test signoff results gds layout-png output-waveform model sensitivity-curve tuning-curve $(BENCHES)
 
 all: test chain
 
@@ -46,3 +46,45 @@ gds: setup
 # picture of the layout for the docs, committed
 layout-png: gds
 	klayout -zz -r layout/picture.py -rd gds=build/gds/div4.gds -rd png=doc/div4_layout.png
+
+# divider output into its 50 ohm loads, extracted div4 at tt, committed
+output-waveform: setup gds
+	signoff sim $(CONFIG) div_sens --corner tt --samples 0 --out build/waveform
+	python3 -m fleqo.output_waveform build/waveform/spec/div_sens/tt_fin_25000000000.0_pin_dbm_-6
+
+# curves for the docs, through signoff for the kit and the extracted div4
+CURVES := benches/curves.toml
+CURVE_JOBS ?= 3
+SENSITIVITY_CORNERS := tt,slow_hot
+TUNING_CORNERS := tt,slow_hot,fast_cold
+SENSITIVITY_RUN := FLEQO_JOBS=$(CURVE_JOBS) signoff sim -j 1 $(CURVES) sensitivity_curve --corner $(SENSITIVITY_CORNERS) --samples 0 --out build/curves/sensitivity
+TUNING_RUN := signoff sim -j $(CURVE_JOBS) $(CURVES) tuning_curve --corner $(TUNING_CORNERS) --samples 0 --out build/curves/tuning
+
+# divider threshold from 10 to 50 GHz at tt and slow_hot, its worst corner for sensitivity
+sensitivity-curve: setup gds
+	$(SENSITIVITY_RUN)
+	python3 -m fleqo.benches.sensitivity_curve --collect build/curves/sensitivity --corners $(SENSITIVITY_CORNERS) --command "$(SENSITIVITY_RUN)"
+
+# VCO frequency, drive and KVCO over vtune at tt and the corners of the band edges
+tuning-curve: setup
+	$(TUNING_RUN)
+	python3 -m fleqo.benches.tuning_curve --collect build/curves/tuning --corners $(TUNING_CORNERS) --command "$(TUNING_RUN)"
+
+# real-number model in Verilator, with parameters fitted at one corner:
+# make model CORNER=slow_hot, or make model PARAMS=my_params.txt
+MODEL_DIR := build/model
+MODEL_POINTS ?= 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
+PARAMS ?= $(MODEL_DIR)/params_$(CORNER).txt
+
+model: setup $(PARAMS) $(MODEL_DIR)/fleqo_model_sim
+	printf '%s\n' $(MODEL_POINTS) > $(MODEL_DIR)/points.txt
+	$(MODEL_DIR)/fleqo_model_sim +fleqo_params=$(PARAMS) +points=$(MODEL_DIR)/points.txt
+
+$(MODEL_DIR)/fleqo_model_sim: model/fleqo_model.sv model/fleqo_model_tb.sv
+	verilator --binary --timing -Wno-fatal --top-module fleqo_model_tb -Mdir $(MODEL_DIR)/obj -o fleqo_model_sim $^
+	cp $(MODEL_DIR)/obj/fleqo_model_sim $@
+
+# the model bench at one corner: block runs, the fit and its parameter file
+$(MODEL_DIR)/params_%.txt: gds
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out $(MODEL_DIR)/fit_$*
+	cp $(MODEL_DIR)/fit_$*/spec/model/$*/model_params.txt $@

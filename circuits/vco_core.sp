@@ -26,7 +26,7 @@ XRtail_n emit_n gnd gnd rppd w=10u l=2.8u b=0   $ matches XRtail_p
 * swing builds. This RC holds the node and damps the 1 nH bond wire from the
 * board (zeta 3.1). Keep the resistor small, because its thermal noise
 * frequency-modulates the VCO.
-XRtune vtune tune gnd rppd w=10u l=3.3u b=0    $ 93 ohm, -100.6 dBc/Hz at 1 MHz from its noise at 10.6 GHz/V
+XRtune vtune tune gnd rppd w=10u l=3.3u b=0    $ 93 ohm, 3% of the tune path's FM noise in vco_noise
 XCtune tune gnd cap_cmim w=54u l=54u           $ 4.4 pF, corner 390 MHz, twice what damping needs, which halves the ripple and made solver stops rarer
 
 * varactors

@@ -5,12 +5,18 @@ from pathlib import Path
 
 
 def runs(top):
-    """(run folder, seconds) for every folder that holds a deck and its log.
+    """(run folder, seconds) for every folder that holds a deck or a command and its log.
 
-    A run lasts from the deck's writing to the last write of its ngspice log or
-    its post script's log.
+    A deck's run lasts from the deck's writing to the last write of its ngspice
+    log or its post script's log, and a command's from the writing of its
+    command line to the last write of its log.
     """
     found = []
+    for command in sorted(Path(top).rglob("command.log.cmd")):
+        log = command.with_name("command.log")
+        if not log.exists():
+            raise FileNotFoundError(f"{command.parent} has a command and no log")
+        found.append((command.parent, log.stat().st_mtime - command.stat().st_mtime))
     for deck in sorted(Path(top).rglob("run.sp")):
         log = deck.with_name("run.log")
         if not log.exists():

@@ -1,0 +1,487 @@
+Fleqo datasheet
+===============
+
+Fleqo is a 24 GHz local-oscillator source for a radar sensor chip in IHP SG13G2. A
+differential Colpitts VCO, tuned by MOS varactors from one tune pin, drives the
+transmit chain through a common-base cascode. The cascode is split, and a fifth of its
+current goes to a tap that feeds a static divide-by-four. The divider's 6 GHz output
+leaves through a 50 ohm driver for the board's PLL synthesizer, which closes the loop
+through the tune pin.
+
+::
+
+             +-------------------------------------------------------------------+
+             |  fleqo                                                            |
+             |                                                                   |
+    vtune ---+--[93 ohm]--+--> vco_core ===> vco_buffer =========================+===> tx_p, tx_n
+             |            |    Colpitts,     split common-base  ||               |     100 ohm differential
+             |        [4.4 pF] tail R,       cascode            || tap_p, tap_n  |
+             |            |    varactors                        ||               |
+             |           gnd                                    \/               |
+             |            div4: div_input --> div2 --> div2 --> out_driver ======+===> out_p, out_n
+             |                  100 ohm       ECL      ECL      50 ohm           |     50 ohm a side
+             |                                                                   |
+             +-------------------------------------------------------------------+
+                vcc 2.5 V, gnd
+
+The divider (div4) is drawn, and every divider figure below was simulated on its
+extracted layout. The VCO core and its buffer are not drawn yet. Their figures come
+from the schematic, with the coils as lumped models with a Q of 15 at 25 GHz.
+
+Pins
+----
+
+These are the pins of the top subcircuit, fleqo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Type
+     - Description
+   * - vtune
+     - input
+     - Tune voltage from the PLL's loop filter, 0 to 1.2 V. The frequency rises with
+       vtune. On chip the pin passes 93 ohm of rppd into 4.4 pF of cmim at the
+       varactors.
+   * - tx_p, tx_n
+     - output
+     - VCO output to the transmit chain, into 100 ohm differential. These are the
+       collectors of the TX cascode, returned to vcc through an on-chip
+       centre-tapped coil, so they sit at vcc. The load must float between them or
+       be AC-coupled.
+   * - out_p, out_n
+     - output
+     - Divided output, a quarter of the VCO frequency, from a CML pair with 50 ohm
+       back-termination on each side. Each side drives 50 ohm through a DC block.
+   * - vcc
+     - supply
+     - 2.5 V.
+   * - gnd
+     - ground
+     - Ground and substrate.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vcc
+     - 2.375
+     - 2.5
+     - 2.625
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Tune voltage, vtune
+     - 0
+     -
+     - 1.2
+     - V
+   * - TX load, floating across tx_p and tx_n
+     -
+     - 100
+     -
+     - ohm
+   * - Output load on out_p and on out_n, through a DC block
+     -
+     - 50
+     -
+     - ohm
+   * - Input level at the divider, from the tap
+     - -6
+     -
+     -
+     - dBm
+
+Every figure is taken at five corners, which span the supply and temperature ranges
+above together with the kit's process corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Corner
+     - MOS
+     - vcc (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 2.5
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 2.375
+     - -20
+     - wcs
+   * - slow_hot
+     - ss
+     - 2.375
+     - 85
+     - wcs
+   * - fast_cold
+     - ff
+     - 2.625
+     - -20
+     - bcs
+   * - fast_hot
+     - ff
+     - 2.625
+     - 85
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+Min and Max are the least and greatest value over the five corners, with the corner
+in brackets, and Typ is the tt value. Where a row holds several settings (tune points
+or input frequencies), each column gives the span over them. The Limit column names
+the specification's limit, or the project's own where it says so. The runs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Run
+     - What was run
+   * - results
+     - ``make results`` on commit c9376dc: ``signoff run`` on ``signoff/fleqo.toml``
+       and on ``signoff/div4.toml``, whose tables are in ``doc/results``.
+   * - band
+     - ``signoff sim signoff/fleqo.toml vco_band --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+       --samples 0`` on commit be820a2, whose circuits and vco_band bench are those
+       of c9376dc. Its band and drive equal those of results.
+   * - step-down
+     - ``signoff sim`` of div_sens at fixed input levels, 2 dB steps and then 1 dB
+       steps, on an extraction of div4 made before its last resistor change (design
+       notes, Sensitivity of the drawn divider).
+
+VCO and buffer, schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 12 15 14 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - Lowest frequency (vtune 0 V), GHz
+     - 21.65 (slow_hot)
+     - 22.51
+     - 23.34 (fast_cold)
+     - at most 23.8
+     - results
+   * - Highest frequency (vtune 1.2 V), GHz
+     - 26.71 (slow_hot)
+     - 28.08
+     - 29.09 (fast_cold)
+     - at least 26.2
+     - results
+   * - KVCO, steepest of the four tune steps, GHz/V
+     - 8.39 (slow_hot)
+     - 10.14
+     - 11.24 (slow_cold)
+     -
+     - band
+   * - TX power into 100 ohm differential, least over the five tune points, dBm
+     - +2.60 (slow_hot)
+     - +5.18
+     - +7.13 (fast_cold)
+     - at least +2
+     - results
+   * - Tap power into the divider, least over the five tune points, dBm
+     - -5.15 (slow_hot)
+     - -2.41
+     - +0.12 (fast_hot)
+     -
+     - band
+   * - Core tail current per side, oscillating at vtune 0.6 V, mA
+     - 6.81 (slow_hot)
+     - 8.92
+     - 11.51 (fast_cold)
+     -
+     - band
+   * - TX outputs from antiphase, 20 mismatch runs at tt, degrees
+     -
+     - 1.24 (worst run)
+     -
+     - at most 3
+     - results
+   * - Time to 90% of the final amplitude after a 100 ps supply ramp, vtune 0 V, ns
+     - 1.87 (slow_cold)
+     -
+     - 2.12 (slow_hot)
+     - at most 3, slow corners
+     - results
+   * - Largest npn13G2 collector-emitter voltage, V
+     - 1.20 (slow_hot)
+     - 1.32
+     - 1.51 (fast_cold)
+     - at most 1.6
+     - results
+   * - Largest varactor voltage, V
+     - 1.20
+     - 1.20
+     - 1.20
+     - at most 1.32
+     - results
+
+Divider, extracted layout, from a 100 ohm differential sine source at -6 dBm:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 12 15 14 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - Division ratio at 23.8, 25.0 and 26.2 GHz
+     - 3.9998
+     - 4.0000 to 4.0004
+     - 4.0004
+     - 3.99 to 4.01
+     - results
+   * - Division ratio, 20 mismatch runs at tt
+     - 3.9997
+     -
+     - 4.0005
+     - 3.99 to 4.01
+     - results
+   * - Output swing per side into 50 ohm, mVpp
+     - 301.0 (slow_hot)
+     - 368.7 to 373.1
+     - 441.0 (fast_cold)
+     - at least 250
+     - results
+   * - Latch output common mode from its input's, mV
+     -
+     - 0.43
+     - 1.0 (slow_hot), 6.0 over 20 mismatch runs
+     - at most 50 (project)
+     - results
+   * - Largest npn13G2 collector-emitter voltage, V
+     - 1.24
+     - 1.37
+     - 1.48 (slow_cold), 1.49 from 0 dBm
+     - at most 1.6
+     - results
+   * - Least NMOS tail drain-source voltage, V
+     - 0.34 (slow_cold)
+     - 0.53
+     -
+     - at least 0.25 (project)
+     - results
+
+Whole chain, schematic VCO driving the extracted divider from a 100 ps supply ramp, at
+vtune 0 and 1.2 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 12 15 14 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - Division ratio
+     - 3.9997 (slow_hot)
+     - 4.0000 and 4.0003
+     - 4.0003
+     - 3.99 to 4.01
+     - results
+   * - VCO frequency at vtune 0 V, GHz
+     - 21.61
+     -
+     - 23.33
+     -
+     - results
+   * - VCO frequency at vtune 1.2 V, GHz
+     - 26.73
+     - 28.09
+     - 29.09
+     -
+     - results
+   * - Supply power, mW
+     -
+     - 136.5 and 138.4
+     -
+     - at most 200, tt
+     - results
+   * - Largest npn13G2 collector-emitter voltage, V
+     - 1.30 (slow_hot)
+     - 1.40 and 1.36
+     - 1.54 (fast_cold)
+     - at most 1.6
+     - results
+   * - Largest varactor voltage, V
+     - 0.80 (slow_hot)
+     - 0.88 and 1.22
+     - 1.28 (fast_cold)
+     - at most 1.32
+     - results
+   * - Settled ripple at the varactors, peak to peak, mV
+     - 5.0 (slow_hot)
+     - 19.5 and 6.7
+     - 23.2 (fast_cold)
+     - at most 40 (project)
+     - results
+
+The output frequency is a quarter of the VCO frequency, so 5.40 to 7.27 GHz over the
+corners and the tune range. At 138.4 mW the chain draws 55.4 mA from 2.5 V.
+
+Power budget
+------------
+
+Each interface's need is set against the worst figure measured for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 22 12 22
+
+   * - Interface
+     - Needed
+     - Measured, worst
+     - Margin
+     - Source and run
+   * - Supply
+     - at most 200 mW at tt
+     - 138.4 mW (tt, vtune 1.2 V)
+     - 61.6 mW
+     - schematic VCO, extracted div4, results
+   * - VCO to the transmit chain, 100 ohm differential
+     - at least +2 dBm
+     - +2.60 dBm (slow_hot)
+     - 0.60 dB
+     - schematic, results
+   * - Tap to divider, against the specified input level
+     - at least -6 dBm
+     - -5.15 dBm (slow_hot)
+     - 0.85 dB
+     - schematic, band
+   * - Tap to divider, against the divider's threshold
+     - -19 dBm (slow_hot, 26.2 GHz)
+     - -5.15 dBm (slow_hot)
+     - 13.9 dB
+     - extracted div4 (step-down), schematic VCO (band)
+   * - Divider to the board, 50 ohm a side
+     - at least 250 mVpp a side
+     - 301.0 mVpp (slow_hot)
+     - 51 mV (1.6 dB)
+     - extracted, results
+   * - Tune pin, settled ripple at the varactors
+     - at most 40 mV peak to peak (project)
+     - 23.2 mV (chain, fast_cold, vtune 0 V)
+     - 16.8 mV
+     - schematic VCO, extracted div4, results
+
+The divider's threshold is the lowest input level from which it still divides, with
+the ratio within 4 ± 0.001, in the step-down run. At tt it divides from -45, -37 and
+-32 dBm at 23.8, 25.0 and 26.2 GHz, at slow_hot from -24, -21 and -19 dBm, and at
+fast_hot from -32, -36 and -48 dBm. The step-down tests the ratio alone. Near its
+free-running frequency the drawn divider can pull towards the input without locking
+and still read close to 4, so these levels are not yet proven locked.
+
+Tune pin
+--------
+
+The tune pin takes 0 to 1.2 V. Inside vco_core it passes 93 ohm of rppd into 4.4 pF of
+cmim at the varactors, which hold the varactors' source and drain and damp the 1 nH
+bond wire (damping ratio 3.1, corner 390 MHz). The corner is far above any PLL loop
+bandwidth, so the board needs only its own loop filter. The varactor channels add 80
+to 360 fF each over the tune range by their design values, so the loop filter sees
+about 4.6 to 5.1 pF behind 93 ohm. The series resistor is kept under 100 ohm because
+its thermal noise frequency-modulates the VCO.
+
+Every VCO testbench and the chain feed the pin through a 1 nH bond wire from a
+stand-in for a 1 MHz loop filter (1 kohm into 330 pF, charged by the operating point),
+so the pin holds its setting from power-up. With that source the tune voltage at the
+varactors sits 0.14 mV from its setting in the chain at tt and 1.2 V (results).
+
+Once the VCO runs, the tune node carries a ripple at twice the VCO frequency, which is
+the varactors' common-mode current in the 4.4 pF. It is 5.0 to 23.2 mV peak to peak
+over the corners, largest at vtune 0 V (results). It distorts the carrier rather than
+making a spur, and averaged over each VCO period it is under 0.4 mV (design notes, Tune
+port). The board must not add a slow ripple of its own, because any voltage on vtune
+moves the frequency by KVCO, up to 11.2 MHz for each millivolt (11.24 GHz/V at
+slow_cold, band).
+
+Plots
+-----
+
+.. figure:: tuning_curve.png
+
+   VCO frequency, TX drive and KVCO against vtune, from ``make tuning-curve`` on the
+   schematic VCO.
+
+.. figure:: sensitivity_curve.png
+
+   Divider threshold against input frequency, from ``make sensitivity-curve`` on the
+   extracted div4.
+
+.. figure:: output_waveform.png
+
+   Voltage across each 50 ohm load at tt, 25 GHz in, -6 dBm, from ``make
+   output-waveform`` (``signoff sim`` of div_sens on the extracted div4). Each load
+   returns to its pin's operating-point level, as through a settled DC block.
+
+.. figure:: div4_layout.png
+
+   The drawn div4, from ``make layout-png``. The signal runs from in_p and in_n on the
+   left to out_p and out_n on the right.
+
+The drawn divider is 28,417 um2 with 942 fF of extracted wiring. It is DRC clean and
+matches its schematic in LVS with 100 devices (results).
+
+Model
+-----
+
+A real-number SystemVerilog model, ``model/fleqo_model.sv``, stands in for the
+transistors in a system testbench, for records too long for ngspice such as a PLL's
+acquisition. It holds the VCO's frequency and amplitude against vtune and the
+divider's input threshold, and its divider divides when the tap's level is above
+that threshold. The frequency comes from the tank's resonance, with the varactor
+capacitance averaged over its RF swing rather than its small-signal value. The
+parameters are fitted to block simulations of the transistors at the same
+corner. The model bench then compares the model's frequency with the transistor VCO
+at three tune points that the fit did not use, against the specification's limit of
+1.5%. ``make model`` runs the model in Verilator.
+
+Phase noise
+-----------
+
+Phase noise is an estimate. ngspice has no periodic noise analysis and its devices
+are silent in a transient, so the vco_noise testbench runs .noise on the tank and the
+tail, and Leeson's expression turns the tank's loss and that noise into phase noise
+at 1 MHz from 25 GHz. The tune path adds its own FM term, KVCO² · 4kTR / (2 fm²),
+from the 93 ohm in series with the tune pin. The specification's stretch goal of
+-95 dBc/Hz at 1 MHz is printed against the estimate and gates nothing.
+
+Limitations
+-----------
+
+The VCO and buffer figures hold for the schematic only. The coils are lumped models,
+the TX coil's coupling of 0.7 is an estimate for a symmetric centre-tapped spiral, and
+the base coil must be drawn as two spirals. At the fast and cold corners the VCO core
+runs into quasi-saturation at the top of each swing, which costs nothing in the rows
+above but matters for phase noise.

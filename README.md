@@ -143,6 +143,8 @@ off. On a fresh machine either command below installs the Python packages first:
 make chain    # the whole chain at tt, both ends of vtune: ratio, power and swings
 make test     # the measurement package's tests and the start-up kick case
 make gds      # the drawn divider, build/gds/div4.gds, from layout/div4.py
+make sensitivity-curve  # divider threshold, 10 to 50 GHz, tt and slow_hot, extracted div4: doc/sensitivity_curve.csv and .png
+make tuning-curve       # VCO frequency, drive and KVCO over vtune at tt, slow_hot and fast_cold: doc/tuning_curve.csv and .png
 ```
 
 `make layout-png` redraws `doc/div4_layout.png`.
