@@ -158,16 +158,16 @@ the specification's limit, or the project's own where it says so. The runs are:
    * - Run
      - What was run
    * - results
-     - ``make results`` on commit c9376dc: ``signoff run`` on ``signoff/fleqo.toml``
-       and on ``signoff/div4.toml``, whose tables are in ``doc/results``.
-   * - band
-     - ``signoff sim signoff/fleqo.toml vco_band --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
-       --samples 0`` on commit be820a2, whose circuits and vco_band bench are those
-       of c9376dc. Its band and drive equal those of results.
-   * - step-down
-     - ``signoff sim`` of div_sens at fixed input levels, 2 dB steps and then 1 dB
-       steps, on an extraction of div4 made before its last resistor change (design
-       notes, Sensitivity of the drawn divider).
+     - ``make results`` on commit 04cf98e: ``signoff run`` on ``signoff/fleqo.toml``
+       and on ``signoff/div4.toml``, whose tables are in ``doc/results``. Figures that
+       a bench prints beside its rows (KVCO, tap power, tail current) are from the
+       same runs' logs.
+   * - tuning
+     - ``make tuning-curve``: the schematic VCO from 0 to 1.2 V in 0.05 V steps at tt,
+       slow_hot and fast_cold (``doc/tuning_curve.csv``).
+   * - sensitivity
+     - ``make sensitivity-curve``: the bisection search on the extracted div4 from
+       10 to 50 GHz at tt and slow_hot (``doc/sensitivity_curve.csv``).
 
 VCO and buffer, schematic:
 
@@ -193,30 +193,30 @@ VCO and buffer, schematic:
      - 29.09 (fast_cold)
      - at least 26.2
      - results
-   * - KVCO, steepest of the four tune steps, GHz/V
-     - 8.39 (slow_hot)
-     - 10.14
-     - 11.24 (slow_cold)
+   * - KVCO, steepest over 0.05 V steps, GHz/V
+     - 13.9 (fast_cold)
+     - 14.7
+     - 15.7 (slow_hot)
      -
-     - band
+     - tuning
    * - TX power into 100 ohm differential, least over the five tune points, dBm
-     - +2.60 (slow_hot)
+     - +2.60 (slow_hot), +2.55 over 25 tune points
      - +5.18
      - +7.13 (fast_cold)
      - at least +2
-     - results
+     - results, tuning
    * - Tap power into the divider, least over the five tune points, dBm
      - -5.15 (slow_hot)
      - -2.41
      - +0.12 (fast_hot)
      -
-     - band
+     - results
    * - Core tail current per side, oscillating at vtune 0.6 V, mA
      - 6.81 (slow_hot)
      - 8.92
      - 11.51 (fast_cold)
      -
-     - band
+     - results
    * - TX outputs from antiphase, 20 mismatch runs at tt, degrees
      -
      - 1.24 (worst run)
@@ -378,12 +378,12 @@ Each interface's need is set against the worst figure measured for it.
      - at least -6 dBm
      - -5.15 dBm (slow_hot)
      - 0.85 dB
-     - schematic, band
-   * - Tap to divider, against the divider's threshold
+     - schematic, results
+   * - Tap to divider, against the divider's threshold in the band
      - -19 dBm (slow_hot, 26.2 GHz)
      - -5.15 dBm (slow_hot)
      - 13.9 dB
-     - extracted div4 (step-down), schematic VCO (band)
+     - extracted div4 (sensitivity), schematic VCO (results)
    * - Divider to the board, 50 ohm a side
      - at least 250 mVpp a side
      - 301.0 mVpp (slow_hot)
@@ -395,12 +395,13 @@ Each interface's need is set against the worst figure measured for it.
      - 16.8 mV
      - schematic VCO, extracted div4, results
 
-The divider's threshold is the lowest input level from which it still divides, with
-the ratio within 4 ± 0.001, in the step-down run. At tt it divides from -45, -37 and
--32 dBm at 23.8, 25.0 and 26.2 GHz, at slow_hot from -24, -21 and -19 dBm, and at
-fast_hot from -32, -36 and -48 dBm. The step-down tests the ratio alone. Near its
-free-running frequency the drawn divider can pull towards the input without locking
-and still read close to 4, so these levels are not yet proven locked.
+The divider's threshold is the lowest input level from which it divides by four and
+stays locked to its input, found by bisection to 1 dB. At tt it divides from -48, -37
+and -32 dBm at 23.8, 25.0 and 26.2 GHz, and at slow_hot from -24, -21 and -19 dBm
+(sensitivity). At 25 GHz the model bench finds -37, -28, -21, -38 and -37 dBm at tt,
+slow_cold, slow_hot, fast_cold and fast_hot (results). The tap's worst corner and the
+divider's are the same, slow_hot, where the tap keeps 13.9 dB over the threshold but
+only 0.85 dB over the specified -6 dBm.
 
 Tune pin
 --------
@@ -423,8 +424,8 @@ the varactors' common-mode current in the 4.4 pF. It is 5.0 to 23.2 mV peak to p
 over the corners, largest at vtune 0 V (results). It distorts the carrier rather than
 making a spur, and averaged over each VCO period it is under 0.4 mV (design notes, Tune
 port). The board must not add a slow ripple of its own, because any voltage on vtune
-moves the frequency by KVCO, up to 11.2 MHz for each millivolt (11.24 GHz/V at
-slow_cold, band).
+moves the frequency by KVCO, up to 15.7 MHz for each millivolt (15.7 GHz/V at
+slow_hot and 0.3 V, tuning).
 
 Plots
 -----
@@ -458,24 +459,114 @@ Model
 
 A real-number SystemVerilog model, ``model/fleqo_model.sv``, stands in for the
 transistors in a system testbench, for records too long for ngspice such as a PLL's
-acquisition. It holds the VCO's frequency and amplitude against vtune and the
-divider's input threshold, and its divider divides when the tap's level is above
-that threshold. The frequency comes from the tank's resonance, with the varactor
-capacitance averaged over its RF swing rather than its small-signal value. The
-parameters are fitted to block simulations of the transistors at the same
-corner. The model bench then compares the model's frequency with the transistor VCO
-at three tune points that the fit did not use, against the specification's limit of
-1.5%. ``make model`` runs the model in Verilator.
+acquisition. It gives the VCO's frequency, its TX amplitude and the tap's power
+against vtune, and a divide-by-four that counts only while the tap's power is at or
+above the divider's threshold. The frequency is the tank equation
+f = 1/(2π·sqrt(L·(C0 + Cc·Cv/(Cc + Cv)))), where Cc is the coupling capacitor in series
+with each varactor and Cv the varactor's C-V averaged over its RF swing. The
+amplitudes are straight lines between vtune 0 and 1.2 V, and the threshold is held
+flat at its 25 GHz value.
+
+Every parameter comes from the model bench, which simulates the VCO, the varactor and
+the extracted divider at one corner and fits L and C0 from the runs at vtune 0 and
+1.2 V alone. An integrator runs ``make model CORNER=tt`` (any of the five corners),
+which runs the model bench through signoff, writes ``build/model/params_tt.txt``,
+builds the model with Verilator and prints its frequency, amplitude and division
+from 0 to 1.2 V. In a testbench the model reads its parameter file from the plusarg
+``+fleqo_params=FILE`` and stops when a parameter is missing.
+
+.. list-table:: Model against the transistor VCO at tune points the fit does not use (results)
+   :header-rows: 1
+
+   * - Corner
+     - 0.15 V
+     - 0.3 V
+     - 0.6 V
+     - TX amplitude, worst
+   * - tt
+     - +0.24%
+     - -0.26%
+     - +0.97%
+     - 3.9%
+   * - slow_cold
+     - -0.02%
+     - +1.04%
+     - -0.11%
+     - 5.2%
+   * - slow_hot
+     - +0.27%
+     - +0.45%
+     - +0.05%
+     - 4.3%
+   * - fast_cold
+     - +0.18%
+     - -1.13%
+     - +0.22%
+     - 2.6%
+   * - fast_hot
+     - +0.14%
+     - -0.30%
+     - -0.46%
+     - 3.4%
+
+The specification's limit on the frequency is 1.5%, and the worst is 1.13% at
+fast_cold and 0.3 V, in the steepest part of the tuning curve.
 
 Phase noise
 -----------
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices
-are silent in a transient, so the vco_noise testbench runs .noise on the tank and the
-tail, and Leeson's expression turns the tank's loss and that noise into phase noise
-at 1 MHz from 25 GHz. The tune path adds its own FM term, KVCO² · 4kTR / (2 fm²),
-from the 93 ohm in series with the tune pin. The specification's stretch goal of
--95 dBc/Hz at 1 MHz is printed against the estimate and gates nothing.
+are silent in a transient, so the vco_noise testbench takes Q and the noise factor
+from .ac and .noise of the tank at its operating point near 25 GHz, the carrier from
+a transient, and Leeson's expression for the tank's own term. It adds the FM term
+KVCO²·S_v/(2 fm²), where S_v is the noise on the varactors' control voltage from one
+.noise at 1 MHz. Every resistor on that voltage counts, the 93 ohm in series with the
+tune pin, the two 1 kohm gate resistors and the varactor gate bias divider.
+
+.. list-table:: Phase-noise estimate at 1 MHz from 25 GHz, schematic VCO (results)
+   :header-rows: 1
+
+   * - Corner
+     - Estimate
+     - Leeson term
+     - FM term
+     - KVCO at 25 GHz
+     - Loaded Q
+   * - tt
+     - -83.1 dBc/Hz
+     - -99.2 dBc/Hz
+     - -83.3 dBc/Hz
+     - 14.7 GHz/V
+     - 12.2
+   * - slow_cold
+     - -83.1 dBc/Hz
+     - -97.8 dBc/Hz
+     - -83.3 dBc/Hz
+     - 15.2 GHz/V
+     - 11.2
+   * - slow_hot
+     - -84.5 dBc/Hz
+     - -96.4 dBc/Hz
+     - -84.8 dBc/Hz
+     - 10.7 GHz/V
+     - 11.2
+   * - fast_cold
+     - -85.0 dBc/Hz
+     - -104.6 dBc/Hz
+     - -85.1 dBc/Hz
+     - 13.6 GHz/V
+     - 12.9
+   * - fast_hot
+     - -84.3 dBc/Hz
+     - -102.6 dBc/Hz
+     - -84.4 dBc/Hz
+     - 12.4 GHz/V
+     - 13.0
+
+The estimate misses the specification's stretch goal of -95 dBc/Hz by 10 to 12 dB,
+and the FM term sets it. The varactor gate bias divider makes 78% of the FM noise, the
+gate resistors 18% and the series tune resistor 3%. The stretch goal gates nothing.
+The design notes (Phase-noise estimate) give what would meet it.
 
 Limitations
 -----------

@@ -539,9 +539,11 @@ Tune pin held by nothing on chip
    which rang through the bond wire during start-up (design review R12). vco_core now
    filters the pin itself, with XRtune (rppd, 93 ohm) in series and XCtune (cmim) to gnd
    at the varactors. The resistor stays under 100 ohm because its thermal noise
-   frequency-modulates the VCO. At 10.6 GHz/V, the steepest KVCO vco_band measures at
-   fast_cold (kvco_ghz_per_v, between 0.3 and 0.6 V), 93 ohm gives KVCO² · 4kTR /
-   (2 fm²) = -100.6 dBc/Hz at 1 MHz. With 2.2 pF the filter has a damping ratio of 2.2
+   frequency-modulates the VCO. The tuning curve (``make tuning-curve``, 0.05 V steps)
+   gives a local KVCO of up to 15.7 GHz/V (slow_hot, 0.3 V), steeper than the chords of
+   vco_band's five points. At the 14.7 GHz/V of 25 GHz at tt, 93 ohm alone gives
+   KVCO² · 4kTR / (2 fm²) = -97.9 dBc/Hz at 1 MHz (vco_noise), and the rest of the tune
+   path adds far more (Phase-noise estimate, below). With 2.2 pF the filter has a damping ratio of 2.2
    and a corner of 780 MHz. With the weak board source above it held the varactors at
    1.284 V and the cascode's Vce at 1.532 V at fast_cold and 1.2 V, the same as with the
    loop-filter stand-in. XCtune is now 4.4 pF (damping ratio 3.1, corner 390 MHz), for
@@ -554,7 +556,7 @@ Ripple at twice the VCO frequency
    VCO frequency (45.2 GHz at vtune 0 and 56 GHz at 1.2 V, chain at tt with 2.2 pF), so
    it is the varactors' common-mode current in XCtune and not a moving tune voltage.
    Averaged over each VCO period (tune_ripple_slow_mv) it stays under 0.4 mV at every
-   corner and crossing, which moves the frequency by less than 4 MHz at 10.6 GHz/V.
+   corner and crossing, which moves the frequency by less than 7 MHz at 15.7 GHz/V.
 
    The rows tune_ripple_chain and tune_ripple_band hold the peak-to-peak ripple to
    40 mV, for these reasons:
@@ -565,9 +567,9 @@ Ripple at twice the VCO frequency
    * A ripple r at 2 f0 modulates the frequency by KVCO · r / 2 at a rate of 2 f0. Its
      first sidebands, at 20 log10(KVCO · r / (8 f0)), fall on the carrier and on the
      third harmonic, so they distort the waveform and make no spur. For 40 mV at
-     10.6 GHz/V and the lowest f0 of 21.3 GHz they are at -52 dBc.
+     15.7 GHz/V and the lowest f0 of 21.3 GHz they are at -49 dBc.
    * A slow ripple would move the frequency the PLL sees. The 10 mV check on vtune_v
-     bounds that to 106 MHz at 10.6 GHz/V, and the period average above shows that
+     bounds that to 157 MHz at 15.7 GHz/V, and the period average above shows that
      none is there.
    * The limit is 1.7 times the largest figure (23.0 mV, chain, fast_cold, vtune 0),
      and it fails the design with 2.2 pF (44.9 mV at the same point) and without
@@ -651,3 +653,275 @@ Crossings
    1.6 V). The tune ripple at the crossings is at most 19.3 mV (chain, slow_mos_cold,
    vtune 0). With 2.2 pF the same runs met every row too, except
    vco_band at slow_mos_hot, which stopped at vtune 0.9 V as described above.
+
+Sensitivity search and curves
+-----------------------------
+
+The sensitivity search (fleqo/sensitivity.py) finds the lowest input level from which
+div4 divides by four and is locked to its input. It runs the div_sens circuit itself,
+taken from benches/div_sens.sp less its title, its control block and its cell include,
+with signoff's header and netlist, one ngspice run a level. It tries the top level
+(0 dBm) first, and a divider that fails there is recorded as a failure with no
+threshold. Six bisection steps from -64 to 0 dBm then give a 1 dB grid, so a search
+takes 7 runs. The stop time is 1 ns of settling plus 13 output periods, which is
+6.2 ns at 10 GHz, 3.08 ns at 25 GHz and 2.04 ns at 50 GHz, and the step cap scales
+with it (design review R13).
+
+Ratio alone passed an unlocked divider
+   The drawn divider runs free close to the band, and a divider pulled by its input
+   without locking can read 3.99 to 4.01 (3.9903 at fast_hot, 26.2 GHz, -56 dBm, in the
+   step-down of the drawn divider). So a level counts only when, over 12 output cycles,
+   the ratio is within 4 ± 0.01, every output cycle is 4 ± 0.5 input cycles, and the
+   output's phase against the input's quarter rate drifts by at most 2 degrees (the rise
+   of a straight line fitted over the window) and jitters by at most 10 degrees peak to
+   peak about it. An unlocked output drifts 90 · abs(4 - r) degrees a cycle, so the window
+   catches any abs(4 - r) above 0.002 (3.9903 drifts 9.6 degrees).
+
+Peak-to-peak phase rejected locked runs
+   The first lock test held the peak-to-peak phase to 2 degrees. Six 60-cycle runs
+   that are locked (slow_hot 20 GHz at -34, -36 and -48 dBm, tt 23.8 GHz at -47 dBm,
+   slow_hot 35 GHz and tt 45 GHz at 0 dBm) showed that the kick's noise makes a weakly
+   locked output jitter by 2 to 4.3 degrees with no drift. The test now fits the drift
+   and bounds the jitter separately. Near the free-running frequency (tt 23.8 GHz,
+   slow_hot 20 GHz) low levels take longer than the 1 ns of settling to lock (about 3 ns
+   at slow_hot, 20 GHz, -48 dBm), so the thresholds there mean locked within about
+   1 ns, and they are conservative. A pulled divider whose beat period is much longer
+   than the window can't be told from a locked one.
+
+The curves are make targets, kept out of CI. ``make sensitivity-curve`` runs the
+search from 10 to 50 GHz (5 GHz steps, plus 23.8 and 26.2 GHz) at tt and at slow_hot,
+the worst corner for sensitivity, on the extracted div4 (130 ngspice runs, 56 CPU
+minutes). ``make tuning-curve`` runs the schematic VCO from 0 to 1.2 V in 0.05 V steps
+at tt, slow_hot and fast_cold, the corners of the lowest top edge and the highest
+bottom edge (7.6 CPU minutes). Both write a CSV and a PNG under doc/ whose headers
+name the command, the date and the netlist.
+
+.. list-table:: Lowest level that divides and locks (make sensitivity-curve, extracted div4)
+   :header-rows: 1
+
+   * - Corner
+     - 23.8 GHz
+     - 25.0 GHz
+     - 26.2 GHz
+     - Fails up to 0 dBm at
+   * - tt
+     - -48 dBm
+     - -37 dBm
+     - -32 dBm
+     - 50 GHz
+   * - slow_hot
+     - -24 dBm
+     - -21 dBm
+     - -19 dBm
+     - 40, 45 and 50 GHz
+
+The curve is V-shaped, with its notch at the divider's free-running frequency (near
+23.8 GHz at tt and 20 GHz at slow_hot, where it reaches -48 and -40 dBm). In the band the
+divider keeps 13 dB of margin on the specified -6 dBm at slow_hot, and it divides up to
+45 GHz at tt and 35 GHz at slow_hot. The tuning curve's 25 points find a least drive of
++2.55 dBm (slow_hot, 0.35 V), a little under the +2.60 dBm that vco_band's five points
+give, still above +2 dBm.
+
+Model
+-----
+
+The real-number model (model/fleqo_model.sv, run in Verilator) gives the VCO's
+frequency, its TX amplitude and the tap's power against vtune, and a divide-by-four
+that counts only while the tap's power is at or above the divider's threshold. Its
+frequency is the tank equation
+
+.. math::
+
+   f = \frac{1}{2\pi\sqrt{L\,(C_0 + C_c C_v / (C_c + C_v))}}
+
+per half of the differential tank, where Cc is the coupling cmim in series with each
+varactor and Cv is the varactor's capacitance averaged over its RF swing. Every
+parameter is written by the model bench into a parameter file, which the model reads
+through ``+fleqo_params``. Nothing in the model is typed in.
+
+The model bench (bench model in ``signoff/fleqo.toml``) does the following at each corner,
+on the netlist that signoff gives it:
+
+1. It runs the VCO with its loads from ``benches/vco_loads.sp`` at vtune 0, 0.15, 0.3,
+   0.6 and 1.2 V (3.5 ns each, measured over the last 0.8 ns as in vco_band).
+2. It simulates the varactor (the XvarP line of vco_core, with its tune node and gate
+   driven) in .ac at 1 GHz on a grid of gate voltage (the gate bias ±0.5 V) and vtune
+   (-0.1 to 1.3 V), and the coupling cmim alone.
+3. It fits Cv to that grid. The step of an inversion-mode varactor is sharp where
+   inversion sets in and soft where it saturates, so the fit is a tanh with its own
+   width on each side of its centre, the centre moving 1.1 V per volt of vtune (the
+   body effect), on a floor that drifts slightly with vtune.
+4. It finds the divider's threshold at 25 GHz by the sensitivity search.
+5. It fits L and C0 from the two runs at vtune 0 and 1.2 V alone, runs the model at
+   all five points and prints the worst frequency error at 0.15, 0.3 and 0.6 V
+   (freq_err_pct) and the worst TX amplitude error (amp_err_pct).
+
+The swing average is the capacitance that the sine's fundamental sees,
+
+.. math::
+
+   C_v = \frac{1}{\pi}\int_0^{2\pi} C(V_g + A\sin x)\,\cos^2 x \,dx
+
+which is the small-signal C(Vg) as A goes to zero. The gate swing A is the base swing
+divided by Cc against Cv, and Cv depends on A, so the model solves that divider by
+iteration. The base swing is a straight line between the two fit runs.
+
+The agreement below comes from ``make results`` on commit 04cf98e (the model bench
+at each corner, VCO schematic, div4 extracted for the threshold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.15 V
+     - 0.3 V
+     - 0.6 V
+     - freq_err_pct
+     - amp_err_pct
+     - Threshold at 25 GHz
+   * - tt
+     - +0.24%
+     - -0.26%
+     - +0.97%
+     - 0.97
+     - 3.9
+     - -37 dBm
+   * - slow_cold
+     - -0.02%
+     - +1.04%
+     - -0.11%
+     - 1.04
+     - 5.2
+     - -28 dBm
+   * - slow_hot
+     - +0.27%
+     - +0.45%
+     - +0.05%
+     - 0.45
+     - 4.3
+     - -21 dBm
+   * - fast_cold
+     - +0.18%
+     - -1.13%
+     - +0.22%
+     - 1.13
+     - 2.6
+     - -38 dBm
+   * - fast_hot
+     - +0.14%
+     - -0.30%
+     - -0.46%
+     - 0.46
+     - 3.4
+     - -37 dBm
+
+The fitted L is 157 to 166 pH and C0 124 to 150 fF a half, Cc 306 to 374 fF, and the
+Cv fit's rms is 2.7 to 3.6 fF. One model bench run takes about 4 CPU minutes, most of
+it the seven ngspice runs of the threshold search on the extracted divider and the
+Verilator build.
+
+Small-signal C-V read 2% high at 0.6 V
+   With Cv taken at zero swing, the model missed by 1.95% at 0.6 V at tt (a development
+   run of the fit on the tt C-V grid and VCO runs, symmetric tanh). The gate swings 0.14
+   to 0.28 V at tt, which reaches across the step at 0.3 and 0.6 V. The swing average
+   is the fix (design review R3).
+
+Symmetric tanh missed at fast_cold
+   The first Cv was a symmetric tanh. It fitted the grid to 5.7 to 7.8 fF rms, and the
+   model missed by 1.54% at 0.3 V at fast_cold (0.55 to 0.92% at the other corners).
+   The fitted step was too soft at its foot and too sharp at its top. With a width on
+   each side the rms fell to 2.7 to 3.6 fF and the worst miss to 1.13% (these
+   development runs called the bench's code on signoff's header and netlist of each
+   corner, with the threshold search left out).
+
+What the model leaves out
+   Even with the simulated C-V itself in place of the fit and each run's own gate
+   swing, the sine average misses by up to 1.1% (fast_cold, 0.3 V). The gate carries a
+   second harmonic of up to half its fundamental (0.15 V at vtune 1.2 V, tt), and taking
+   the true gate waveform instead of a sine moves the error around (better at slow_cold,
+   worse at fast_cold at 0.6 V) without closing it. The rest of the tank, the core's
+   junction and diffusion capacitances, changes with the swing, which grows by a
+   quarter from vtune 0 to 0.6 V. Two fit runs can't place that, so it stays in the
+   error.
+
+   The TX amplitude is a straight line between the fit runs and misses by up to 5%
+   in the middle of the band, where the swing peaks.
+
+   The divider's threshold S(f) is held flat at its 25 GHz value over the VCO's range.
+   The sensitivity curve shows how it really moves with frequency.
+
+Phase-noise estimate
+--------------------
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate from .noise,
+and every figure of the vco_noise bench is labelled as one. The bench finds the tune
+voltage for 25 GHz from two transients, then runs a pair at that voltage ±0.05 V,
+which gives f0, the local KVCO and the tank swing. The loaded Q and the noise factor
+come from .ac and .noise of the tank at the DC operating point of the same tune
+voltage, with the loss conductance taken as the one whose thermal noise equals that
+of the lossy parts at the tank. The DC point stands in for the oscillating one because
+the tail is resistor-fed and its mean current moves by only 10 to 30% once the core
+oscillates (both are printed). A linear analysis sees the core pair fully on, so the
+transistor share is pessimistic. The estimate is Leeson's expression at 1 MHz plus the
+tune path's FM term, KVCO² · S_v / (2 fm²), where S_v is the noise of the varactors'
+control voltage (tune minus the mean of the two gates) from one .noise at 1 MHz. No
+flicker corner is included, because .noise near 25 GHz can't show how much 1/f noise
+the core upconverts. The base-current 1/f corner is printed beside the figure instead
+(0.4 to 1.4 MHz). A test checks that an rppd makes 4kTR of noise in .noise (within
+0.1%), and one that the control voltage's sign and factor are right, before the figure
+is trusted.
+
+The tune path sets the phase noise
+   The estimate is -83.2 to -85.0 dBc/Hz over the five corners, against the stretch
+   target of -95 dBc/Hz, while the Leeson term alone is -96.4 to -104.6 dBc/Hz
+   (``make results`` on commit 04cf98e, the same figures as the bench's first runs with
+   ``signoff sim``). The control voltage sees 2.4 to 2.9 kohm of equivalent
+   thermal noise at 1 MHz. 78% of it comes from the vvar divider (2 kohm Thevenin,
+   whose pole at 16 MHz lies above the offset), 18% from the two 1 kohm gate
+   resistors (each counts a quarter) and 3% from XRtune. The local KVCO at 25 GHz is
+   10.7 to 15.2 GHz/V, steeper than vco_band's chord from 0.3 to 0.6 V, so XRtune alone
+   gives -97.9 dBc/Hz at tt and not the -100.6 dBc/Hz worked at 10.6 GHz/V for the
+   tune filter. Filtering vvar alone can't reach -95, because the gate resistors and
+   XRtune then still give about -90.5 dBc/Hz at tt. Meeting it needs KVCO cut by about
+   6 (a switched-capacitor band with 3 bits) or a quiet vvar (about 50 ohm equivalent
+   at 1 MHz, for example 200 kohm into 50 pF) together with KVCO cut by 3. Both change
+   the architecture, so the row stays a printed stretch figure, unmet. The margin at
+   slow_hot would stay thin either way, because the Leeson term there is -96.4 dBc/Hz by
+   itself, set by the low tank swing.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each
+must turn a met row or check into a failed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - tx_split_decimal
+     - XRsplit_tx_n in vco_buffer drawn with l=5.8u where the p side has 0.58u
+     - balance (20 mismatch runs at tt)
+   * - coil_default
+     - the n half of the base coil in vco_core left without its l=177p, so it takes
+       the coil model's 200 pH
+     - model_band_high (the model bench at every corner)
+   * - open_clock_via
+     - one cut left out on the second stage's clock path in layout/div4.py
+     - LVS of div4
+
+The split resistor's slip moves the TX outputs 5.72 degrees from antiphase at tt with
+nominal devices (``signoff sim`` of vco_balance on a patched copy), and the balance row
+fails in every one of its 20 runs (4.57 to 6.44 degrees). Smaller slips barely move
+the balance, so they would make poor faults. On the same bench at tt, one tap split
+resistor at w=1u gave 1.93 degrees, a coupling capacitor at 12u 0.13 degrees, one base
+coil half at 117 pH 0.36 degrees, and one tail resistor at l=28u 3.19 degrees.
+
+The coil slip makes the tank lopsided and about 3% slower. With it the model bench
+fits a band whose top is 27.19 GHz at tt and 25.90 GHz at slow_hot, under the 26.2 GHz
+of model_band_high, while the model still follows the transistors within 1.13% (the
+fault's own run of the model bench at the five corners). Because the model's band
+edges are its fit points, model_band_low and model_band_high hold the model to the
+band at every corner, which is what an integrator reads from it.

@@ -6,7 +6,7 @@ worked from the plan and the specification afterwards. Each finding below names 
 failing case, its severity, the fix taken in the design (or why there is none), the
 test or run that covers it, and whether that run has been made. Figures in the last
 column come from ``make results`` (``signoff run`` on ``signoff/fleqo.toml`` and
-``signoff/div4.toml``) on commit c9376dc, whose tables are in ``doc/results``. The
+``signoff/div4.toml``) on commit 04cf98e, whose tables are in ``doc/results``. The
 divider ran there on its extracted layout, the VCO on its schematic. A figure from
 another run names it.
 
@@ -48,8 +48,12 @@ First review
      - A model whose varactor capacitance is the small-signal C-V misses the
        transistor frequency at mid tune by 1.3 to 4.5%.
      - high
-     - The model is to use the capacitance averaged over the varactor's RF swing.
-     - The model bench and its unit test. Not built yet (pending).
+     - The model uses the capacitance averaged over the varactor's RF swing, with the
+       gate swing from the base swing through the coupling capacitor.
+     - The model bench at every corner, and the unit tests of the swing average (zero
+       swing, a worked step). Run: model_frequency 1.13% worst (fast_cold, 0.3 V). With
+       the small-signal C-V a development run missed by 1.95% at 0.6 V at tt (design
+       notes, Model).
    * - R4
      - An output driver DC-coupled to a latch output sits at Vbc = +0.5 V and
        Vce = 0.2 V at fast_hot.
@@ -111,11 +115,13 @@ First review
        faults.
      - medium
      - A budget of 120 CPU-minutes for a whole CI run; short benches.
-     - The CI log prints every bench run's time. Run: ``signoff/fleqo.toml`` took
-       66 CPU-minutes (10 minutes on 8 cores) with the extracted divider, of which
-       div_sens took 37 (23 to 40 s a run) and the chain 22 (about 130 s a run), and
-       ``signoff/div4.toml`` with its layout fault took about 1 minute. The two circuit
-       faults are not built yet.
+     - The CI log prints every bench run's time. Run: the bench runs of
+       ``signoff/fleqo.toml`` add up to 126 minutes (22 minutes of wall time on 8
+       cores), of which div_sens takes 42 (23 to 40 s a run), the chain 26 (about 150 s a
+       run), the model bench 23 (about 4.6 minutes a corner) and its planted fault 22,
+       and ``signoff/div4.toml`` with its layout fault takes about 1 minute. That is 5%
+       over the budget of 120 CPU-minutes. The run times are wall times of
+       single-threaded runs on a loaded machine, so they overstate the CPU time a little.
 
 Second review
 -------------
@@ -192,9 +198,11 @@ every point tried. The cases below did not.
      - div_sens has a fixed window, so below about 16 GHz fewer than 8 output cycles
        fit and a sensitivity curve would show false failures.
      - medium
-     - The sensitivity search scales its stop time with the input period.
-     - The search's unit test and the sensitivity curve from 10 GHz. Not built yet
-       (pending, with the model).
+     - The sensitivity search scales its stop time with the input period (1 ns and
+       13 output periods).
+     - The search's unit test of the stop time at 10 GHz, and the sensitivity curve from
+       10 GHz. Run: ``make sensitivity-curve`` finds the divider locked from -17 dBm
+       (tt) and -16 dBm (slow_hot) at 10 GHz.
    * - R14
      - The latch common-mode balance was printed but judged by no row.
      - medium
@@ -248,7 +256,8 @@ Review of the changed plan
        2.6 to 2.8% high at 0.3 V.
      - high
      - The model's tank is C0 + Cc·Cv/(Cc + Cv), compared at 0.15, 0.3 and 0.6 V.
-     - model_frequency at every corner. Not run: the model is not built yet.
+     - model_frequency at every corner. Run: 0.45 to 1.13% over the five corners, the
+       worst at fast_cold and 0.3 V.
    * - R19
      - A loop-filter stand-in of 1 kohm and 5 pF is pushed 15 to 20 mV off by the
        varactors' charge, so the 10 mV check of R11 fails at vtune 0.
@@ -265,4 +274,7 @@ Review of the changed plan
      - low
      - The series rppd is kept near 100 ohm, and the phase-noise estimate is to add
        the tune path's FM term.
-     - vco_noise with the FM term. Not run: the bench is not built yet.
+     - vco_noise with the FM term. Run: at tt the FM term is -83.3 dBc/Hz against a
+       Leeson term of -99.2 dBc/Hz. Not only the series rppd feeds the varactors. The
+       vvar divider and the gate resistors make 96% of the FM noise, and the stretch
+       row misses by 10 to 12 dB (design notes, Phase-noise estimate).

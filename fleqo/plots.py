@@ -1,7 +1,9 @@
 """Generated curve files under doc/: a CSV with its run named in the header, and a small PNG."""
 
+import argparse
 import csv
 import subprocess
+import sys
 from pathlib import Path
 
 from fleqo.waves import MeasureError
@@ -85,3 +87,40 @@ def save(fig, path, title, caption):
     fig.tight_layout(rect=(0, 0.07, 1, 1))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=100)
+
+
+def gather(out, bench, expected):
+    """(rows, netlist note, corners, dates) of a curve bench's corner folders in one signoff run."""
+    found = sorted(Path(out).glob(f"spec/{bench}/*/curve.csv"))
+    if not found:
+        raise MeasureError(f"{out} holds no {bench} run")
+    rows, sources, dates = [], set(), {}
+    for path in found:
+        table = read_csv(path)
+        rows += table
+        sources.add(note(path, "netlist"))
+        dates[table[0]["corner"]] = note(path, "date")
+    if len(sources) != 1:
+        raise MeasureError(f"the runs in {out} name {len(sources)} netlists, not one: {', '.join(sorted(sources))}")
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    if sorted(corners) != sorted(expected):
+        raise MeasureError(f"{out} holds corners {', '.join(corners)}, not {', '.join(expected)}")
+    corners = list(expected)
+    rows.sort(key=lambda row: corners.index(row["corner"]))
+    date = ", ".join(f"{corner} run {dates[corner]}" for corner in corners)
+    return rows, sources.pop(), corners, date
+
+
+def curve_main(description, name, target, collect, run):
+    """Command line of a curve script: a run inside signoff, or --collect of its out folder."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--collect", metavar="OUT", help="signoff's out folder whose runs make the curve")
+    parser.add_argument("--command", default="", help="the signoff command that made OUT, for the headers")
+    parser.add_argument("--corners", default="", help="the corners that OUT must hold, with commas between them")
+    parser.add_argument("--target", default=target)
+    args = parser.parse_args()
+    try:
+        return collect(args.collect, args.command, args.target, args.corners.split(",")) if args.collect else run()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1

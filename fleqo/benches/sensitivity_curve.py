@@ -1,6 +1,5 @@
 """div4 input sensitivity from 10 to 50 GHz, a command bench, and the curve under doc/ from its runs."""
 
-import argparse
 import os
 import resource
 import sys
@@ -120,27 +119,9 @@ def run():
 
 def collect(out, command, target, expected):
     """doc/sensitivity_curve.csv and .png from the corner folders of one signoff run."""
-    found = sorted(Path(out).glob("spec/sensitivity_curve/*/curve.csv"))
-    if not found:
-        raise MeasureError(f"{out} holds no sensitivity_curve run")
-    rows, sources, dates = [], set(), {}
-    for path in found:
-        table = plots.read_csv(path)
-        rows += table
-        sources.add(plots.note(path, "netlist"))
-        dates[table[0]["corner"]] = plots.note(path, "date")
-    if len(sources) != 1:
-        raise MeasureError(f"the runs in {out} name {len(sources)} netlists, not one: {', '.join(sorted(sources))}")
-    source = sources.pop()
+    rows, source, corners, date = plots.gather(out, "sensitivity_curve", expected)
     if "extracted" in source:
         source += f" from {layout()}"
-
-    corners = list(dict.fromkeys(row["corner"] for row in rows))
-    if sorted(corners) != sorted(expected):
-        raise MeasureError(f"{out} holds corners {', '.join(corners)}, not {', '.join(expected)}")
-    corners = list(expected)
-    rows.sort(key=lambda row: corners.index(row["corner"]))
-    date = ", ".join(f"{corner} run {dates[corner]}" for corner in corners)
     runs = {corner: sum(int(row["runs"]) for row in rows if row["corner"] == corner) for corner in corners}
     cpu = {corner: sum(float(row["cpu_s"]) for row in rows if row["corner"] == corner) for corner in corners}
     step = (sensitivity.HIGH_DBM - sensitivity.LOW_DBM) / 2 ** sensitivity.STEPS
@@ -180,17 +161,7 @@ def collect(out, command, target, expected):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--collect", metavar="OUT", help="signoff's out folder whose runs make the curve")
-    parser.add_argument("--command", default="", help="the signoff command that made OUT, for the headers")
-    parser.add_argument("--corners", default="", help="the corners that OUT must hold, with commas between them")
-    parser.add_argument("--target", default="sensitivity-curve")
-    args = parser.parse_args()
-    try:
-        return collect(args.collect, args.command, args.target, args.corners.split(",")) if args.collect else run()
-    except MeasureError as error:
-        print(f"sensitivity_curve: {error}", file=sys.stderr)
-        return 1
+    return plots.curve_main(__doc__, "sensitivity_curve", "sensitivity-curve", collect, run)
 
 
 if __name__ == "__main__":

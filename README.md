@@ -22,13 +22,13 @@ so master and slave connect directly with no level shifter.
 ## Results
 
 All figures below come from one run, `make results` (`signoff run` on
-`signoff/fleqo.toml` and on `signoff/div4.toml`) on commit c9376dc, whose full tables
-and every value are in `doc/results/`. The divider rows ran on the extracted netlist
-of the drawn div4. The VCO rows ran on the schematic of vco_core and vco_buffer, which
-are not drawn yet, and the chain rows on the schematic VCO with the extracted div4.
-The tt column holds the tt value, or the span of the row's tt runs. The worst-corner
-column holds the worst value over all five corners (tt, slow_cold, slow_hot,
-fast_cold, fast_hot) and where it fell.
+`signoff/fleqo.toml` and on `signoff/div4.toml`) on commit 04cf98e, whose full tables
+and every value are in `doc/results/`. Both configurations end SIGNOFF PASS. The
+divider rows ran on the extracted netlist of the drawn div4. The VCO rows ran on the
+schematic of vco_core and vco_buffer, which are not drawn yet, and the chain rows on
+the schematic VCO with the extracted div4. The tt column holds the tt value, or the
+span of the row's tt runs. The worst-corner column holds the worst value over all
+five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) and where it fell.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -48,8 +48,8 @@ fast_cold, fast_hot) and where it fell.
 | varactor_chain: largest varactor voltage, whole chain | at most 1.32 V | 1.22 V | 1.28 V (fast_cold, vtune 1.2 V) | schematic VCO, extracted div4 |
 | vce_band: largest npn13G2 Vce, VCO band bench | at most 1.6 V | 1.32 V | 1.51 V (fast_cold) | schematic |
 | varactor_band: largest varactor voltage, VCO band bench | at most 1.32 V | 1.20 V | 1.20 V (fast_cold) | schematic |
-| model_frequency: model against transistors | at most 1.5% | not measured | not measured | model not built |
-| phase_noise (stretch): Leeson estimate at 1 MHz | at most -95 dBc/Hz | not measured | not measured | estimate not built |
+| model_frequency: model against transistors at 0.15, 0.3 and 0.6 V | at most 1.5% | 0.97% | 1.13% (fast_cold, 0.3 V) | model against schematic VCO |
+| phase_noise (stretch): estimate at 1 MHz from 25 GHz | at most -95 dBc/Hz | -83.1 dBc/Hz | -83.1 dBc/Hz (tt) | estimate from .noise, schematic VCO, missed |
 
 The project's own rows, from the design reviews, are met at every corner in the same
 run. They hold the lv MOS voltages (at most 1.32 V, worst 1.28 V in the chain and
@@ -57,30 +57,43 @@ run. They hold the lv MOS voltages (at most 1.32 V, worst 1.28 V in the chain an
 and 1.49 V from a 0 dBm input), the divider's NMOS tail headroom (at least 0.25 V,
 worst 0.34 V), the output pair's Vce (at least 0.6 V, worst 0.68 V) and Vbc (at most
 0.3 V, worst 0.19 V), the latch common-mode offset (at most 50 mV, worst 1.0 mV over
-the corners and 6.0 mV over the mismatch runs), and the settled tune ripple at the
-varactors (at most 40 mV, worst 23.2 mV). `doc/design_review.rst` lists them with the
-findings that they cover, and `doc/design_notes.rst` argues their limits.
+the corners and 6.0 mV over the mismatch runs), the settled tune ripple at the
+varactors (at most 40 mV, worst 23.2 mV), and the model's band (at most 23.8 GHz at
+vtune 0, worst 23.34 GHz, and at least 26.2 GHz at 1.2 V, worst 26.71 GHz) and divider
+threshold at 25 GHz (at most -6 dBm, worst -21 dBm at slow_hot). `doc/design_review.rst`
+lists them with the findings that they cover, and `doc/design_notes.rst` argues their
+limits.
 
-Other tt figures of the same run: the VCO tunes from 22.51 to 28.08 GHz with a KVCO
-of 10.1 GHz/V between 0.3 and 0.6 V, the tap delivers at least -2.4 dBm to the
-divider, and each core tail carries 8.9 mA while oscillating. At vtune 1.2 V the chain
-runs at 28.09 GHz, with the tune voltage at the varactors 0.14 mV from its setting and
-a drift of -6.6 MHz between the two halves of its count. At the five corners the chain
-runs from 21.61 to 23.33 GHz at vtune 0 and from 26.73 to 29.09 GHz at 1.2 V.
+Other tt figures of the same run: the VCO tunes from 22.51 to 28.08 GHz, the tap
+delivers at least -2.4 dBm to the divider, and each core tail carries 8.9 mA while
+oscillating. The tuning curve is steep between 0.2 and 0.5 V and flat above 0.8 V,
+with a local KVCO of 14.7 GHz/V at 25 GHz (vco_noise). At vtune 1.2 V the chain runs at
+28.09 GHz, with the tune voltage at the varactors 0.14 mV from its setting and a drift
+of -6.6 MHz between the two halves of its count. At the five corners the chain runs
+from 21.61 to 23.33 GHz at vtune 0 and from 26.73 to 29.09 GHz at 1.2 V.
 
-The drawn divider is 28,417 um2 with 942 fF of extracted wiring. It is DRC clean,
-matches its schematic in LVS (100 devices), and its planted layout fault (a missing
-cut on the second stage's clock path) fails LVS as it should. By hand (`signoff sim`,
-2 dB then 1 dB steps, before the last resistor change) the drawn divider still
-divides at tt from -37 dBm at 25 GHz, against -18 dBm on the schematic, because its
-wiring moves the divider's free-running frequency into the band. The design notes
-give the step-down at three frequencies and three corners.
+The phase noise is an estimate from .noise (Leeson's expression plus the tune path's
+FM term), because ngspice has no periodic noise analysis. It misses the stretch target
+of -95 dBc/Hz by 10 to 12 dB at every corner. The Leeson term alone is -96.4 to
+-104.6 dBc/Hz, and the FM noise of the varactors' gate bias (the vvar divider and the
+gate resistors) sets the figure. The row is a stretch row and gates nothing. The
+design notes give what would meet it.
+
+The drawn divider is 28,417 um2 with 942 fF of extracted wiring. It is DRC clean and
+matches its schematic in LVS (100 devices). Its input sensitivity, from the bisection
+search on the extracted divider (`make sensitivity-curve`), is -48, -37 and -32 dBm at
+23.8, 25.0 and 26.2 GHz at tt, and -24, -21 and -19 dBm at slow_hot. Its wiring moves
+the divider's free-running frequency into the band, which deepens the notch of the
+sensitivity curve there.
 
 ![div4 layout](doc/div4_layout.png)
 
-`signoff/fleqo.toml` ends SIGNOFF OPEN, because the model and its row are not built
-yet, and `signoff/div4.toml` ends SIGNOFF PASS. Only a line that ends SIGNOFF PASS is
-signed off.
+Each planted fault fails its row in the same run: a slipped decimal point in one TX
+split resistor fails balance, a base coil half left at the coil model's default
+inductance fails model_band_high, and a missing cut on the second stage's clock path
+fails LVS of div4 (design notes, Planted faults).
+
+Only a line that ends SIGNOFF PASS is signed off.
 
 ## Blocks
 
@@ -94,7 +107,7 @@ signed off.
 | div2 | `circuits/div2.sp` | ck_p ck_n q_p q_n bias | two latches |
 | out_driver | `circuits/out_driver.sp` | in_p in_n out_p out_n | 13 mA, 2 x 1.5 mA followers, 1 mA reference |
 | div4 | `circuits/div4.sp` | in_p in_n out_p out_n | 33.3 mA in all |
-| fleqo | `circuits/fleqo.sp` | vtune tx_p tx_n out_p out_n | 55.5 mA in all |
+| fleqo | `circuits/fleqo.sp` | vtune tx_p tx_n out_p out_n | 55.4 mA in all |
 
 The div4 current is measured, 33.3 mA in a single `signoff sim` run of div_sens on
 the schematic at tt, 25 GHz, before the layout. The fleqo current is 138.4 mW / 2.5 V
@@ -110,7 +123,9 @@ signoff lists vco_core, vco_buffer and div4 as cells. The chain testbench includ
 The testbenches are plain ngspice decks in `benches/`. Each writes its waveforms to a
 raw file, and a post script in `fleqo/benches/` reduces them with the measurement
 package `fleqo/` (frequency counter, phase error, swing and fundamental power, t90,
-and the largest device voltages from t = 0). The three VCO testbenches share the
+the largest device voltages from t = 0, the sensitivity search, the varactor and tank
+fit, and the Leeson and FM arithmetic). The model bench is a command that writes and
+runs its own decks on the netlist that signoff gives it. The three VCO testbenches share the
 circuit and its loads in `benches/vco_loads.sp`.
 
 | Bench | What it holds | What it prints |
@@ -120,6 +135,8 @@ circuit and its loads in `benches/vco_loads.sp`.
 | vco_balance | as vco_band at vtune 0.6 V | phase_err_deg |
 | vco_startup | as vco_band at vtune 0 V, from a 100 ps supply ramp | t90_ns |
 | chain | fleqo from a 100 ps supply ramp, vtune held at its setting from t = 0 | ratio, f_vco_ghz, f_drift_mhz, vtune_v, tune_ripple_mv, power_mw, swing_mv, tx_swing_mv, vce_max_v, vvar_max_v, vmos_max_v |
+| vco_noise | as vco_band near 25 GHz, .ac and .noise of the tank at its operating point, .noise of the varactors' control voltage at 1 MHz | pn_1mhz_dbc (an estimate), pn_leeson_dbc, pn_fm_dbc, f0_ghz, kvco_ghz_per_v, q_loaded, p_carrier_dbm, noise_factor |
+| model | a command: the VCO at vtune 0, 0.15, 0.3, 0.6 and 1.2 V, the varactor's C-V, the divider's threshold search at 25 GHz, the fit, and the model in Verilator | freq_err_pct, amp_err_pct, f_low_ghz, f_high_ghz, threshold_dbm, the fitted parameters |
 
 Every VCO bench and the chain feed the tune pin from a stand-in for a 1 MHz loop
 filter (1 kohm into 330 pF, charged by the operating point) through a 1 nH bond wire.
@@ -134,20 +151,24 @@ finds the run cut short prints no figure.
 
 ## Running it
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3.11 with
-pip, and `signoff`, the project's sign-off tool, which judges every row against the
-specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. On a fresh machine either command below installs the Python packages first:
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Verilator 5,
+Python 3.11 with pip, and `signoff`, the project's sign-off tool, which judges every
+row against the specification's limits. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. On a fresh machine each command below installs the Python
+packages first:
 
 ```
 make chain    # the whole chain at tt, both ends of vtune: ratio, power and swings
 make test     # the measurement package's tests and the start-up kick case
 make gds      # the drawn divider, build/gds/div4.gds, from layout/div4.py
+make model    # the model bench at tt, then the model in Verilator from 0 to 1.2 V
 make sensitivity-curve  # divider threshold, 10 to 50 GHz, tt and slow_hot, extracted div4: doc/sensitivity_curve.csv and .png
 make tuning-curve       # VCO frequency, drive and KVCO over vtune at tt, slow_hot and fast_cold: doc/tuning_curve.csv and .png
+make output-waveform    # divider output into 50 ohm at tt, extracted div4: doc/output_waveform.png
 ```
 
-`make layout-png` redraws `doc/div4_layout.png`.
+`make layout-png` redraws `doc/div4_layout.png`. The curves and plots are kept out of
+CI, and their files name the command and the run that made them.
 
 `make div_sens CORNER=slow_cold` (likewise vco_band, vco_balance, vco_startup) runs one
 bench at one corner with nominal devices. `make signoff` runs every row at every
@@ -157,19 +178,52 @@ builds the GDS, runs `signoff run` on every configuration in `signoff/`, and pri
 pending list and each bench run's time. `benches/crossings.toml` adds the crossings of
 the specification's ranges for runs by hand, outside CI.
 
+## The model
+
+`model/fleqo_model.sv` is a real-number model of the IP for system testbenches, for
+records too long for the transistors (a PLL's acquisition, say). Its frequency is the
+tank equation f = 1/(2 pi sqrt(L (C0 + Cc Cv / (Cc + Cv)))), where Cv is the
+varactor's tanh C-V averaged over its RF swing. The TX amplitude and the tap's power
+are straight lines in vtune, and the divide-by-four counts only while the tap's power
+is at or above the divider's threshold.
+
+| Port | Type | Meaning |
+|---|---|---|
+| vtune | input real | tune voltage, V |
+| lo | output logic | VCO output, one side |
+| div_out | output logic | divided output, a quarter of lo while divides is high |
+| freq_hz | output real | VCO frequency, Hz |
+| tx_amplitude_v | output real | TX fundamental, V peak differential |
+| tap_dbm | output real | tap power into the divider, dBm |
+| divides | output logic | the tap is at or above the threshold |
+
+The model takes every parameter from the file named by `+fleqo_params=FILE` and stops
+when one is missing. The model bench writes that file at each corner from its block
+runs (`model_params.txt` in its run folder), so `make model CORNER=slow_hot` fits the
+model at slow_hot and runs it, and `make model PARAMS=FILE` runs it from a file
+already made. Compile it with `--timing` and a 1 fs time precision, as the Makefile
+does. At the five corners the model's frequency is within 0.45 to 1.13% of the
+transistors at 0.15, 0.3 and 0.6 V, tune points that the fit never uses, and its TX
+amplitude within 2.6 to 5.2% (run above). The threshold is held flat at its 25 GHz
+value over the band.
+
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built: the model and
-its row, the sensitivity search and curves, the phase-noise estimate, the two circuit
-faults and the datasheet. One test case is a listed miss: `tests/test_kick.py` expects
-a divider without its start-up kick to stay balanced (design review R8), but in
-ngspice 45 solver round-off starts it, on the schematic and on the drawn divider, so
-the case is marked as an expected failure. vco_core and vco_buffer are not drawn, and
-the base and TX coils are lumped models (design notes, VCO and buffer).
+`signoff/pending` is empty: every row of the specification is built and met, and
+each planted fault is caught. The stretch row phase_noise is missed by 10 to 12 dB, as
+described above, and it gates nothing. One test case is a listed miss:
+`tests/test_kick.py` expects a divider without its start-up kick to stay balanced
+(design review R8), but in ngspice 45 solver round-off starts it, on the schematic and
+on the drawn divider, so the case is marked as an expected failure. vco_core and
+vco_buffer are not drawn, and the base and TX coils are lumped models (design notes,
+VCO and buffer).
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP's pins, operating conditions, characteristics over the
+  corners, interface budgets and plots.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/results/`: the tables and values of the run quoted above, copied by `make results`.
-- `doc/div4_layout.png`: the drawn divider, from `make layout-png`.
+- `doc/tuning_curve.png`, `doc/sensitivity_curve.png`, `doc/output_waveform.png` and
+  `doc/div4_layout.png`: the datasheet's plots, each from the make target named in it.

@@ -15,8 +15,8 @@
 | Largest voltage across a varactor, whole chain | at most 1.32 | 1.2836 | V | fast_cold vtune=1.2 | 0.79891 | 1.2836 | met on the schematic |
 | Largest npn13G2 collector-emitter voltage, VCO band bench | at most 1.6 | 1.514 | V | fast_cold | 1.2034 | 1.514 | met on the schematic |
 | Largest voltage across a varactor, VCO band bench | at most 1.32 | 1.2038 | V | fast_cold | 1.2024 | 1.2038 | met on the schematic |
-| Model frequency against the transistor VCO at three tune points | at most 1.5 |  | % |  |  |  | not measured |
-| Phase noise at 1 MHz from 25 GHz, Leeson estimate from .noise | at most -95 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Model frequency against the transistor VCO at three tune points | at most 1.5 | 1.1311 | % | fast_cold | 0.4517 | 1.1311 | met on the schematic |
+| Phase noise at 1 MHz from 25 GHz, Leeson estimate from .noise | at most -95 | -83.145 | dBc/Hz | tt | -85.026 | -83.145 | missed on the schematic (stretch) |
 | Largest voltage across any sg13_lv device, whole chain from the supply ramp | at most 1.32 | 1.2836 | V | fast_cold vtune=1.2 | 0.81056 | 1.2836 | met on the schematic |
 | Largest voltage across any sg13_lv device, divider from the supply ramp | at most 1.32 | 0.96202 | V | fast_hot fin=25000000000.0 pin_dbm=-6 | 0.79339 | 0.96202 | met |
 | Largest npn13G2 collector-emitter voltage, divider from the supply ramp | at most 1.6 | 1.4791 | V | slow_cold fin=23800000000.0 pin_dbm=-6 | 1.2377 | 1.4791 | met |
@@ -28,3 +28,6 @@
 | Largest offset of a latch's output common mode from its input's, 20 mismatch runs | at most 50 | 5.9549 | mV | tt fin=23800000000.0 pin_dbm=-6 sample 2 | 0.27766 | 5.9549 | met |
 | Settled peak-to-peak ripple of the tune voltage at the varactors, whole chain | at most 40 | 23.218 | mV | fast_cold vtune=0 | 4.97 | 23.218 | met on the schematic |
 | Settled peak-to-peak ripple of the tune voltage at the varactors, VCO band bench | at most 40 | 23.065 | mV | fast_cold | 11.928 | 23.065 | met on the schematic |
+| Model frequency at vtune 0, fitted from the transistor VCO | at most 23.8 | 23.336 | GHz | fast_cold | 21.648 | 23.336 | met on the schematic |
+| Model frequency at vtune 1.2 V, fitted from the transistor VCO | at least 26.2 | 26.706 | GHz | slow_hot | 26.706 | 29.09 | met on the schematic |
+| Divider input threshold at 25 GHz that the model holds, extracted divider | at most -6 | -21 | dBm | slow_hot | -38 | -21 | met on the schematic |
