@@ -665,7 +665,9 @@ with signoff's header and netlist, one ngspice run a level. It tries the top lev
 threshold. Six bisection steps from -64 to 0 dBm then give a 1 dB grid, so a search
 takes 7 runs. The stop time is 1 ns of settling plus 13 output periods, which is
 6.2 ns at 10 GHz, 3.08 ns at 25 GHz and 2.04 ns at 50 GHz, and the step cap scales
-with it (design review R13).
+with it (design review R13). The div_sens bench itself keeps its fixed 3 ns window
+with 1 ns of settling, which holds 8 output cycles from 16 GHz up, enough for its rows
+at 23.8 to 26.2 GHz. The curves use the search.
 
 Ratio alone passed an unlocked divider
    The drawn divider runs free close to the band, and a divider pulled by its input
@@ -816,7 +818,7 @@ at each corner, VCO schematic, div4 extracted for the threshold).
      - -37 dBm
 
 The fitted L is 157 to 166 pH and C0 124 to 150 fF a half, Cc 306 to 374 fF, and the
-Cv fit's rms is 2.7 to 3.6 fF. One model bench run takes about 4 CPU minutes, most of
+Cv fit's rms is 2.7 to 3.6 fF. One model bench run takes about 4.5 minutes, most of
 it the seven ngspice runs of the threshold search on the extracted divider and the
 Verilator build.
 
