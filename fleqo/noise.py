@@ -3,11 +3,10 @@
 import math
 import re
 from collections import defaultdict
-from pathlib import Path
 
 import numpy as np
 
-from fleqo.waves import MeasureError
+from fleqo.waves import MeasureError, read_plots
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -187,54 +186,11 @@ def densities_at(spectra, freq_hz, input_referred=False):
 
 
 def _read_ascii(path):
-    """Names and columns of the one plot of an ascii ngspice raw file, real or complex.
-
-    Per-device noise vectors carry spaces in their names, so the variable list
-    is split on tabs.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no file {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    header, names, position = {}, [], 0
-    while position < len(lines) and not lines[position].startswith("Values:"):
-        line = lines[position]
-        position += 1
-        key, _, value = line.partition(":")
-        if key == "Variables":
-            count = header.get("No. Variables")
-            if count is None:
-                raise MeasureError(f"{path}: Variables: comes before No. Variables:")
-            for line in lines[position:position + count]:
-                fields = line.split("\t")
-                if len(fields) < 4 or not fields[1].strip().isdigit():
-                    raise MeasureError(f"{path}: garbled variable line '{line}'")
-                names.append(fields[2].strip().lower())
-            position += count
-        elif key in ("No. Variables", "No. Points"):
-            try:
-                header[key] = int(value)
-            except ValueError:
-                raise MeasureError(f"{path}: garbled header line '{line}'") from None
-        elif key == "Flags":
-            header[key] = value.strip().lower()
-    if position >= len(lines) or "No. Points" not in header or not names or len(names) != header.get("No. Variables"):
-        raise MeasureError(f"{path} is no ascii raw file, or its header is cut short")
-
-    words = " ".join(lines[position + 1:]).split()
-    points, count = header["No. Points"], len(names)
-    if len(words) != points * (count + 1):
-        raise MeasureError(f"{path}: {len(words)} values where {points} points need {points * (count + 1)}")
-    table = np.array(words, dtype=object).reshape(points, count + 1)
-    if list(table[:, 0]) != [str(number) for number in range(points)]:
-        raise MeasureError(f"{path}: the point numbers are out of order")
-    try:
-        if "complex" in header.get("Flags", ""):
-            values = np.array([[complex(*map(float, word.split(","))) for word in row] for row in table[:, 1:]])
-        else:
-            values = table[:, 1:].astype(float)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{path}: a value is not a number") from None
+    """Names and columns of the one plot of a raw file, real or complex."""
+    plots = read_plots(path)
+    if len(plots) != 1:
+        raise MeasureError(f"{path} holds {len(plots)} plots, not one")
+    _, names, values = plots[0]
     return names, list(values.T)
 
 

@@ -74,30 +74,37 @@ def _read_bytes(path):
     return data
 
 
-def read_raw(path, plot=-1):
-    """The transient plot of an ngspice raw file, binary or ascii.
-
-    A file that holds several plots (appendwrite) is read whole, and plot
-    indexes its transient plots only, so the default is the last run.
-    """
+def read_plots(path):
+    """Every plot of an ngspice raw file, binary or ascii, real or complex, as (header, names, values)."""
     data = _read_bytes(path)
     plots, position = [], 0
     while position < len(data):
         if not data[position:].strip():
             break
         header, names, points, position = _raw_header(data, position, path)
+        parts = 2 if header["complex"] else 1
         if header["kind"] == "binary":
-            size = points * len(names) * 8
+            size = points * len(names) * parts * 8
             block = data[position:position + size]
             if len(block) != size:
                 raise MeasureError(f"{path} is cut short: {len(block)} of {size} data bytes")
-            values = np.frombuffer(block, dtype="<f8").reshape(points, len(names))
+            values = np.frombuffer(block, dtype="<f8").reshape(points, len(names), parts)
+            values = values[:, :, 0] + 1j * values[:, :, 1] if header["complex"] else values[:, :, 0]
             position += size
         else:
-            values, position = _ascii_values(data, position, points, len(names), path)
+            values, position = _ascii_values(data, position, points, len(names), path, header["complex"])
         plots.append((header, names, values))
+    return plots
 
-    transient = [(names, values) for header, names, values in plots if names and names[0] == "time"]
+
+def read_raw(path, plot=-1):
+    """The transient plot of an ngspice raw file, binary or ascii.
+
+    A file that holds several plots (appendwrite) is read whole, and plot
+    indexes its transient plots only, so the default is the last run.
+    """
+    plots = read_plots(path)
+    transient = [(names, values) for header, names, values in plots if names and names[0] == "time" and not header["complex"]]
     if not transient:
         raise MeasureError(f"{path} holds no transient plot")
     try:
@@ -108,7 +115,7 @@ def read_raw(path, plot=-1):
 
 
 def _raw_header(data, position, path):
-    header, names = {}, []
+    header, names = {"complex": False}, []
     while True:
         end = data.find(b"\n", position)
         if end < 0:
@@ -126,20 +133,23 @@ def _raw_header(data, position, path):
                 raise MeasureError(f"{path}: Variables: comes before No. Variables:")
             for _ in range(count):
                 end = data.find(b"\n", position)
-                words = data[position:end].decode("latin-1").split()
+                line = data[position:end].decode("latin-1").rstrip("\r")
                 position = end + 1
-                if end < 0 or len(words) < 3 or not words[0].isdigit():
+                # noise vectors carry spaces in their names, so tabs come first
+                fields = [field.strip() for field in line.split("\t") if field.strip()]
+                if len(fields) < 3:
+                    fields = line.split()
+                if end < 0 or len(fields) < 3 or not fields[0].isdigit():
                     raise MeasureError(f"{path}: garbled variable list")
-                names.append(words[1].lower())
+                names.append(fields[1].lower())
         elif key in ("no. variables", "no. points"):
             try:
                 header[key] = int(value)
             except ValueError:
                 raise MeasureError(f"{path}: garbled header line '{line}'") from None
         elif key == "flags":
-            if "complex" in value.lower():
-                raise MeasureError(f"{path} holds complex data, not a transient")
-        elif not header and key != "title":
+            header["complex"] = "complex" in value.lower()
+        elif len(header) == 1 and key != "title":
             raise MeasureError(f"{path} does not begin like an ngspice raw file")
         else:
             header.setdefault(key, value.strip())
@@ -149,19 +159,23 @@ def _raw_header(data, position, path):
     return header, names, header["no. points"], position
 
 
-def _ascii_values(data, position, points, count, path):
+def _ascii_values(data, position, points, count, path, complex_data=False):
     following = data.find(b"\nTitle:", position)
     end = len(data) if following < 0 else following + 1
     words = data[position:end].decode("latin-1").split()
     if len(words) != points * (count + 1):
         raise MeasureError(f"{path}: {len(words)} values where {points} points need {points * (count + 1)}")
-    try:
-        table = np.array(words, dtype=float).reshape(points, count + 1)
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    if not np.array_equal(table[:, 0], np.arange(points)):
+    table = np.array(words, dtype=object).reshape(points, count + 1)
+    if list(table[:, 0]) != [str(number) for number in range(points)]:
         raise MeasureError(f"{path}: the point numbers are out of order")
-    return table[:, 1:], end
+    try:
+        if complex_data:
+            values = np.array([[complex(*map(float, word.split(","))) for word in row] for row in table[:, 1:]])
+        else:
+            values = table[:, 1:].astype(float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{path}: a value is not a number") from None
+    return values.reshape(points, count), end
 
 
 def read_wrdata(path):

@@ -1,8 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from conftest import CASES
-from fleqo.waves import MeasureError, Waves, read_raw, read_wrdata, window
+from fleqo.waves import MeasureError, Waves, read_plots, read_raw, read_wrdata, window
 
 DECK = """raw file check
 V1 a 0 sin(0 1 1e9)
@@ -139,3 +141,28 @@ def test_window_interpolates_its_ends():
     np.testing.assert_allclose(values, [2.5, 10.0, 5.0])
     with pytest.raises(MeasureError, match="outside"):
         window([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 0.5, 2.5)
+
+
+def test_complex_plots_read_in_both_formats(ngspice, tmp_path):
+    # an RC low-pass at its corner: 1 / (1 + j) = 0.5 - 0.5j
+    deck = """rc
+V1 in 0 dc 0 ac 1
+R1 in out 1k
+C1 out 0 {c}
+.control
+ac lin 1 1e6 1e6
+write ac_binary.raw v(out)
+set filetype=ascii
+write ac_text.raw v(out)
+.endc
+.end
+""".replace("{c}", f"{1 / (2e9 * math.pi):.12e}")
+    folder = ngspice(deck)
+    for name in ("ac_binary.raw", "ac_text.raw"):
+        plots = read_plots(folder / name)
+        assert len(plots) == 1
+        header, names, values = plots[0]
+        assert header["complex"] and names == ["frequency", "v(out)"]
+        assert values[0, 1] == pytest.approx(0.5 - 0.5j, rel=1e-6)
+        with pytest.raises(MeasureError, match="no transient"):
+            read_raw(folder / name)
