@@ -11,8 +11,9 @@ Rloop tune_source loop 1k
 Cloop loop 0 330p
 Lbond loop vtune 1n
 
-Xcore vtune col_p col_n vcc 0 vco_core
-Xbuffer col_p col_n tx_p tx_n tap_p tap_n vcc 0 vco_buffer
+Xbias vbias_var vbias_core vbias_cb vcc 0 vco_bias
+Xcore vtune col_p col_n vbias_var vbias_core vcc 0 vco_core
+Xbuffer col_p col_n tx_p tx_n tap_p tap_n vbias_cb vcc 0 vco_buffer
 
 * loads
 * The transmit chain is a floating 100 ohm across tx_p and tx_n. Its DC and

@@ -2,13 +2,13 @@
 
 .include coil.sp
 
-.subckt vco_buffer col_p col_n tx_p tx_n tap_p tap_n vcc gnd
+.subckt vco_buffer col_p col_n tx_p tx_n tap_p tap_n vbias_cb vcc gnd
 
 * common-base pairs
-Xtx_p tx_p cb_base emit_tx_p gnd npn13G2 Nx=4     $ 4 of 5 emitter units, so 80% of the core current reaches the TX load
-Xtx_n tx_n cb_base emit_tx_n gnd npn13G2 Nx=4     $ matches Xtx_p
-Xtap_p tap_p cb_base emit_tap_p gnd npn13G2 Nx=1  $ the other 20%, about -2 dBm into the divider at tt
-Xtap_n tap_n cb_base emit_tap_n gnd npn13G2 Nx=1  $ matches Xtap_p
+Xtx_p tx_p vbias_cb emit_tx_p gnd npn13G2 Nx=4     $ 4 of 5 emitter units, so 80% of the core current reaches the TX load
+Xtx_n tx_n vbias_cb emit_tx_n gnd npn13G2 Nx=4     $ matches Xtx_p
+Xtap_p tap_p vbias_cb emit_tap_p gnd npn13G2 Nx=1  $ the other 20%, about -2 dBm into the divider at tt
+Xtap_n tap_n vbias_cb emit_tap_n gnd npn13G2 Nx=1  $ matches Xtap_p
 
 * split degeneration
 * The kit draws each npn13G2's area with 10% sigma whatever its Nx, so a bare
@@ -30,7 +30,7 @@ XCload tx_p tx_n cap_cmim w=7.2u l=7.2u       $ 78 fF across the pair, tunes the
 
 * collector bleed
 * The core turns off for most of each cycle. Without a floor current the CB
-* pair turns off with it, col rises toward cb_base and the core's Vce reaches
+* pair turns off with it, col rises toward vbias_cb and the core's Vce reaches
 * 1.55 V at fast_hot, so these keep the CB pair conducting.
 XRbleed_p col_p gnd gnd rppd w=1u l=3.6u b=0    $ 1 kohm, 1.5 mA floor current
 XRbleed_n col_n gnd gnd rppd w=1u l=3.6u b=0    $ matches XRbleed_p
@@ -38,11 +38,6 @@ XRbleed_n col_n gnd gnd rppd w=1u l=3.6u b=0    $ matches XRbleed_p
 * tap collector loads
 Xtapload_p vcc tap_p coil l=600p              $ 94 ohm at 25 GHz beside the divider's 50 ohm termination
 Xtapload_n vcc tap_n coil l=600p              $ matches Xtapload_p
-
-* CB base
-XRbase_top vcc cb_base gnd rppd w=10u l=1.9u b=0  $ 56 ohm, 0.03 V below vcc, which leaves the headroom to the core
-XRbase_bot cb_base gnd gnd rppd w=1u l=18u b=0    $ 4.7 kohm, 0.5 mA string
-XCbase vcc cb_base cap_cmim w=25u l=25u           $ 0.94 pF bypass to vcc, the base follows the supply ramp
 
 * wire estimates
 Cwcol_p col_p gnd 5f     $ wire estimate, core to buffer
