@@ -24,10 +24,15 @@ Xchip vtune tx_p tx_n out_p out_n vcc 0 fleqo
 Rtx tx_p tx_n 100
 
 * board input
-* The board's DC block is taken as settled: each 50 ohm load returns to its pin's
+* Each pin has 50 fF of pad and reaches the board through a 1 nH bond wire. The
+* board's DC block is taken as settled: each 50 ohm load returns to its pin's
 * own operating-point level, ramped in with the supply.
-Rboard_p out_p level_p 50
-Rboard_n out_n level_n 50
+Cpad_p out_p 0 50f
+Cpad_n out_n 0 50f
+Lbond_p out_p board_p 1n
+Lbond_n out_n board_n 1n
+Rboard_p board_p level_p 50
+Rboard_n board_n level_n 50
 Vlevel_p level_p 0 pwl(0 0 100p {level_p})
 Vlevel_n level_n 0 pwl(0 0 100p {level_n})
 

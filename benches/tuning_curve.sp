@@ -12,7 +12,7 @@ foreach point 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0
   alterparam vtune = $point
   reset
   delete all
-  save tx_p tx_n tap_p tap_n xcore.tune
+  save tx_p tx_n tap_p tap_n vtap_p#branch vtap_n#branch xcore.tune
   stop after 20000
   tran 0.5p 3.5n 0 0.5p
   write tuning_{$point}.raw

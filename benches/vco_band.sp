@@ -8,7 +8,7 @@ Vcc vcc 0 dc {vdd}
 
 .control
 * one run a tune point, each written to its own raw file
-foreach point 0 0.3 0.6 0.9 1.2
+foreach point 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.9 1.2
   alterparam vtune = $point
   reset
   delete all

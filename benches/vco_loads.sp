@@ -15,11 +15,20 @@ Xbias vbias_var vbias_core vbias_cb vcc 0 vco_bias
 Xcore vtune col_p col_n vbias_var vbias_core vcc 0 vco_core
 Xbuffer col_p col_n tx_p tx_n tap_p tap_n vbias_cb vcc 0 vco_buffer
 
-* loads
-* The transmit chain is a floating 100 ohm across tx_p and tx_n. Its DC and
-* common mode return through the buffer's own load coils to vcc.
-Rtx tx_p tx_n 100
-Xdivider tap_p tap_n clock_p clock_n vcc 0 div_input
+* transmit chain
+* A floating 100 ohm across tx_p and tx_n, whose DC and common mode return
+* through the buffer's own load coils to vcc. The series L and C stay
+* negligible (1 fH, 1 nF) unless a bench sets a reactance at 25 GHz.
+.param tx_ohm=100 tx_henry=1f tx_farad=1n
+Rtx tx_p tx_series {tx_ohm}
+Ltx tx_series tx_reactive {tx_henry}
+Ctx tx_reactive tx_n {tx_farad}
+
+* divider input
+* The 0 V sources read the current into the divider for the tap's available power.
+Vtap_p tap_p divider_p 0
+Vtap_n tap_n divider_n 0
+Xdivider divider_p divider_n clock_p clock_n vcc 0 div_input
 
 * start-up kick
 * .noise at xcore.base_p gives 16 pA/rtHz from 24 to 30 GHz (18 pA/rtHz at

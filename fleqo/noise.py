@@ -49,20 +49,6 @@ def power_sum_dbc(*terms_dbc):
     return 10 * math.log10(sum(10 ** (term / 10) for term in terms_dbc))
 
 
-def kvco(first, second):
-    """Slope between two (tune volts, hertz) points, in either order."""
-    (tune_a, freq_a), (tune_b, freq_b) = first, second
-    for value in (tune_a, freq_a, tune_b, freq_b):
-        if value is None or not math.isfinite(value):
-            raise MeasureError(f"a tune point holds {value}")
-    if abs(tune_b - tune_a) < 1e-3:
-        raise MeasureError(f"tune points {tune_a:.4g} and {tune_b:.4g} V are too close for a slope")
-    slope = (freq_b - freq_a) / (tune_b - tune_a)
-    if not slope > 0:
-        raise MeasureError(f"the frequency falls with vtune ({slope / 1e9:.3g} GHz/V)")
-    return slope
-
-
 def susceptance_slope(freq_hz, impedance, at_hz):
     """dB/domega of the admittance 1/Z at at_hz, in farads (2C for an LC tank)."""
     freq = np.asarray(freq_hz, dtype=float)

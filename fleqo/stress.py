@@ -46,6 +46,9 @@ IDEAL = {
 
 GROUND = "0"
 
+# The walk of control_path stops at the supply, whose noise is a term of its own
+STOPS = {"vcc"}
+
 # ngspice grounds every net named gnd, even a subcircuit port wired to some
 # other net, so we do the same rather than follow the port.
 GROUND_NAMES = {"0", "gnd"}
@@ -226,10 +229,10 @@ def _kit_root():
     return Path(kit).resolve() if kit else None
 
 
-def netlist(run_folder):
-    """The run's whole circuit from run.sp and the files it includes, kit models aside."""
+def netlist(run_folder, deck="run.sp"):
+    """The run's whole circuit from its deck and the files it includes, kit models aside."""
     subckts, globals_ = {}, set()
-    top = _read(Path(run_folder) / "run.sp", [], subckts, globals_, True, _kit_root(), frozenset())
+    top = _read(Path(run_folder) / deck, [], subckts, globals_, True, _kit_root(), frozenset())
     found, instances = [], {}
     _flatten(top, "", {}, subckts, globals_, found, instances)
     return Netlist(found, instances)
@@ -254,6 +257,21 @@ def devices(run_folder):
     return [element for element in netlist(run_folder).elements if element.model in TERMINALS]
 
 
+def in_cell(run_netlist, cell_name, own_names):
+    """The devices own_names (lower case) inside every instance of cell_name; each must be there."""
+    prefixes = [name + "." for name, (model, _) in run_netlist.instances.items() if model == cell_name]
+    if not prefixes:
+        raise MeasureError(f"the run holds no instance of {cell_name}")
+    by_name = {element.name: element for element in run_netlist.elements}
+    found = []
+    for prefix in prefixes:
+        for own in own_names:
+            if prefix + own not in by_name:
+                raise MeasureError(f"{cell_name} holds no {own}")
+            found.append(by_name[prefix + own])
+    return found
+
+
 def _voltage(waves, net, cache):
     if net not in cache:
         cache[net] = np.zeros_like(waves.time) if net == GROUND else waves[net]
@@ -274,6 +292,24 @@ def _largest(waves, pairs, magnitude):
     return best
 
 
+def settled_extreme(waves, pairs, start, stop, largest):
+    """(value, device, time) of the largest or least v(a) - v(b) from start to stop, over (device, a, b)."""
+    t = waves.time
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"no time point from {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+    best = None
+    cache = {}
+    for device, a, b in pairs:
+        difference = (_voltage(waves, a, cache) - _voltage(waves, b, cache))[inside]
+        k = int(np.argmax(difference) if largest else np.argmin(difference))
+        if best is None or (difference[k] > best[0] if largest else difference[k] < best[0]):
+            best = (float(difference[k]), device.name, float(t[inside][k]))
+    if best is None:
+        raise MeasureError("no device to measure")
+    return best
+
+
 def worst(run_folder, waves):
     """{'vce_max', 'vmos_max', 'vvar_max'}: each (value, device, time), or None without such a device."""
     found = devices(run_folder)
@@ -291,3 +327,53 @@ def worst(run_folder, waves):
         "vmos_max": _largest(waves, terminal_pairs(mos), True),
         "vvar_max": _largest(waves, terminal_pairs(varactors), True),
     }
+
+
+RESISTIVE = {"rppd", "rsil", "rhigh"}
+
+# Terminals that are tied in a diode-connected device, and those that it joins
+DIODES = {
+    "npn13g2": (("c", "b"), ("b", "e")),
+    "sg13_lv_nmos": (("d", "g"), ("g", "s")),
+    "sg13_lv_pmos": (("d", "g"), ("g", "s")),
+}
+
+
+def control_path(run_netlist, nets, inside):
+    """Noise sources that the given nets reach through resistors and coils, within the instances named inside.
+
+    The walk passes through kit resistors, ideal R and L and diode-connected
+    transistors (an npn13G2 from base to emitter, a MOS from gate to source).
+    It stops at ground, at the nets in STOPS and at elements outside the given instances. It
+    returns the instances whose noise .noise must show: each resistor (an ideal
+    one as the subcircuit that holds it, a coil's loss for example) and each
+    transistor on a net that it reached.
+    """
+    chip = tuple(name + "." for name in inside)
+    elements = [element for element in run_netlist.elements if element.name.startswith(chip)]
+    conducting = {}
+    for element in elements:
+        if element.model in RESISTIVE or (element.model == "" and element.own_name[0] in "rl"):
+            conducting[element.name] = [value for key, value in element.nets.items() if key != "bn"]
+        elif element.model in DIODES and len({element.nets[key] for key in DIODES[element.model][0]}) == 1:
+            conducting[element.name] = [element.nets[key] for key in DIODES[element.model][1]]
+    reached, frontier, passed = set(nets), list(nets), set()
+    while frontier:
+        net = frontier.pop()
+        for name, terminals in conducting.items():
+            if net in terminals and name not in passed:
+                passed.add(name)
+                for other in terminals:
+                    if other not in reached and other != GROUND and other not in STOPS:
+                        reached.add(other)
+                        frontier.append(other)
+
+    sources = set()
+    for element in elements:
+        if element.name in passed and element.model in RESISTIVE:
+            sources.add(element.name)
+        elif element.name in passed and element.model == "" and element.own_name[0] == "r":
+            sources.add(element.name.rsplit(".", 1)[0])
+        elif element.model in TERMINALS and reached & set(element.nets.values()):
+            sources.add(element.name)
+    return sorted(sources)

@@ -32,6 +32,23 @@ def power_dbm(amplitude_v, load_ohm):
     return 10 * math.log10(amplitude_v**2 / (2 * load_ohm) / 1e-3)
 
 
+def available_power_dbm(t, v_pin, i_pin, freq, start, stop, source_ohm=100):
+    """Available power of the source_ohm source that would give the same fundamental at the pins.
+
+    v_pin is the differential pin voltage and i_pin the differential current
+    into the load, (i_p - i_n) / 2. The load must take real power, so a current
+    probed the wrong way round fails here.
+    """
+    if not source_ohm > 0:
+        raise MeasureError(f"no available power from a {source_ohm} ohm source")
+    voltage = fundamental(t, v_pin, freq, start, stop)
+    current = fundamental(t, i_pin, freq, start, stop)
+    if not (voltage * current.conjugate()).real > 0:
+        raise MeasureError(f"the load gives out power at {freq / 1e9:.4g} GHz: the pin current runs out of it, or is missing")
+    open_circuit = voltage + source_ohm * current
+    return 10 * math.log10(abs(open_circuit) ** 2 / (8 * source_ohm) / 1e-3)
+
+
 def _checked(values):
     if not values:
         raise MeasureError("no values to pick a worst case from")

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from fleqo import stress
 from fleqo.tune import slow_ripple, tune_figures, tune_setting
 from fleqo.benches import chain
 from fleqo.waves import MeasureError, Waves
@@ -100,8 +101,8 @@ def synthetic_run(offset):
     vectors = {
         "xchip.tap_p": tap / 2 + 2.0,
         "xchip.tap_n": -tap / 2 + 2.0,
-        "out_p": output / 2 + 1.8,
-        "out_n": -output / 2 + 1.8,
+        "board_p": output / 2 + 1.8,
+        "board_n": -output / 2 + 1.8,
         "tx_p": tap + 2.0,
         "tx_n": -tap + 2.0,
         "vcc": np.full_like(t, 2.5),
@@ -128,7 +129,7 @@ def test_ratio_only_on_setting(tmp_path, monkeypatch, capsys, offset, has_ratio)
     monkeypatch.setenv("SIGNOFF_VTUNE", "1.2")
     monkeypatch.setattr(chain, "load", lambda name, stop: synthetic_run(offset))
     stub = {key: (1.0, "xchip.xcore.xq_p", 1e-10) for key in ("vce_max", "vvar_max", "vmos_max")}
-    monkeypatch.setattr(chain.stress, "worst", lambda folder, waves: stub)
+    monkeypatch.setattr(stress, "worst", lambda folder, waves: stub)
     monkeypatch.setattr(chain, "probes", Probes)
 
     assert chain.main() == 0

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from fleqo.stress import devices, netlist, worst
+from fleqo.stress import devices, in_cell, netlist, settled_extreme, worst
 from fleqo.waves import MeasureError, Waves, read_raw
 
 FLAT = {
@@ -169,3 +169,26 @@ def test_passive_terminals_are_counted(tmp_path):
     (tmp_path / "run.sp").write_text("* deck\nXR1 a b rppd w=1u l=1u\n")
     with pytest.raises(MeasureError, match="has 2 nets, not 3"):
         netlist(tmp_path)
+
+
+def test_devices_of_a_cell_and_settled_extremes():
+    circuit = netlist(CASES / "stress")
+    found = in_cell(circuit, circuit.instances["xdut.x1"][0], ["xq1"])
+    assert [device.name for device in found] == ["xdut.x1.xq1", "xdut.x2.xq1"]
+    with pytest.raises(MeasureError):
+        in_cell(circuit, circuit.instances["xdut.x1"][0], ["xq9"])
+    with pytest.raises(MeasureError):
+        in_cell(circuit, "no_such_cell", ["xq1"])
+
+    times = np.linspace(0, 4e-9, 401)
+    early = np.where(times < 1e-9, 2.0, 1.0) + 0.1 * np.sin(2 * np.pi * 1e9 * times)
+    waves = Waves(["time", "v(a)", "v(b)"], [times, early, 0 * times + 0.2])
+    pair = [(found[0], "a", "b"), (found[1], "b", "a")]
+    value, device, _ = settled_extreme(waves, pair, 2e-9, 4e-9, True)
+    assert (value, device) == (pytest.approx(0.9, abs=1e-3), "xdut.x1.xq1")
+    value, device, _ = settled_extreme(waves, pair, 0, 4e-9, True)
+    assert value == pytest.approx(1.9, abs=2e-3)
+    value, device, _ = settled_extreme(waves, pair, 2e-9, 4e-9, False)
+    assert (value, device) == (pytest.approx(-0.9, abs=1e-3), "xdut.x2.xq1")
+    with pytest.raises(MeasureError):
+        settled_extreme(waves, pair, 5e-9, 6e-9, True)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fleqo.swing import fundamental_amplitude, mean, peak_to_peak, power_dbm, worst_max, worst_min
+from fleqo.swing import available_power_dbm, fundamental_amplitude, mean, peak_to_peak, power_dbm, worst_max, worst_min
 from fleqo.waves import MeasureError
 from signals import sine, uneven_time
 
@@ -56,3 +56,40 @@ def test_worst_of_nothing_fails():
             pick({"0.0": 3.1, "0.3": None})
         with pytest.raises(MeasureError):
             pick({"0.0": float("nan")})
+
+
+def pin_signals(load, freq=25e9, amplitude=0.3, points=20000):
+    """Differential pin voltage and current of a sine across a load of complex impedance."""
+    t = uneven_time(2e-9, points, seed=3)
+    current = amplitude / load
+    return t, sine(t, freq, amplitude, 20), sine(t, freq, abs(current), 20 + np.degrees(np.angle(current)))
+
+
+def test_available_power_of_a_matched_load():
+    t, v, i = pin_signals(100)
+    expected = power_dbm(0.3, 100)
+    assert available_power_dbm(t, v, i, 25e9, 0.2e-9, 1.9e-9) == pytest.approx(expected, abs=0.01)
+
+
+def test_available_power_of_the_divider_input():
+    # 0.2 pF in series with 50 ohm a side: 100 - j63.7 ohm differential at 25 GHz
+    load = 100 + 2 / (1j * 2 * np.pi * 25e9 * 0.2e-12)
+    t, v, i = pin_signals(load)
+    # |0.3 V * (1 + 100 / load)|^2 / 800 ohm, against -3.47 dBm from V^2 / 200 ohm
+    assert available_power_dbm(t, v, i, 25e9, 0.2e-9, 1.9e-9) == pytest.approx(-4.526, abs=0.01)
+
+
+def test_available_power_with_a_larger_source():
+    t, v, i = pin_signals(200)
+    # 200 ohm load, 200 ohm source: open circuit 2 V, so again V^2 / (2 * 200)
+    assert available_power_dbm(t, v, i, 25e9, 0.2e-9, 1.9e-9, source_ohm=200) == pytest.approx(power_dbm(0.3, 200), abs=0.01)
+
+
+def test_available_power_fails_on_a_reversed_or_missing_current():
+    t, v, i = pin_signals(100 - 60j)
+    with pytest.raises(MeasureError):
+        available_power_dbm(t, v, -i, 25e9, 0.2e-9, 1.9e-9)
+    with pytest.raises(MeasureError):
+        available_power_dbm(t, v, 0 * i, 25e9, 0.2e-9, 1.9e-9)
+    with pytest.raises(MeasureError):
+        available_power_dbm(t, v, i, 25e9, 0.2e-9, 1.9e-9, source_ohm=0)

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from fleqo import noise
+from fleqo import noise, stress
 from fleqo.benches import vco_noise
 from fleqo.waves import MeasureError, Waves
 from signals import sine, uneven_time
@@ -51,15 +51,6 @@ def test_fm_hand_case():
 def test_terms_add_as_powers():
     assert noise.power_sum_dbc(-100, -100) == pytest.approx(-96.990, abs=0.005)
     assert noise.power_sum_dbc(-90, -110) == pytest.approx(noise.power_sum_dbc(-110, -90))
-
-
-def test_kvco_in_either_order():
-    assert noise.kvco((0.3, 24.5e9), (0.4, 26.0e9)) == pytest.approx(15e9)
-    assert noise.kvco((0.4, 26.0e9), (0.3, 24.5e9)) == pytest.approx(15e9)
-    with pytest.raises(MeasureError):
-        noise.kvco((0.3, 26.0e9), (0.4, 24.5e9))
-    with pytest.raises(MeasureError):
-        noise.kvco((0.3, 24.5e9), (0.3, 26.0e9))
 
 
 def test_bad_inputs_fail():
@@ -185,21 +176,12 @@ write noise.raw
 LOSS = 2e-3
 CAP = 100e-15
 GAIN = 100.0
+GATES = {1: ("xcore.gate_p1", "xcore.gate_n1"), 2: ("xcore.gate_p2", "xcore.gate_n2")}
+SOURCES = ["xbias.xrvar_bot", "xcore.xrgate_n1", "xcore.xrgate_p1", "xcore.xrtune"]
 
 
-def synthetic_point(freq, tune):
-    t = uneven_time(vco_noise.STOP, 40000, seed=int(freq / 1e8))
-    tank = sine(t, freq, 0.5)
-    vectors = {
-        "tx_p": sine(t, freq, 0.3) + 2.2,
-        "tx_n": -sine(t, freq, 0.3) + 2.2,
-        "xcore.base_p": tank + 1.4,
-        "xcore.base_n": -tank + 1.4,
-        "xcore.tune": 0 * t + tune,
-        "xcore.emit_p": 0 * t + 0.6,
-        "xcore.emit_n": 0 * t + 0.6,
-    }
-    return Waves(["time", *vectors], [t, *vectors.values()])
+def reading(freq, tune, supply=2.5):
+    return {"freq": freq, "supply": supply, "tune": tune, "tank": 1.0, "emitter": 0.6, "gates": {}}
 
 
 def write_runs(folder, fm_ohms):
@@ -209,7 +191,7 @@ def write_runs(folder, fm_ohms):
     impedance = 1 / (LOSS + 1j * omega * CAP + 1 / (1j * omega * inductance))
     write_raw(folder / "vco_noise_ac.raw", {"frequency": freq + 0j, "v(xcore.base_p)": impedance / 2, "v(xcore.base_n)": -impedance / 2})
 
-    # tank noise, input-referred: loss 4kTG, core 0.6 of it, tails 0.4, induced gate noise 0.5 a side
+    # tank noise, input-referred: loss 4kTG, core 0.6 of it, tails 0.4, induced gate noise 0.25 a varactor
     loss = kt4() * LOSS
     parts = {
         "onoise_r.xcore.xbase_p.r1": loss,
@@ -217,11 +199,11 @@ def write_runs(folder, fm_ohms):
         "onoise_q.xcore.xq_n.qnpn13g2": 0.3 * loss,
         "onoise_n.xcore.xrtail_p.nr1": 0.2 * loss,
         "onoise_n.xcore.xrtail_n.nr1": 0.2 * loss,
-        "onoise_n.xcore.xvarp.nsg13_lv_nmos": 0.5 * loss,
-        "onoise_n.xcore.xvarp.nsg13_lv_nmos_igig": 0.5 * loss,
-        "onoise_n.xcore.xvarn.nsg13_lv_nmos": 0.5 * loss,
-        "onoise_n.xcore.xvarn.nsg13_lv_nmos_igig": 0.5 * loss,
     }
+    for k in GATES:
+        for side in "pn":
+            parts[f"onoise_n.xcore.xvar{side}{k}.nsg13_lv_nmos"] = 0.25 * loss
+            parts[f"onoise_n.xcore.xvar{side}{k}.nsg13_lv_nmos_igig"] = 0.25 * loss
     flat = np.ones(41)
     columns = {"frequency": np.linspace(20e9, 30e9, 41), "inoise_spectrum": math.sqrt(3 * loss) * flat}
     columns.update({name: math.sqrt(value) * GAIN * flat for name, value in parts.items()})
@@ -229,7 +211,7 @@ def write_runs(folder, fm_ohms):
     write_raw(folder / "vco_noise_tank.raw", columns)
 
     # control voltage at 1 MHz, with a base-current 1/f corner of 0.5 MHz
-    fm = {f"onoise_n.xcore.{name}.nr1": kt4() * ohms for name, ohms in fm_ohms.items()}
+    fm = {f"onoise_n.{name}.nr1": kt4() * ohms for name, ohms in fm_ohms.items()}
     fm["onoise_rloop"] = kt4() * 1000
     fm["onoise_q.xcore.xq_p.qnpn13g2"] = 3e-30
     fm["onoise_q.xcore.xq_p.qnpn13g2_1overfbe"] = 1e-30
@@ -243,25 +225,29 @@ def write_runs(folder, fm_ohms):
     write_raw(folder / "vco_noise_op.raw", {"v(xcore.emit_p)": 0.5, "v(n.xcore.xrtail_p.nr1#flow(b_re1))": 6.25e-3}, "Operating Point")
 
 
-def run(tmp_path, monkeypatch, capsys, pair=((24.5e9, 0.30), (25.5e9, 0.40)), fm_ohms=None, temp=str(TEMP_C), missing=None):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", temp)
-    runs = {"vco_noise_below.raw": synthetic_point(*pair[0]), "vco_noise_above.raw": synthetic_point(*pair[1])}
-    monkeypatch.setattr(vco_noise, "load", lambda name, stop: runs[name])
-    write_runs(tmp_path, fm_ohms or {"xrtune": 100, "xrgate_p": 250, "xrgate_n": 250, "xrvar_top": 200, "xrvar_bot": 200})
+FM_OHMS = {"xcore.xrtune": 100, "xcore.xrgate_p1": 250, "xcore.xrgate_n1": 250, "xbias.xrvar_bot": 200, "xbias.xrvar_top": 200}
+
+
+def run(tmp_path, capsys, pair=((24.5e9, 0.30), (25.5e9, 0.40)), fm_ohms=None, temp=TEMP_C, missing=None,
+        push=(24.99e9, 25.01e9), sources=SOURCES):
+    runs = {"below": reading(*pair[0]), "above": reading(*pair[1]),
+            "supply_low": reading(push[0], 0.35, 2.45), "supply_high": reading(push[1], 0.35, 2.55)}
+    write_runs(tmp_path, FM_OHMS if fm_ohms is None else fm_ohms)
     if missing:
         (tmp_path / missing).unlink()
-    assert vco_noise.main() == 0
+    vco_noise.figures(tmp_path, temp, GATES, sources, runs)
     out = capsys.readouterr().out
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
     return figures, out
 
 
-def test_post_script_known_answer(tmp_path, monkeypatch, capsys):
-    figures, out = run(tmp_path, monkeypatch, capsys)
+def test_post_script_known_answer(tmp_path, capsys):
+    figures, out = run(tmp_path, capsys)
     q_loaded = 2 * math.pi * 25e9 * 2 * CAP / (2 * LOSS)
     leeson = 10 * math.log10(2 * 3 * K * 290 / 1e-3 * (1 + (25e9 / (2 * q_loaded * 1e6)) ** 2))
     fm = 10 * math.log10(1e20 * kt4() * 1000 / 2e12)
+    # 0.2 GHz/V of pushing on 20 nV/rtHz
+    supply = 10 * math.log10((0.2e9 * 20e-9) ** 2 / 2e12)
     assert figures["f0_ghz"] == pytest.approx(25.0, abs=1e-3)
     assert figures["kvco_ghz_per_v"] == pytest.approx(10.0, rel=1e-3)
     assert figures["tank_swing_v"] == pytest.approx(1.0, rel=1e-3)
@@ -270,43 +256,181 @@ def test_post_script_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["p_carrier_dbm"] == pytest.approx(0.0, abs=0.01)
     assert figures["pn_leeson_dbc"] == pytest.approx(leeson, abs=0.02)
     assert figures["pn_fm_dbc"] == pytest.approx(fm, abs=0.01)
-    assert figures["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(10 ** (leeson / 10) + 10 ** (fm / 10)), abs=0.02)
+    assert figures["push_ghz_per_v"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["pn_supply_dbc"] == pytest.approx(supply, abs=0.01)
+    total = 10 * math.log10(10 ** (leeson / 10) + 10 ** (fm / 10) + 10 ** (supply / 10))
+    assert figures["pn_1mhz_dbc"] == pytest.approx(total, abs=0.02)
     assert figures["fm_r_ohm"] == pytest.approx(1000, rel=1e-4)
-    assert figures["fm_share_tune_pct"] == pytest.approx(10, abs=0.01)
-    assert figures["fm_share_gate_pct"] == pytest.approx(50, abs=0.01)
-    assert figures["fm_share_vvar_pct"] == pytest.approx(40, abs=0.01)
+    assert figures["fm_share_xcore_xrtune_pct"] == pytest.approx(10, abs=0.01)
+    assert figures["fm_share_xcore_xrgate_p1_pct"] == pytest.approx(25, abs=0.01)
+    assert figures["fm_share_xbias_xrvar_bot_pct"] == pytest.approx(20, abs=0.01)
+    assert figures["fm_share_other_pct"] == pytest.approx(20, abs=0.01)
     assert figures["flicker_corner_mhz"] == pytest.approx(0.5, rel=1e-4)
     assert figures["i_tail_dc_ma"] == pytest.approx(6.25, rel=1e-4)
     assert figures["i_tail_ma"] == pytest.approx(7.5, rel=1e-4)
     lines = out.splitlines()
     for number, line in enumerate(lines):
-        if line.startswith(("pn_1mhz_dbc =", "pn_fm_dbc =")):
+        if line.startswith(("pn_1mhz_dbc =", "pn_supply_dbc =")):
             assert "estimate" in lines[number + 1]
-    assert "FM term the larger" in out
+    assert "FM term the largest" in out
+    assert "20 nV/rtHz" in out
 
 
-def test_post_script_names_the_larger_term_either_way(tmp_path, monkeypatch, capsys):
-    figures, out = run(tmp_path, monkeypatch, capsys, fm_ohms={"xrtune": 0.01, "xrgate_p": 0.01, "xrgate_n": 0.01, "xrvar_top": 0.01, "xrvar_bot": 0.01})
+def test_supply_hand_case():
+    # 0.4 GHz/V on 20 nV/rtHz at 1 MHz: (8 Hz)^2 / 2e12
+    assert vco_noise.supply_dbc(0.4e9) == pytest.approx(-104.949, abs=0.005)
+    assert vco_noise.supply_dbc(-0.4e9) == pytest.approx(-104.949, abs=0.005)
+    with pytest.raises(MeasureError):
+        vco_noise.supply_dbc(float("nan"))
+
+
+def test_post_script_names_the_largest_term_either_way(tmp_path, capsys):
+    quiet = {name: 0.01 for name in FM_OHMS}
+    figures, out = run(tmp_path, capsys, fm_ohms=quiet)
     assert figures["pn_leeson_dbc"] > figures["pn_fm_dbc"]
-    assert "Leeson term the larger" in out
+    assert "Leeson term the largest" in out
+    figures, out = run(tmp_path, capsys, fm_ohms=quiet, push=(24e9, 26e9))
+    assert figures["pn_supply_dbc"] > figures["pn_leeson_dbc"]
+    assert "supply term the largest" in out
 
 
-def test_post_script_same_figures_with_the_pair_swapped(tmp_path, monkeypatch, capsys):
-    forward, _ = run(tmp_path, monkeypatch, capsys)
-    backward, _ = run(tmp_path, monkeypatch, capsys, pair=((25.5e9, 0.40), (24.5e9, 0.30)))
+def test_post_script_same_figures_with_the_pair_swapped(tmp_path, capsys):
+    forward, _ = run(tmp_path, capsys)
+    backward, _ = run(tmp_path, capsys, pair=((25.5e9, 0.40), (24.5e9, 0.30)))
     assert backward == pytest.approx(forward)
 
 
-def test_post_script_refuses_a_pair_far_from_25ghz(tmp_path, monkeypatch, capsys):
+def test_post_script_refuses_a_pair_far_from_25ghz(tmp_path, capsys):
     with pytest.raises(MeasureError):
-        run(tmp_path, monkeypatch, capsys, pair=((23.0e9, 0.0), (23.8e9, 0.1)))
+        run(tmp_path, capsys, pair=((23.0e9, 0.0), (23.8e9, 0.1)))
 
 
-def test_post_script_fails_without_the_fm_run(tmp_path, monkeypatch, capsys):
+def test_post_script_fails_without_the_fm_run(tmp_path, capsys):
     with pytest.raises(MeasureError):
-        run(tmp_path, monkeypatch, capsys, missing="vco_noise_fm.raw")
+        run(tmp_path, capsys, missing="vco_noise_fm.raw")
 
 
-def test_post_script_needs_the_corner_temperature(tmp_path, monkeypatch, capsys):
+def test_a_silent_control_path_source_fails(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="xcore.xrgate_n2"):
+        run(tmp_path, capsys, sources=SOURCES + ["xcore.xrgate_n2"])
+
+
+def test_environment_needs_the_corner_temperature(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "x")
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
     with pytest.raises(MeasureError):
-        run(tmp_path, monkeypatch, capsys, temp="hot")
+        vco_noise.environment()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(MeasureError):
+        vco_noise.environment()
+
+
+# slice weights
+
+def slice_reading(freq, gates):
+    return {"freq": freq, "gates": dict(enumerate(gates, start=1))}
+
+
+def test_one_slice_kvco():
+    # 20 mV up on the gates takes 200 MHz off: 10 GHz/V
+    found = vco_noise.slice_kvco(slice_reading(25e9, [0.6]), {1: slice_reading(24.8e9, [0.62])})
+    assert found == {1: pytest.approx(10e9)}
+    assert vco_noise.weights(found) == {1: pytest.approx(1.0)}
+
+
+def test_slices_through_a_shared_bias():
+    # slopes 6 and 2 GHz/V; each injection moves the other slice's gates by a quarter as much
+    slopes = np.array([6e9, 2e9])
+    moves = np.array([[0.04, 0.01], [0.01, 0.04]])
+    centre = slice_reading(25e9, [0.5, 0.7])
+    injected = {j + 1: slice_reading(25e9 - moves[j] @ slopes, [0.5 + moves[j][0], 0.7 + moves[j][1]]) for j in range(2)}
+    found = vco_noise.slice_kvco(centre, injected)
+    assert found == {1: pytest.approx(6e9), 2: pytest.approx(2e9)}
+    assert vco_noise.weights(found) == {1: pytest.approx(0.75), 2: pytest.approx(0.25)}
+    # the same with the slices' runs given in the other order
+    assert vco_noise.slice_kvco(centre, dict(reversed(list(injected.items())))) == found
+
+
+def test_slice_weights_fail_on_a_dead_injection_or_a_missing_run():
+    centre = slice_reading(25e9, [0.5, 0.7])
+    with pytest.raises(MeasureError):
+        vco_noise.slice_kvco(centre, {1: slice_reading(24.9e9, [0.5, 0.7]), 2: slice_reading(24.9e9, [0.5, 0.74])})
+    with pytest.raises(MeasureError):
+        vco_noise.slice_kvco(centre, {1: slice_reading(24.9e9, [0.54, 0.7])})
+    with pytest.raises(MeasureError):
+        vco_noise.weights({1: -1e9, 2: 0.5e9})
+
+
+def test_weighted_control_voltage_in_ngspice(ngspice):
+    # tune minus 0.75 of slice 1's gate mean and 0.25 of slice 2's
+    lines, last = vco_noise.weighted_lines(GATES, {1: 0.75, 2: 0.25})
+    folder = ngspice("\n".join([
+        "weighted control voltage",
+        "Vtune xcore.tune 0 dc 1",
+        "Vp1 xcore.gate_p1 0 dc 0.4", "Vn1 xcore.gate_n1 0 dc 0.6",
+        "Vp2 xcore.gate_p2 0 dc 0.9", "Vn2 xcore.gate_n2 0 dc 1.1",
+        *lines,
+        "Rload control 0 1meg",
+        f"Econtrol control 0 xcore.tune {last} 1",
+        ".control", "op", "print v(control)", "set filetype=ascii", "write op.raw", ".endc", ".end", ""]))
+    operating = noise.read_operating_point(folder / "op.raw")
+    assert operating["v(control)"] == pytest.approx(1 - 0.75 * 0.5 - 0.25 * 1.0, abs=1e-9)
+
+
+def test_slices_from_the_netlist(tmp_path):
+    folder = tmp_path
+    (folder / "cells.sp").write_text("""* cells
+.subckt vco_core vtune col_p col_n vbias_var vbias_core vcc gnd
+XvarP1 tune gate_p1 tune gnd sg13_lv_nmos w=1u l=1u
+XvarN1 tune gate_n1 tune gnd sg13_lv_nmos w=1u l=1u
+XvarP2 tune gate_p2 tune gnd sg13_lv_nmos w=1u l=1u
+XvarN2 tune gate_n2 tune gnd sg13_lv_nmos w=1u l=1u
+XRtune vtune tune gnd rppd w=1u l=1u
+XRgate_p1 gate_p1 vbias_var gnd rppd w=1u l=1u
+XRgate_n1 gate_n1 vbias_var gnd rppd w=1u l=1u
+Xfeed gate_p2 gate_n2 vbias_var coil_ct l=1n k=0.5
+XCcouple_p1 col_p gate_p1 cap_cmim w=1u l=1u
+.ends vco_core
+.subckt coil_ct a b ct l=1n k=0.5
+L1 a inner_a {l}
+R1 inner_a ct 1
+L2 ct inner_b {l}
+R2 inner_b b 1
+K1 L1 L2 {k}
+.ends coil_ct
+.subckt vco_bias vbias_var vbias_core vbias_cb vcc gnd
+XRtop vcc vbias_var gnd rppd w=1u l=1u
+Xq vbias_var vbias_var emit gnd npn13G2 Nx=1
+XRemit emit gnd gnd rppd w=1u l=1u
+XRcb vcc vbias_cb gnd rppd w=1u l=1u
+.ends vco_bias
+""")
+    (folder / "run.sp").write_text(f"""title
+.include {folder / 'cells.sp'}
+Vtune vtune 0 dc 0.3
+Xbias vbias_var vbias_core vbias_cb vcc 0 vco_bias
+Xcore vtune col_p col_n vbias_var vbias_core vcc 0 vco_core
+Vcc vcc 0 dc 2.5
+.end
+""")
+    circuit = stress.netlist(folder)
+    gates = vco_noise.slices(circuit)
+    assert gates == {1: ("xcore.gate_p1", "xcore.gate_n1"), 2: ("xcore.gate_p2", "xcore.gate_n2")}
+    nets = ["xcore.tune"] + [net for pair in gates.values() for net in pair]
+    found = stress.control_path(circuit, nets, ("xcore", "xbias"))
+    # the tune resistor, both gate resistors, the coil's loss, the bias string and every varactor;
+    # XRcb and the coupling capacitor lie off the path
+    assert found == sorted(["xcore.xrtune", "xcore.xrgate_p1", "xcore.xrgate_n1", "xcore.xfeed", "xbias.xrtop", "xbias.xq",
+                            "xbias.xremit", "xcore.xvarp1", "xcore.xvarn1", "xcore.xvarp2", "xcore.xvarn2"])
+
+
+def test_search_takes_the_bracketing_chord():
+    # 24 and 26 GHz bracket 25 GHz; 24.8 GHz is nearer but on the same side as 24 GHz
+    assert vco_noise.next_setting({0.3: 24e9, 0.5: 26e9}) == pytest.approx(0.4)
+    assert vco_noise.next_setting({0.5: 26e9, 0.3: 24e9, 0.38: 24.8e9}) == pytest.approx(0.38 + 0.12 * 0.2 / 1.2)
+    # no bracket: the two nearest points, extrapolated and held within range
+    assert vco_noise.next_setting({0.3: 25.5e9, 0.5: 26e9}) == pytest.approx(0.1)
+    assert vco_noise.next_setting({0.3: 20e9, 0.5: 21e9}) == pytest.approx(1.15)
+    with pytest.raises(MeasureError):
+        vco_noise.next_setting({0.3: 25.5e9, 0.5: 25.5e9})

@@ -3,8 +3,10 @@
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
+from fleqo import stress
 from fleqo.waves import MeasureError, read_raw
 
 
@@ -49,3 +51,23 @@ def emit_where(name, value, device, time):
     if value is None:
         return
     print(f"{name} at {time * 1e9:.4g} ns on {device}", flush=True)
+
+
+def emit_stress(folder, waves, keys):
+    """Print each of stress.worst's figures named in keys, with where it happened; a missing one fails."""
+    worst = stress.worst(folder, waves)
+    for key in keys:
+        if worst[key] is None:
+            raise MeasureError(f"no device for {key}")
+        value, device, time = worst[key]
+        emit(f"{key}_v", value)
+        emit_where(f"{key}_v", value, device, time)
+
+
+def ngspice(folder, name, text):
+    """Write one deck into folder and run it; a non-zero exit or an error line fails the bench."""
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    (folder / (name + ".log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
+        raise MeasureError(f"ngspice failed on {folder / name} (see its .log)")

@@ -2,10 +2,9 @@
 
 import sys
 
-from fleqo import counter, probes, stress, swing
-from fleqo.benches import emit, emit_where, load, run_folder
+from fleqo import counter, probes, swing
+from fleqo.benches import emit, emit_stress, load, run_folder
 from fleqo.tune import slow_ripple, tune_figures, tune_setting
-from fleqo.waves import MeasureError
 
 # Must match the deck's tran line
 STOP = 6e-9
@@ -38,7 +37,7 @@ def main():
 
     # division ratio, VCO tap against the board output
     tap = waves["xchip.tap_p"] - waves["xchip.tap_n"]
-    output = waves["out_p"] - waves["out_n"]
+    output = waves["board_p"] - waves["board_n"]
     f_vco = counter.frequency(t, tap, SETTLED, STOP, 4 * MIN_CYCLES)
     f_out = counter.frequency(t, output, SETTLED, STOP, MIN_CYCLES)
     if on_setting:
@@ -62,7 +61,7 @@ def main():
     emit("power_mw", 1e3 * vdd * swing.mean(t, current, SETTLED, STOP))
 
     # swings
-    sides = {side: swing.peak_to_peak(t, waves[side], SETTLED, STOP) for side in ("out_p", "out_n")}
+    sides = {side: swing.peak_to_peak(t, waves[side], SETTLED, STOP) for side in ("board_p", "board_n")}
     emit("swing_mv", 1e3 * swing.worst_min(sides)[1])
     emit("tx_swing_mv", 1e3 * swing.peak_to_peak(t, waves["tx_p"] - waves["tx_n"], SETTLED, STOP))
 
@@ -70,13 +69,7 @@ def main():
     probes.Circuit(folder, "xchip").kicks(2)
 
     # stress from t = 0
-    worst = stress.worst(folder, waves)
-    for key in ("vce_max", "vvar_max", "vmos_max"):
-        if worst[key] is None:
-            raise MeasureError(f"no device for {key}")
-        value, device, time = worst[key]
-        emit(f"{key}_v", value)
-        emit_where(f"{key}_v", value, device, time)
+    emit_stress(folder, waves, ("vce_max", "vvar_max", "vmos_max"))
     return 0
 
 

@@ -2,8 +2,8 @@
 
 import sys
 
-from fleqo import counter, probes, stress, swing
-from fleqo.benches import emit, emit_where, load, run_folder
+from fleqo import counter, probes, swing
+from fleqo.benches import emit, emit_stress, emit_where, load, run_folder
 from fleqo.waves import MeasureError
 
 # Must match the deck's tran line
@@ -59,8 +59,8 @@ def main():
     if f_in is None:
         raise MeasureError("the input shows no regular cycles")
 
-    # output swing into 50 ohm
-    sides = {side: swing.peak_to_peak(t, waves[f"out_{side}"] - waves[f"level_{side}"], SETTLED, STOP) for side in "pn"}
+    # output swing at the board's 50 ohm
+    sides = {side: swing.peak_to_peak(t, waves[f"board_{side}"] - waves[f"level_{side}"], SETTLED, STOP) for side in "pn"}
     emit("swing_mv", 1e3 * swing.worst_min(sides)[1])
 
     # latch common modes, over whole output cycles
@@ -72,13 +72,7 @@ def main():
     emit("cm_offset_mv", 1e3 * swing.worst_max(offsets)[1])
 
     # stress from t = 0
-    worst = stress.worst(folder, waves)
-    for key in ("vce_max", "vmos_max"):
-        if worst[key] is None:
-            raise MeasureError(f"no device for {key}")
-        value, device, time = worst[key]
-        emit(f"{key}_v", value)
-        emit_where(f"{key}_v", value, device, time)
+    emit_stress(folder, waves, ("vce_max", "vmos_max"))
 
     # every NMOS tail (four latches and the driver), the latch pairs and the driver pair, after settling
     tails = circuit.devices("xdut.*.xmtail", "sg13_lv_nmos")

@@ -4,11 +4,11 @@ import sys
 
 from fleqo import counter, stress, swing
 from fleqo.benches import emit, emit_where, load, run_folder
-from fleqo.tune import TUNE_TOLERANCE, tune_figures
+from fleqo.tune import TUNE_TOLERANCE, kvco_ratio, local_kvco, tune_figures
 from fleqo.waves import MeasureError
 
 # Must match the deck's foreach and tran lines
-POINTS = ("0", "0.3", "0.6", "0.9", "1.2")
+POINTS = ("0", "0.1", "0.2", "0.3", "0.4", "0.5", "0.6", "0.7", "0.9", "1.2")
 STOP = 3.5e-9
 
 WINDOW = 0.8e-9
@@ -16,19 +16,65 @@ MIN_CYCLES = 16
 LOAD_OHM = 100
 TAIL_POINT = "0.6"
 
+BAND = (23.8e9, 26.2e9)
+CENTER = 25e9
+
+# Core pair, by its names in vco_core
+CORE_CELL = "vco_core"
+CORE_PAIR = ("xq_p", "xq_n")
+
+
+def tap_current(waves):
+    """Differential current into the divider, from the bench's 0 V sources."""
+    return (waves["i(vtap_p)"] - waves["i(vtap_n)"]) / 2
+
 
 def measure(waves):
-    """(frequency, TX dBm, tap dBm) over the window, or None when it does not oscillate."""
+    """(frequency, TX dBm, tap available dBm) over the window, or None when it does not oscillate."""
     t = waves.time
     start = STOP - WINDOW
     tx = waves["tx_p"] - waves["tx_n"]
-    tap = waves["tap_p"] - waves["tap_n"]
     freq = counter.frequency(t, tx, start, STOP, MIN_CYCLES)
     if freq is None:
         return None
     tx_dbm = swing.power_dbm(swing.fundamental_amplitude(t, tx, freq, start, STOP), LOAD_OHM)
-    tap_dbm = swing.power_dbm(swing.fundamental_amplitude(t, tap, freq, start, STOP), LOAD_OHM)
-    return freq, tx_dbm, tap_dbm
+    tap_avail_dbm = swing.available_power_dbm(t, waves["tap_p"] - waves["tap_n"], tap_current(waves), freq, start, STOP)
+    return freq, tx_dbm, tap_avail_dbm
+
+
+def tuning(frequencies):
+    """Largest chord, KVCO at 25 GHz and the KVCO ratio across the band, each printed with its tune point."""
+    slopes = {f"{low} to {high}": (frequencies[high] - frequencies[low]) / (float(high) - float(low))
+              for low, high in zip(POINTS, POINTS[1:])}
+    span, slope = swing.worst_max(slopes)
+    emit("kvco_ghz_per_v", slope / 1e9)
+    print(f"kvco_ghz_per_v from vtune {span} V")
+
+    # A curve that misses 25 GHz or the band leaves both figures out, so their rows fail unmeasured.
+    try:
+        at_center = local_kvco(frequencies, CENTER)
+        ratio, (high_at, high), (low_at, low) = kvco_ratio(frequencies, *BAND)
+    except MeasureError as error:
+        print(f"no kvco_25g_ghz_per_v or kvco_ratio: {error}", file=sys.stderr)
+        return
+    emit("kvco_25g_ghz_per_v", at_center / 1e9)
+    emit("kvco_ratio", ratio)
+    print(f"kvco_ratio is {high / 1e9:.3g} GHz/V at vtune {high_at:.3f} V over {low / 1e9:.3g} GHz/V at {low_at:.3f} V")
+
+
+def core_pair(folder, runs):
+    """Least Vce and largest Vbc of the core pair over each run's window, with device and tune point."""
+    pair = stress.in_cell(stress.netlist(folder), CORE_CELL, CORE_PAIR)
+    start = STOP - WINDOW
+    vce = {point: stress.settled_extreme(waves, ((device, device.nets["c"], device.nets["e"]) for device in pair), start, STOP, False)
+           for point, waves in runs.items()}
+    vbc = {point: stress.settled_extreme(waves, ((device, device.nets["b"], device.nets["c"]) for device in pair), start, STOP, True)
+           for point, waves in runs.items()}
+    for name, found, pick in (("core_vce_min_v", vce, swing.worst_min), ("core_vbc_max_v", vbc, swing.worst_max)):
+        point, _ = pick({point: worst[0] for point, worst in found.items()})
+        value, device, time = found[point]
+        emit(name, value)
+        emit_where(name, value, f"{device} at vtune {point} V", time)
 
 
 def main():
@@ -47,8 +93,9 @@ def main():
     print(f"tune_ripple_mv at vtune {point} V")
     off = [point for point, (_, _, on_setting) in tune.items() if not on_setting]
 
-    # band and power
+    # band, tuning and power
     results = {point: measure(waves) for point, waves in runs.items()}
+    frequencies = None
     silent = [point for point, result in results.items() if result is None]
     if silent:
         print(f"no oscillation at vtune {', '.join(silent)} V", file=sys.stderr)
@@ -58,12 +105,7 @@ def main():
         frequencies = {point: result[0] for point, result in results.items()}
         emit("f_min_ghz", swing.worst_min(frequencies)[1] / 1e9)
         emit("f_max_ghz", swing.worst_max(frequencies)[1] / 1e9)
-        slopes = {f"{low} to {high}": (frequencies[high] - frequencies[low]) / (float(high) - float(low))
-                  for low, high in zip(POINTS, POINTS[1:])}
-        span, slope = swing.worst_max(slopes)
-        emit("kvco_ghz_per_v", slope / 1e9)
-        print(f"kvco_ghz_per_v from vtune {span} V")
-        for name, column in (("p_min_dbm", 1), ("p_tap_min_dbm", 2)):
+        for name, column in (("p_min_dbm", 1), ("p_tap_avail_dbm", 2)):
             point, value = swing.worst_min({point: result[column] for point, result in results.items()})
             emit(name, value)
             print(f"{name} at vtune {point} V")
@@ -73,6 +115,9 @@ def main():
     t = waves.time
     sides = [swing.mean(t, waves[f"n.xcore.xrtail_{side}.nr1#flow(b_re1)"], STOP - WINDOW, STOP) for side in "pn"]
     emit("i_tail_ma", 1e3 * sum(sides) / 2)
+
+    # core pair against the model's valid range, settled
+    core_pair(folder, runs)
 
     # stress from t = 0
     for key in ("vce_max", "vvar_max"):
@@ -86,6 +131,9 @@ def main():
         value, device, time = found[point]
         emit(f"{key}_v", value)
         emit_where(f"{key}_v", value, f"{device} at vtune {point} V", time)
+
+    if frequencies is not None:
+        tuning(frequencies)
     return 0
 
 

@@ -1,0 +1,49 @@
+VCO into a TX load of VSWR 1.5 at four phases
+
+* Each reactance is an ideal L or C sized for 40 ohm at 25 GHz (255 pH, 159 fF),
+* in series with 100 ohm. The resistive phases keep vco_loads.sp's negligible L and C.
+.param vtune=0
+
+.include vco_loads.sp
+
+Vcc vcc 0 dc {vdd}
+
+.control
+foreach point 0 0.6 1.2
+  alterparam vtune = $point
+
+  alterparam tx_ohm = 67
+  alterparam tx_henry = 1f
+  alterparam tx_farad = 1n
+  reset
+  delete all
+  stop after 20000
+  tran 0.5p 3.5n 0 0.5p
+  write vco_tx_mismatch_67_{$point}.raw
+
+  alterparam tx_ohm = 150
+  reset
+  delete all
+  stop after 20000
+  tran 0.5p 3.5n 0 0.5p
+  write vco_tx_mismatch_150_{$point}.raw
+
+  alterparam tx_ohm = 100
+  alterparam tx_henry = 254.6p
+  reset
+  delete all
+  stop after 20000
+  tran 0.5p 3.5n 0 0.5p
+  write vco_tx_mismatch_plus40_{$point}.raw
+
+  alterparam tx_henry = 1f
+  alterparam tx_farad = 159.2f
+  reset
+  delete all
+  stop after 20000
+  tran 0.5p 3.5n 0 0.5p
+  write vco_tx_mismatch_minus40_{$point}.raw
+end
+.endc
+
+.end
