@@ -2,9 +2,15 @@
 
 CONFIG := signoff/fleqo.toml
 CORNER ?= tt
-BENCHES := div_sens vco_band vco_balance vco_startup
+JOBS ?= $(shell nproc)
+GDS := build/gds/div4.gds
 
-.PHONY: all setup chain test signoff results gds layout-png output-waveform model sensitivity-curve tuning-curve $(BENCHES)
+# one-bench targets; those on the drawn divider wait for its GDS
+DIVIDER_BENCHES := div_sens
+VCO_BENCHES := vco_band vco_balance vco_startup vco_noise vco_pushing vco_tune_max vco_tx_mismatch vco_late_bias
+BENCHES := $(DIVIDER_BENCHES) $(VCO_BENCHES)
+
+.PHONY: all setup chain test signoff results gds layout-png output-waveform model sensitivity-curve tuning-curve div-free $(BENCHES)
 
 all: test chain
 
@@ -15,22 +21,23 @@ build/setup.stamp: requirements.txt
 	mkdir -p build && touch $@
 
 # whole chain at the typical corner, both ends of vtune
-chain: setup
-	signoff sim $(CONFIG) chain --corner tt
+chain: setup $(GDS)
+	signoff sim -j $(JOBS) $(CONFIG) chain --corner tt
 
 test: setup
 	python3 -m pytest -q tests
 
 # one bench at one corner, nominal devices: make div_sens CORNER=slow_cold
+$(DIVIDER_BENCHES): $(GDS)
 $(BENCHES): setup
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+	signoff sim -j $(JOBS) $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-signoff: setup gds
+signoff: setup $(GDS)
 	signoff run $(CONFIG)
 	signoff run signoff/div4.toml
 
 # sign-off run whose table and figures the README quotes
-results: setup gds
+results: setup $(GDS)
 	signoff run $(CONFIG)
 	signoff run signoff/div4.toml
 	mkdir -p doc/results
@@ -39,16 +46,18 @@ results: setup gds
 	cp build/signoff/div4/spec/values.csv doc/results/div4_values.csv
 	git rev-parse --short HEAD > doc/results/commit
 
-# drawn divider, built afresh from its script on the kit's PCells
-gds: setup
-	python3 layout/div4.py build/gds/div4.gds
+# drawn divider, built from its script on the kit's PCells
+gds: $(GDS)
+
+$(GDS): layout/div4.py | setup
+	python3 layout/div4.py $@
 
 # picture of the layout for the docs, committed
-layout-png: gds
-	klayout -zz -r layout/picture.py -rd gds=build/gds/div4.gds -rd png=doc/div4_layout.png
+layout-png: $(GDS)
+	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/div4_layout.png
 
 # divider output into its 50 ohm loads, extracted div4 at tt, committed
-output-waveform: setup gds
+output-waveform: setup $(GDS)
 	signoff sim $(CONFIG) div_sens --corner tt --samples 0 --out build/waveform
 	python3 -m fleqo.output_waveform build/waveform/spec/div_sens/tt_fin_25000000000.0_pin_dbm_-6
 
@@ -61,9 +70,15 @@ SENSITIVITY_RUN := FLEQO_JOBS=$(CURVE_JOBS) signoff sim -j 1 $(CURVES) sensitivi
 TUNING_RUN := signoff sim -j $(CURVE_JOBS) $(CURVES) tuning_curve --corner $(TUNING_CORNERS) --samples 0 --out build/curves/tuning
 
 # divider threshold from 10 to 50 GHz at tt and slow_hot, its worst corner for sensitivity
-sensitivity-curve: setup gds
+sensitivity-curve: setup $(GDS)
 	$(SENSITIVITY_RUN)
 	python3 -m fleqo.benches.sensitivity_curve --collect build/curves/sensitivity --corners $(SENSITIVITY_CORNERS) --command "$(SENSITIVITY_RUN)"
+
+# divider running free with no input, as the PLL sees it while the VCO is off, at every corner
+DIV_FREE_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+
+div-free: setup $(GDS)
+	signoff sim -j $(JOBS) $(CURVES) div_free --corner $(DIV_FREE_CORNERS) --samples 0 --out build/curves/div_free
 
 # VCO frequency, drive and KVCO over vtune at tt and the corners of the band edges
 tuning-curve: setup
@@ -85,6 +100,6 @@ $(MODEL_DIR)/fleqo_model_sim: model/fleqo_model.sv model/fleqo_model_tb.sv
 	cp $(MODEL_DIR)/obj/fleqo_model_sim $@
 
 # the model bench at one corner: block runs, the fit and its parameter file
-$(MODEL_DIR)/params_%.txt: gds
+$(MODEL_DIR)/params_%.txt: $(GDS)
 	signoff sim $(CONFIG) model --corner $* --samples 0 --out $(MODEL_DIR)/fit_$*
 	cp $(MODEL_DIR)/fit_$*/spec/model/$*/model_params.txt $@

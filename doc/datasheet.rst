@@ -62,6 +62,60 @@ These are the pins of the top subcircuit, fleqo.
      - ground
      - Ground and substrate.
 
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 36
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit and note
+   * - Supply, vcc
+     - 0
+     - 2.625
+     - V
+   * - Tune pin, vtune, at any time, power-up and loss of lock included
+     - 0
+     - 1.32
+     - V, the sg13_lv limit of the varactors' source and drain to the substrate
+
+The varactors' source and drain sit at the tune pin's DC level, so the tune pin has
+no more headroom than the lv MOS itself. There is no clamp on chip. A clamp that leaks
+under 1 uA at 1.2 V at fast_hot would still have to hold 1.32 V against a rail at
+slow_cold, which needs four decades of current within 0.12 V, and no junction clamp
+gives that across the corners. The board must therefore keep vtune at or below
+1.32 V by itself, for example with a charge pump supplied at or below 1.3 V, or with
+an external clamp where the charge pump runs from a higher rail. Note that a charge
+pump out of lock drives the pin to its own rail, and a 2.5 V rail puts about 1.85 V
+from the varactors' source and drain to their gates.
+
+The vco_tune_max bench holds vtune at 1.32 V at every corner and checks every device
+against its limit (results):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - At vtune = 1.32 V, worst corner
+     - Measured
+     - Limit
+     - Row
+   * - Largest varactor voltage, V
+     -
+     - at most 1.32
+     - tune_max_varactor
+   * - Largest voltage across any sg13_lv device, V
+     -
+     - at most 1.32
+     - tune_max_vmos
+   * - Largest npn13G2 collector-emitter voltage, V
+     -
+     - at most 1.6
+     - tune_max_vce
+
 Operating conditions
 --------------------
 
@@ -168,6 +222,9 @@ the specification's limit, or the project's own where it says so. The runs are:
    * - sensitivity
      - ``make sensitivity-curve``: the bisection search on the extracted div4 from
        10 to 50 GHz at tt and slow_hot (``doc/sensitivity_curve.csv``).
+   * - div-free
+     - ``make div-free`` on commit 13dc501: ``signoff sim`` of div_free
+       (``benches/curves.toml``) on the extracted div4 at the five corners.
 
 VCO and buffer, schematic:
 
@@ -205,11 +262,11 @@ VCO and buffer, schematic:
      - +7.13 (fast_cold)
      - at least +2
      - results, tuning
-   * - Tap power into the divider, least over the five tune points, dBm
-     - -5.15 (slow_hot)
-     - -2.41
-     - +0.12 (fast_hot)
+   * - Tap's available power at the divider, least over the tune points, dBm
      -
+     -
+     -
+     - at least -5 (project)
      - results
    * - Core tail current per side, oscillating at vtune 0.6 V, mA
      - 6.81 (slow_hot)
@@ -350,6 +407,140 @@ vtune 0 and 1.2 V:
 The output frequency is a quarter of the VCO frequency, so 5.40 to 7.27 GHz over the
 corners and the tune range. At 138.4 mW the chain draws 55.4 mA from 2.5 V.
 
+Tuning gain
+-----------
+
+The PLL's loop gain holds KVCO, and the loop must stay stable wherever the curve
+leaves it. The table gives the local KVCO from neighbouring 0.05 V points of the
+tuning curve at tt and at the two corners that set the band's edges, slow_hot (the
+lowest top edge) and fast_cold (the highest bottom edge). The PLL compares the divided
+output, so its phase detector sees a quarter of these figures in hertz per volt.
+
+.. list-table:: Local KVCO against vtune, GHz/V (tuning)
+   :header-rows: 1
+
+   * - vtune, V
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 0.1
+     -
+     -
+     -
+   * - 0.2
+     -
+     -
+     -
+   * - 0.3
+     -
+     -
+     -
+   * - 0.4
+     -
+     -
+     -
+   * - 0.5
+     -
+     -
+     -
+   * - 0.6
+     -
+     -
+     -
+   * - 0.8
+     -
+     -
+     -
+   * - 1.0
+     -
+     -
+     -
+   * - 1.2
+     -
+     -
+     -
+
+Inside 23.8 to 26.2 GHz the local KVCO at 25 GHz must stay at or below 9 GHz/V and
+the ratio of the largest to the least local KVCO at or below 3 (rows kvco and
+kvco_ratio, vco_band at every corner, results).
+
+Pushing
+-------
+
+Pushing is the VCO's frequency change per volt of vcc. It matters because supply
+noise reaches the carrier through it as FM, just as tune noise does through KVCO.
+The vco_pushing bench runs the VCO at vcc +-2% at each tune point inside the band and
+prints the largest slope in magnitude (row pushing, at most 0.4 GHz/V, results).
+
+.. list-table:: Pushing, worst tune point inside the band (results)
+   :header-rows: 1
+
+   * - Corner
+     - Pushing, GHz/V
+     - At vtune, V
+   * - tt
+     -
+     -
+   * - slow_cold
+     -
+     -
+   * - slow_hot
+     -
+     -
+   * - fast_cold
+     -
+     -
+   * - fast_hot
+     -
+     -
+
+As an example, 0.4 GHz/V with 20 nV/sqrt(Hz) on vcc at 1 MHz, a plain LDO, gives a
+supply term of -105 dBc/Hz at 1 MHz from the carrier. The first design pushed
+-3.1 GHz/V at vtune 0.3 V at tt, because its varactor gate bias was a divider of vcc.
+
+Divider without input
+---------------------
+
+While the VCO is off, the divider runs free and the board's PLL sees its output.
+The div_free bench holds the extracted div4 with its inputs terminated by the tap's
+100 ohm at 0 V and no signal, with the same start-up kick as div_sens, and takes each
+output through 1 nH of bond wire and 50 fF of pad into the board's 50 ohm. Figures are
+taken from 2 to 5 ns after a 100 ps supply ramp.
+
+.. list-table:: Free-running output at the board's 50 ohm (div-free)
+   :header-rows: 1
+
+   * - Corner
+     - Frequency, GHz
+     - Swing per side, mVpp (p, n)
+     - Fundamental per side, mV peak (p, n)
+   * - tt
+     - 5.88
+     - 335, 334
+     - 191, 192
+   * - slow_cold
+     - 5.26
+     - 280, 279
+     - 161, 161
+   * - slow_hot
+     - 4.98
+     - 273, 273
+     - 156, 156
+   * - fast_cold
+     - 6.78
+     - 398, 397
+     - 225, 225
+   * - fast_hot
+     - 6.60
+     - 388, 388
+     - 219, 219
+
+The band divided by four is 5.95 to 6.55 GHz. The free-running output lies 70 MHz
+below it at tt and 50 MHz above it at fast_hot, with nearly the full swing of a
+divided output. A PLL that counts its input before the VCO has started therefore
+sees a strong signal close to its target, and its lock detector must not be trusted
+until the VCO runs.
+
 Power budget
 ------------
 
@@ -374,16 +565,16 @@ Each interface's need is set against the worst figure measured for it.
      - +2.60 dBm (slow_hot)
      - 0.60 dB
      - schematic, results
-   * - Tap to divider, against the specified input level
-     - at least -6 dBm
-     - -5.15 dBm (slow_hot)
-     - 0.85 dB
+   * - Tap to divider, as available power from 100 ohm, against the project's level
+     - at least -5 dBm (project)
+     -
+     -
      - schematic, results
-   * - Tap to divider, against the divider's threshold in the band
-     - -19 dBm (slow_hot, 26.2 GHz)
-     - -5.15 dBm (slow_hot)
-     - 13.9 dB
-     - extracted div4 (sensitivity), schematic VCO (results)
+   * - Tap to divider, as available power from 100 ohm, against the divider's threshold S(f)
+     - S(f) at 23.8, 25 and 26.2 GHz, highest over the corners
+     -
+     -
+     - extracted div4 (model bench), schematic VCO, results
    * - Divider to the board, 50 ohm a side
      - at least 250 mVpp a side
      - 301.0 mVpp (slow_hot)
@@ -395,13 +586,19 @@ Each interface's need is set against the worst figure measured for it.
      - 16.8 mV
      - schematic VCO, extracted div4, results
 
+The tap's figure is the available power of a 100 ohm source that would give the same
+differential voltage at the divider's pins, which is how the divider's sensitivity
+is defined. The divider's input is not a plain 100 ohm, because 0.2 pF sits in
+series with each 50 ohm termination (about 51 - j33 ohm a side), so the older figure
+of the pin voltage squared over 2 x 100 ohm read 1.4 to 1.9 dB high. Taken that way,
+the first design's slow_hot tap of -5.15 dBm was about -6.3 dBm available, below the
+specified -6 dBm. The revision asks for at least -5 dBm at every corner.
+
 The divider's threshold is the lowest input level from which it divides by four and
-stays locked to its input, found by bisection to 1 dB. At tt it divides from -48, -37
-and -32 dBm at 23.8, 25.0 and 26.2 GHz, and at slow_hot from -24, -21 and -19 dBm
-(sensitivity). At 25 GHz the model bench finds -37, -28, -21, -38 and -37 dBm at tt,
-slow_cold, slow_hot, fast_cold and fast_hot (results). The tap's worst corner and the
-divider's are the same, slow_hot, where the tap keeps 13.9 dB over the threshold but
-only 0.85 dB over the specified -6 dBm.
+stays locked to its input. The model bench searches it at 25 GHz by bisection from
+-64 to 0 dBm to 1 dB, and at 23.8 and 26.2 GHz from a bracket of +-12 dB around the
+25 GHz result to 1.5 dB. At tt the first design divided from -48, -37 and -32 dBm at
+23.8, 25.0 and 26.2 GHz, and at slow_hot from -24, -21 and -19 dBm (sensitivity).
 
 Tune pin
 --------
@@ -459,15 +656,18 @@ Model
 
 A real-number SystemVerilog model, ``model/fleqo_model.sv``, stands in for the
 transistors in a system testbench, for records too long for ngspice such as a PLL's
-acquisition. It gives the VCO's frequency, its TX amplitude and the tap's power
-against vtune, and a divide-by-four that counts only while the tap's power is at or
-above the divider's threshold. The frequency is the tank equation
-f = 1/(2π·sqrt(L·(C0 + Cc·Cv/(Cc + Cv)))), where Cc is the coupling capacitor in series
-with each varactor and Cv the varactor's C-V averaged over its RF swing. The
-amplitudes are straight lines between vtune 0 and 1.2 V, and the threshold is held
-flat at its 25 GHz value.
+acquisition. It gives the VCO's frequency, its TX amplitude and the tap's available
+power against vtune, and a divide-by-four that counts only while the tap's power is
+at or above the divider's threshold S(f) at the VCO's frequency. The frequency is the
+tank equation f = 1/(2π·sqrt(L·(C0 + Σ Cc_k·Cv_k/(Cc_k + Cv_k)))), summed over the
+varactor slices (up to four), where Cc_k is a slice's coupling capacitor and Cv_k its
+C-V averaged over its own RF swing about its own gate level. The amplitudes are
+straight lines between vtune 0 and 1.2 V. S(f) is the threshold found at 23.8, 25 and
+26.2 GHz at the same corner, linear in dB between those frequencies and held at the
+end values outside them. For example, with -48, -37 and -32 dBm at the three
+frequencies, S(24.4 GHz) is -42.5 dBm and S(28 GHz) is -32 dBm.
 
-Every parameter comes from the model bench, which simulates the VCO, the varactor and
+Every parameter comes from the model bench, which simulates the VCO, each varactor slice and
 the extracted divider at one corner and fits L and C0 from the runs at vtune 0 and
 1.2 V alone. An integrator runs ``make model CORNER=tt`` (any of the five corners),
 which runs the model bench through signoff, writes ``build/model/params_tt.txt``,
@@ -512,61 +712,113 @@ from 0 to 1.2 V. In a testbench the model reads its parameter file from the plus
 The specification's limit on the frequency is 1.5%, and the worst is 1.13% at
 fast_cold and 0.3 V, in the steepest part of the tuning curve.
 
+.. list-table:: Divider threshold S(f) that the model holds, dBm available from 100 ohm (results)
+   :header-rows: 1
+
+   * - Corner
+     - 23.8 GHz
+     - 25 GHz
+     - 26.2 GHz
+   * - tt
+     -
+     -
+     -
+   * - slow_cold
+     -
+     -
+     -
+   * - slow_hot
+     -
+     -
+     -
+   * - fast_cold
+     -
+     -
+     -
+   * - fast_hot
+     -
+     -
+     -
+
+Rows model_threshold_low, model_threshold and model_threshold_high hold each of the
+three at or below -6 dBm.
+
 Phase noise
 -----------
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices
-are silent in a transient, so the vco_noise testbench takes Q and the noise factor
-from .ac and .noise of the tank at its operating point near 25 GHz, the carrier from
-a transient, and Leeson's expression for the tank's own term. It adds the FM term
-KVCO²·S_v/(2 fm²), where S_v is the noise on the varactors' control voltage from one
-.noise at 1 MHz. Every resistor on that voltage counts, the 93 ohm in series with the
-tune pin, the two 1 kohm gate resistors and the varactor gate bias divider.
+are silent in a transient, so the vco_noise testbench adds three contributors, each
+worked out from small-signal runs near 25 GHz:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Contributor
+     - How it is found
+   * - Leeson
+     - Q and the noise factor from .ac and .noise of the tank at its operating point,
+       the carrier from a transient, and Leeson's expression.
+   * - Control path
+     - The FM term KVCO²·S_v/(2 fm²), where S_v is the noise on the varactors'
+       control voltage (tune against the mean of the gates) from one .noise at
+       1 MHz. Every resistor on that voltage counts: the series tune resistor, the
+       gate feed and the source of the gate bias.
+   * - Supply
+     - The same FM expression with the pushing in place of KVCO and 20 nV/sqrt(Hz)
+       on vcc at 1 MHz, a plain LDO.
 
 .. list-table:: Phase-noise estimate at 1 MHz from 25 GHz, schematic VCO (results)
    :header-rows: 1
 
    * - Corner
      - Estimate
-     - Leeson term
-     - FM term
+     - Leeson
+     - Control path
+     - Supply
      - KVCO at 25 GHz
      - Loaded Q
    * - tt
-     - -83.1 dBc/Hz
-     - -99.2 dBc/Hz
-     - -83.3 dBc/Hz
-     - 14.7 GHz/V
-     - 12.2
+     -
+     -
+     -
+     -
+     -
+     -
    * - slow_cold
-     - -83.1 dBc/Hz
-     - -97.8 dBc/Hz
-     - -83.3 dBc/Hz
-     - 15.2 GHz/V
-     - 11.2
+     -
+     -
+     -
+     -
+     -
+     -
    * - slow_hot
-     - -84.5 dBc/Hz
-     - -96.4 dBc/Hz
-     - -84.8 dBc/Hz
-     - 10.7 GHz/V
-     - 11.2
+     -
+     -
+     -
+     -
+     -
+     -
    * - fast_cold
-     - -85.0 dBc/Hz
-     - -104.6 dBc/Hz
-     - -85.1 dBc/Hz
-     - 13.6 GHz/V
-     - 12.9
+     -
+     -
+     -
+     -
+     -
+     -
    * - fast_hot
-     - -84.3 dBc/Hz
-     - -102.6 dBc/Hz
-     - -84.4 dBc/Hz
-     - 12.4 GHz/V
-     - 13.0
+     -
+     -
+     -
+     -
+     -
+     -
 
-The estimate misses the specification's stretch goal of -95 dBc/Hz by 10 to 12 dB,
-and the FM term sets it. The varactor gate bias divider makes 78% of the FM noise, the
-gate resistors 18% and the series tune resistor 3%. The stretch goal gates nothing.
-The design notes (Phase-noise estimate) give what would meet it.
+The stretch goal is -95 dBc/Hz at every corner, planned as -98.5 dBc/Hz for the
+Leeson term and -98.5 dBc/Hz for the control path and the supply together. The
+first design's estimate was -83.1 to -85.0 dBc/Hz (commit 04cf98e), set by the FM
+noise of its varactor gate bias divider. The stretch goal gates nothing. The design
+notes (Phase-noise estimate) give the budget of each resistor.
 
 Limitations
 -----------

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before design work began, and a second set of cases was
-worked from the plan and the specification afterwards. Each finding below names the
+worked from the plan and the specification afterwards. The first cut, the changed
+plan, the first design and the VCO revision plan were each reviewed in turn. Each finding below names the
 failing case, its severity, the fix taken in the design (or why there is none), the
 test or run that covers it, and whether that run has been made. Figures in the last
 column come from ``make results`` (``signoff run`` on ``signoff/fleqo.toml`` and
@@ -278,3 +279,173 @@ Review of the changed plan
        Leeson term of -99.2 dBc/Hz. Not only the series rppd feeds the varactors. The
        vvar divider and the gate resistors make 96% of the FM noise, and the stretch
        row misses by 10 to 12 dB (design notes, Phase-noise estimate).
+
+Review of the first design
+--------------------------
+
+The first design, with every row met on commit 04cf98e, was read as netlists and
+benches, and some of its benches were rerun outside CI. The VCO revision answers most
+of these cases, and its rows of the project's own are named in the last column. Those
+rows have not yet run in a sign-off run, and the column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R21
+     - The varactor gate bias is 0.26 of vcc at every frequency, since its capacitive
+       divider has the resistors' ratio. Pushing is -3.1 GHz/V at vtune 0.3 V at tt
+       (vco_band at vcc 2.45 and 2.55 V), so 20 nV/√Hz on vcc gives about -87 dBc/Hz
+       at 1 MHz, and no bench measured pushing.
+     - high
+     - vco_bias feeds the varactor gates and the core base from a source whose supply
+       gain is at most about 0.04, with no capacitor from the gate bias node to vcc.
+       vco_noise adds the supply term.
+     - Row pushing (vco_pushing, vcc 2% either side, at the tune points inside the
+       band, every corner, at most 0.4 GHz/V) and the supply term of vco_noise. Not
+       yet run on the revised bias.
+   * - R22
+     - The tap's power was read as the pin voltage squared over 2 · 100 ohm, but the
+       divider's input is about 51 - j33 ohm a side, so the figure read 1.4 to
+       1.9 dB high. As the available power of a 100 ohm source the slow_hot tap was
+       about -6.3 dBm, under the specified -6 dBm.
+     - high
+     - The tap figure is that available power, from the pin voltage and the current
+       into the divider (0 V sources in the VCO benches). The model's tap is the same
+       figure. The tap is to be raised to at least -5 dBm.
+     - Row tap (vco_band, at least -5 dBm, every corner). Not yet run. The model bench
+       at tt on the first design's VCO with the new bias block reads -3.61 to
+       -3.05 dBm available over its five tune points.
+   * - R23
+     - The core ran with 0.63 V of forward base-collector voltage and 0.33 V of Vce at
+       the top of each swing (tt, vtune 1.2 V), outside the fitted range of the
+       npn13G2 model, and the plan's own Vbc budget had no row.
+     - medium
+     - Bring the core back into the fitted range, or argue the limit from the model's
+       documentation, and hold it.
+     - Rows core_vce (at least 0.4 V) and core_vbc (at most 0.56 V), vco_band at every
+       tune point and corner, limits argued in the design notes. Not yet run.
+   * - R24
+     - Nothing limits the tune pin above 1.2 V. A charge pump at its 2.5 V rail puts
+       2.5 V on the varactors' source and drain to the substrate.
+     - medium
+     - The datasheet gives the tune pin's absolute maximum of 1.32 V and the board's
+       part (a charge pump supplied at or below 1.3 V, or an external clamp). No
+       clamp on chip (R33).
+     - Rows tune_max_varactor, tune_max_vmos (at most 1.32 V) and tune_max_vce (at
+       most 1.6 V), vco_tune_max at vtune 1.32 V at every corner. Not yet run.
+   * - R25
+     - The TX cascode's Vce margin holds only for an exact 100 ohm: at fast_cold a
+       120 ohm load raises the CB Vce from 1.54 to about 1.63 V.
+     - medium
+     - A load-mismatch bench, as R34.
+     - As R34.
+   * - R26
+     - The divider's outputs went straight to the board's 50 ohm, with no bond wire
+       or pad, which costs about 0.7 dB of the 1.6 dB output margin at 6.5 GHz.
+     - low
+     - 1 nH and 50 fF on out_p and out_n in div_sens and the chain, and the output
+       row taken at the board's 50 ohm.
+     - Row output and the chain rows. Not yet run with the bond wire. The
+       free-running bench (div_free) already has it.
+   * - R27
+     - The model held the divider's threshold flat at its 25 GHz value, while the
+       drawn divider's threshold moves by 10 to 16 dB across the band (tt -48, -37,
+       -32 dBm at 23.8, 25, 26.2 GHz).
+     - medium
+     - The model holds S(f), searched at 23.8, 25 and 26.2 GHz at the same corner and
+       linear in dB between them, and divides only while the tap is at or above
+       S(f) at its frequency. The two edge searches start from +-12 dB around the
+       25 GHz result (five or six runs each, against seven).
+     - Rows model_threshold_low, model_threshold and model_threshold_high (at most
+       -6 dBm each, every corner), and the unit tests of the bracketed search and of
+       S(f). Run: the model bench at tt on the one-slice vco_core reads -47.5, -37
+       and -31 dBm at 23.8, 25 and 26.2 GHz, from 18 divider runs in all.
+   * - R28
+     - ``make chain`` failed on a fresh clone, because nothing built the GDS of the
+       drawn divider that the chain runs on.
+     - medium
+     - Every make target whose bench runs on the drawn div4 depends on the GDS file.
+       The VCO benches don't need it.
+     - ``make chain`` in a fresh clone with an empty HOME. Run: met chain_typical at
+       both tune ends, 3 min 57 s on one core including the set-up and the GDS.
+   * - R29
+     - The curves and the datasheet figures taken from them came from a tree with
+       local changes, and the README's results predate the last change to the
+       raw-file reader.
+     - low
+     - Curves and results rerun on a committed tree, naming the commit.
+     - The CSV headers and ``doc/results/commit``. Not yet run.
+
+Review of the VCO revision plan
+-------------------------------
+
+These cases were worked by hand from the specification and the revised plan, and the
+plan was changed for each. Nothing was simulated for the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R30
+     - If the new bias drove only the core base while the CB base stayed bypassed to
+       vcc, the CB base would reach 2.525 V within the ramp at fast_hot while the core
+       base waited for its reference, leaving about 1.9 V on the core collector.
+     - high
+     - The CB base comes from the same bias string as the core base, so both rise
+       together.
+     - Row late_bias_vce (vco_late_bias, 100 ps ramp with the bias held back, at
+       fast_hot, at most 1.6 V) and vce_chain at every corner. Not yet run.
+   * - R31
+     - An RC gate feed that is right during the ramp needs a capacitor from the gate
+       node to vcc with the bias ratio, and above its corner that ratio is the supply
+       gain: 1.7 to 2.4 GHz/V of pushing at 7 GHz/V.
+     - high
+     - No capacitor couples the gate bias node to vcc. The bias is a low-impedance
+       source that is not self-biased, or the gates are fed through a centre-tapped
+       coil.
+     - Row pushing, and varactor_chain and varactor_band from t = 0. Not yet run.
+   * - R32
+     - With the gate limited to 1.25 V with its swing, no distributed bias moves the
+       crossing to 1.0 V, so the band with 2% margin needs about 8.6 GHz/V, and at
+       7 GHz/V the old -98 dBc/Hz halves already sum to -94.99 dBc/Hz.
+     - high
+     - KVCO target 9 GHz/V, the budget split into -98.5 dBc/Hz for the Leeson term
+       and for the FM terms (-95.5 dBc/Hz in all), the crossing spread by varactor
+       slices inside the window the gate limit leaves.
+     - Rows kvco (at most 9 GHz/V at 25 GHz) and kvco_ratio (at most 3), vco_band at
+       every corner, and the phase_noise stretch row. Not yet run. The model takes up
+       to four slices, each with its own gate level and coupling capacitor.
+   * - R33
+     - A tune clamp that leaks under 1 uA at 1.2 V at fast_hot and holds 1.32 V against
+       a rail at slow_cold needs four decades of current within 0.12 V, which no
+       junction gives across the corners.
+     - high
+     - No clamp. The tune pin's absolute maximum is 1.32 V, stated in the datasheet
+       with the board's part (R24).
+     - Rows tune_max_varactor, tune_max_vmos and tune_max_vce at vtune 1.32 V. Not yet
+       run.
+   * - R34
+     - At 150 ohm (VSWR 1.5) the CB's swing rises about 1.45 times, and its Vce
+       reaches about 1.68 V at slow_cold, where Vbe is largest. A mismatch bench at
+       fast_cold alone would miss it.
+     - medium
+     - The mismatch bench runs at slow_cold and fast_cold. Either the swing at 150 ohm
+       stays within 1.6 V or the collector's DC level comes down.
+     - Row tx_load_vce (vco_tx_mismatch, VSWR 1.5 at four phases, vtune 0, 0.6 and
+       1.2 V, slow_cold and fast_cold, at most 1.6 V). Not yet run.
+
+The revision also adds rows band_low_margin and band_high_margin (the band 2% beyond
+23.8 and 26.2 GHz, at most 23.33 and at least 26.72 GHz) and drive_margin (at least
++3 dBm into 100 ohm differential) on vco_band at every corner. None has run yet. The
+phase_noise row stays a stretch row.

@@ -58,6 +58,11 @@ LOW_DBM = -64.0
 HIGH_DBM = 0.0
 STEPS = 6
 
+# Searches near a known threshold: 4 halvings of a 24 dB bracket give 1.5 dB in about
+# five runs, against seven for the full range.
+BRACKET_DB = 12.0
+BRACKET_STEPS = 4
+
 
 def stop_time(fin_hz):
     """Settling time plus WINDOW_CYCLES whole output cycles and one to spare."""
@@ -115,6 +120,22 @@ def reading(t, v_in, v_out, start, stop):
     return ratio, drift, jitter, locked
 
 
+def check_steps(steps):
+    if int(steps) != steps or steps < 1:
+        raise MeasureError(f"steps must be a whole number of at least 1, not {steps}")
+
+
+def bisect(divides, passing, failing, steps):
+    """(passing, failing) levels after steps halvings between a passing and a failing level."""
+    for _ in range(int(steps)):
+        middle = (passing + failing) / 2
+        if divides(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, failing
+
+
 def search(divides, low_dbm, high_dbm, steps):
     """Lowest level in dBm at which divides(level) holds, to (high - low) / 2**steps, or None.
 
@@ -126,22 +147,55 @@ def search(divides, low_dbm, high_dbm, steps):
     """
     if not high_dbm > low_dbm:
         raise MeasureError(f"the top level {high_dbm} dBm is not above the bottom {low_dbm} dBm")
-    if int(steps) != steps or steps < 1:
-        raise MeasureError(f"steps must be a whole number of at least 1, not {steps}")
+    check_steps(steps)
 
     if not divides(high_dbm):
         return None
-    passing, failing = high_dbm, low_dbm
-    for _ in range(int(steps)):
-        middle = (passing + failing) / 2
-        if divides(middle):
-            passing = middle
-        else:
-            failing = middle
+    passing, failing = bisect(divides, high_dbm, low_dbm, steps)
 
     if failing == low_dbm and divides(low_dbm):
         return low_dbm
     return passing
+
+
+def bracketed_search(divides, centre_dbm, half_db=BRACKET_DB, steps=BRACKET_STEPS, low_dbm=LOW_DBM, high_dbm=HIGH_DBM):
+    """Lowest level in dBm at which divides(level) holds, searched from centre_dbm +- half_db, or None.
+
+    The bracket's top is tried first. Where the divider fails there, the bracket
+    moves up by its own width until it reaches high_dbm, and a fail at high_dbm
+    gives None. Where the bisection never fails, the bracket's bottom is tried,
+    and a pass there moves the bracket down the same way, to low_dbm at most.
+    Each level runs once.
+    """
+    if not low_dbm <= centre_dbm <= high_dbm:
+        raise MeasureError(f"the bracket's centre {centre_dbm} dBm lies outside {low_dbm} to {high_dbm} dBm")
+    if not half_db > 0:
+        raise MeasureError(f"the bracket's half width must be positive, not {half_db} dB")
+    check_steps(steps)
+
+    known = {}
+
+    def tried(level):
+        if level not in known:
+            known[level] = divides(level)
+        return known[level]
+
+    width = 2 * half_db
+    low, high = max(centre_dbm - half_db, low_dbm), min(centre_dbm + half_db, high_dbm)
+
+    # top of the bracket, moved up while it fails
+    while not tried(high):
+        if high >= high_dbm:
+            return None
+        low, high = high, min(high + width, high_dbm)
+
+    while True:
+        passing, failing = bisect(tried, high, low, steps)
+        if failing != low or not tried(low):
+            return passing
+        if low <= low_dbm:
+            return low_dbm
+        low, high = max(low - width, low_dbm), low
 
 
 def circuit_lines():
@@ -263,3 +317,9 @@ def threshold_dbm(fin_hz, folder, header, netlist, low_dbm=LOW_DBM, high_dbm=HIG
     """
     check_kick(netlist)
     return search(lambda level: divides_at(fin_hz, level, folder, header, netlist), low_dbm, high_dbm, steps)
+
+
+def threshold_near_dbm(fin_hz, centre_dbm, folder, header, netlist):
+    """As threshold_dbm, searched from a bracket around centre_dbm (bracketed_search)."""
+    check_kick(netlist)
+    return bracketed_search(lambda level: divides_at(fin_hz, level, folder, header, netlist), centre_dbm)

@@ -1,4 +1,4 @@
-"""Varactor C-V fit, swing-averaged capacitance and the tank fit of the real-number model."""
+"""Varactor C-V fit, swing-averaged capacitance, the tank fit and the divider threshold of the real-number model."""
 
 import math
 
@@ -109,19 +109,58 @@ def gate_amplitude(base_amplitude, c_couple, cv_at):
     return amplitude
 
 
+# most varactor slices that the model takes
+MAX_SLICES = 4
+
+SLICE_PARAMETERS = ("c_couple", "v_gate") + tuple("cv_" + name for name in CV_PARAMETERS)
+
+
+def slices(p):
+    """Each slice's parameters from a flat parameter set, whose names end in _1 to _n."""
+    count = p.get("slices")
+    if count is None or int(count) != count or not 1 <= count <= MAX_SLICES:
+        raise MeasureError(f"slices is {count}, not a whole number from 1 to {MAX_SLICES}")
+    found = []
+    for k in range(1, int(count) + 1):
+        missing = [name for name in SLICE_PARAMETERS if f"{name}_{k}" not in p]
+        if missing:
+            raise MeasureError(f"slice {k} has no {', '.join(missing)}")
+        found.append({name: p[f"{name}_{k}"] for name in SLICE_PARAMETERS})
+    return found
+
+
 def varactor_capacitance(p, v_tune):
-    """The model's varactor at one tune voltage: its gate swing and its swing-averaged capacitance."""
+    """The model's varactor slices at one tune voltage: each one's gate swing and swing-averaged capacitance."""
     base = p["base_amplitude_0"] + p["base_amplitude_slope"] * v_tune
-    cv = {name: p["cv_" + name] for name in CV_PARAMETERS}
+    found = []
+    for part in slices(p):
+        cv = {name: part["cv_" + name] for name in CV_PARAMETERS}
 
-    def cv_at(amplitude):
-        return swing_average(lambda v: cv_tanh(v, v_tune, cv), p["v_gate"], amplitude)
+        def cv_at(amplitude, cv=cv, v_gate=part["v_gate"]):
+            return swing_average(lambda v: cv_tanh(v, v_tune, cv), v_gate, amplitude)
 
-    amplitude = gate_amplitude(base, p["c_couple"], cv_at)
-    return amplitude, cv_at(amplitude)
+        amplitude = gate_amplitude(base, part["c_couple"], cv_at)
+        found.append((amplitude, cv_at(amplitude)))
+    return found
+
+
+def tank_capacitance(p, v_tune):
+    """Sum over the slices of each coupling capacitor in series with its varactor, C0 aside."""
+    return sum(series(part["c_couple"], c_var) for part, (_, c_var) in zip(slices(p), varactor_capacitance(p, v_tune)))
 
 
 def frequency(p, v_tune):
-    """f = 1 / (2 pi sqrt(L (C0 + Cc Cv / (Cc + Cv)))), the model's equation."""
-    _, c_var = varactor_capacitance(p, v_tune)
-    return 1 / (2 * math.pi * math.sqrt(p["l_tank"] * (p["c_fixed"] + series(p["c_couple"], c_var))))
+    """f = 1 / (2 pi sqrt(L (C0 + sum of Cc Cv / (Cc + Cv)))), the model's equation."""
+    return 1 / (2 * math.pi * math.sqrt(p["l_tank"] * (p["c_fixed"] + tank_capacitance(p, v_tune))))
+
+
+THRESHOLD_POINTS = ("threshold_low", "threshold", "threshold_high")
+
+
+def threshold_dbm(p, freq_hz):
+    """The divider's threshold S(f): straight lines in dB between the searched frequencies, held beyond them."""
+    freqs = [p[f"{name}_hz"] for name in THRESHOLD_POINTS]
+    levels = [p[f"{name}_dbm"] for name in THRESHOLD_POINTS]
+    if not freqs[0] < freqs[1] < freqs[2]:
+        raise MeasureError(f"threshold frequencies {freqs} are not rising")
+    return float(np.interp(freq_hz, freqs, levels))

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from fleqo import counter, sensitivity
-from fleqo.sensitivity import SETTLED, reading, search, stop_time
+from fleqo.sensitivity import SETTLED, bracketed_search, reading, search, stop_time
 from fleqo.waves import MeasureError
 from signals import sine, uneven_time
 
@@ -55,20 +55,74 @@ def test_divides_at_bottom_gives_bottom():
     assert divider.levels[-1] == -64
 
 
-def test_garbled_run_raises():
-    def garbled(level):
-        if level < -20:
-            raise MeasureError("garbled raw file")
-        return True
+def garbled(level):
+    if level < -20:
+        raise MeasureError("garbled raw file")
+    return True
 
+
+@pytest.mark.parametrize("searched", [lambda divides: search(divides, -64, 0, 6), lambda divides: bracketed_search(divides, -37, 12, 4)])
+def test_garbled_run_raises(searched):
     with pytest.raises(MeasureError):
-        search(garbled, -64, 0, 6)
+        searched(garbled)
 
 
 @pytest.mark.parametrize("low, high, steps", [(0, -64, 6), (-10, -10, 6), (-64, 0, 0), (-64, 0, 2.5)])
 def test_bad_search_raises(low, high, steps):
     with pytest.raises(MeasureError):
         search(Divider(-30), low, high, steps)
+
+
+# search from a bracket
+
+@pytest.mark.parametrize("threshold", [-45.6, -31.2, -36.9])
+def test_bracket_finds_the_threshold_in_five_runs(threshold):
+    divider = Divider(threshold)
+    found = bracketed_search(divider, -37.0, 12, 4)
+    assert threshold <= found <= threshold + 1.5
+    assert len(divider.levels) == 5
+    assert divider.levels[0] == -25.0
+
+
+def test_bracket_thresholds_in_both_orders():
+    low = bracketed_search(Divider(-46), -37, 12, 4)
+    high = bracketed_search(Divider(-30), -37, 12, 4)
+    assert low == pytest.approx(-46, abs=1.5) and high == pytest.approx(-30, abs=1.5)
+    assert low < high
+
+
+def test_bracket_that_fails_at_its_top_widens_upwards():
+    divider = Divider(-18.4)
+    found = bracketed_search(divider, -37, 12, 4)
+    assert -18.4 <= found <= -18.4 + 1.5
+    assert divider.levels[:2] == [-25, -1]
+    assert len(divider.levels) == len(set(divider.levels))
+
+
+def test_bracket_that_passes_at_its_bottom_widens_downwards():
+    divider = Divider(-55.3)
+    found = bracketed_search(divider, -37, 12, 4)
+    assert -55.3 <= found <= -55.3 + 1.5
+    assert -49 in divider.levels
+    assert len(divider.levels) == len(set(divider.levels))
+
+
+def test_bracket_stops_at_the_range():
+    assert bracketed_search(Divider(-80), -37, 12, 4) == -64
+    divider = Divider(-0.5)
+    assert -0.5 <= bracketed_search(divider, -37, 12, 4) <= 0
+
+
+def test_bracket_never_divides_gives_none():
+    divider = Divider(3)
+    assert bracketed_search(divider, -37, 12, 4) is None
+    assert divider.levels == [-25, -1, 0]
+
+
+@pytest.mark.parametrize("centre, half, steps", [(-70, 12, 4), (5, 12, 4), (-37, 0, 4), (-37, 12, 0), (-37, 12, 1.5)])
+def test_bad_bracket_raises(centre, half, steps):
+    with pytest.raises(MeasureError):
+        bracketed_search(Divider(-30), centre, half, steps)
 
 
 # stop time

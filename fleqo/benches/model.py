@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from fleqo import counter, swing, tank
-from fleqo.benches import emit
-from fleqo.benches.vco_band import LOAD_OHM, MIN_CYCLES, STOP, WINDOW
+from fleqo import counter, sensitivity, stress, swing, tank
+from fleqo.benches import emit, ngspice
+from fleqo.benches.vco_band import MIN_CYCLES, STOP, WINDOW, tap_current
 from fleqo.tune import TUNE_TOLERANCE, tune_figures
 from fleqo.waves import MeasureError, read_raw
 
@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parents[2]
 
 FIT_POINTS = (0.0, 1.2)
 CHECK_POINTS = (0.15, 0.3, 0.6)
-THRESHOLD_HZ = 25e9
+# S(f) is searched at the band's edges and centre
+THRESHOLD_FREQUENCIES = (23.8e9, 25e9, 26.2e9)
 
 # C-V grid around the gate bias, wide enough for the largest gate swing
 CV_TUNE = np.round(np.arange(-0.1, 1.301, 0.1), 3)
@@ -38,50 +39,66 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
 
 
-def ngspice(folder, name, text):
-    """Run one deck in folder; a non-zero exit or an error line fails the bench."""
-    (folder / name).write_text(text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    (folder / (name + ".log")).write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
-        raise MeasureError(f"ngspice failed on {folder / name} (see its .log)")
+def vco_core_cards(netlist):
+    """vco_core's element lines as the netlist under test has them, in lower case, '+' lines joined."""
+    subckts = {}
+    stress._read(Path(netlist), [], subckts, set(), False, stress._kit_root(), frozenset())
+    if "vco_core" not in subckts:
+        raise MeasureError(f"{netlist} defines no vco_core")
+    return subckts["vco_core"].body
 
 
-def vco_core_line(netlist, instance):
-    """An instance line of vco_core as the netlist under test has it."""
-    inside = False
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "vco_core"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower() == instance.lower():
-            return words
-    raise MeasureError(f"{netlist} has no {instance} in vco_core")
+def varactor_slices(netlist):
+    """Each varactor slice of vco_core: its number, its two varactor lines, its coupling capacitor and its gate nets.
+
+    A slice k is XvarP<k> and XvarN<k>, each gated from its own net, with XCcouple_p<k>
+    in front of XvarP<k>. Every slice must be whole, and the numbers run from 1.
+    """
+    cards = {words[0]: words for words in vco_core_cards(netlist)}
+    numbers = sorted(int(match[1]) for name in cards if (match := re.fullmatch(r"xvarp(\d+)", name)))
+    if not numbers:
+        raise MeasureError(f"vco_core in {netlist} has no XvarP<k>")
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise MeasureError(f"vco_core's varactor slices are numbered {numbers}, not 1 to {len(numbers)}")
+    if len(numbers) > tank.MAX_SLICES:
+        raise MeasureError(f"vco_core has {len(numbers)} varactor slices, and the model takes {tank.MAX_SLICES} at most")
+
+    found = []
+    for k in numbers:
+        lines = {key: cards.get(name) for key, name in (("var_p", f"xvarp{k}"), ("var_n", f"xvarn{k}"), ("couple", f"xccouple_p{k}"))}
+        missing = [f"{name}{k}" for name, key in (("XvarN", "var_n"), ("XCcouple_p", "couple")) if lines[key] is None]
+        if missing:
+            raise MeasureError(f"vco_core has XvarP{k} but no {', '.join(missing)}")
+        if any(len(lines[key]) < 7 for key in ("var_p", "var_n")) or len(lines["couple"]) < 4:
+            raise MeasureError(f"a line of slice {k} is too short")
+        # The C-V deck drives drain and source from the tune node. A varactor turned
+        # round (gate at the tune node) needs its own deck, so it must not pass here.
+        if any(lines[key][1] != "tune" or lines[key][3] != "tune" for key in ("var_p", "var_n")):
+            raise MeasureError(f"slice {k}'s varactors do not have drain and source on the tune node")
+        if lines["couple"][2] != lines["var_p"][2]:
+            raise MeasureError(f"XCcouple_p{k} ends on {lines['couple'][2]}, not on XvarP{k}'s gate {lines['var_p'][2]}")
+        found.append({"number": k, "varactor": lines["var_p"][5:], "couple": lines["couple"][3:],
+                      "gate_p": lines["var_p"][2], "gate_n": lines["var_n"][2]})
+    return found
 
 
-# varactor C-V and coupling capacitor
+# varactor C-V and coupling capacitors
 
-def cv_deck(header, netlist, v_gate):
-    varactor = vco_core_line(netlist, "XvarP")
-    couple = vco_core_line(netlist, "XCcouple_p")
-    if len(varactor) < 6 or len(couple) < 4:
-        raise MeasureError("varactor or coupling capacitor line is too short")
-    # drain, gate, source, bulk as in the core, on this deck's own nets
-    varactor = ["Xvar", "tune", "gate", "tune", "0"] + varactor[5:]
-    couple = ["Xcouple", "plate", "0"] + couple[3:]
-    gates = np.round(np.arange(v_gate - CV_GATE_SPAN, v_gate + CV_GATE_SPAN + 1e-9, CV_GATE_STEP), 4)
-    return f"""Varactor C-V and coupling capacitor
+def gate_grid(levels):
+    """Gate voltages of a C-V grid that covers every slice's gate level, CV_GATE_SPAN either side."""
+    low, high = min(levels) - CV_GATE_SPAN, max(levels) + CV_GATE_SPAN
+    return np.round(np.arange(low, high + 1e-9, CV_GATE_STEP), 4)
+
+
+def cv_deck(header, device, gates):
+    """C-V of one varactor device, drain, gate, source and bulk on this deck's own nets."""
+    varactor = ["Xvar", "tune", "gate", "tune", "0"] + list(device)
+    return f"""Varactor C-V
 .include {header}
 .param vg=0 vt=0
 Vgate gate 0 dc {{vg}} ac 1
 Vtune tune 0 dc {{vt}}
 {' '.join(varactor)}
-Vplate plate 0 dc 0 ac 1
-{' '.join(couple)}
 .control
 echo "tune gate c" > cv.txt
 foreach t {' '.join(f'{v:g}' for v in CV_TUNE)}
@@ -94,32 +111,84 @@ foreach t {' '.join(f'{v:g}' for v in CV_TUNE)}
     echo "$t $g $&c" >> cv.txt
   end
 end
-let cc = -imag(i(vplate)) / (2 * pi * {CV_HZ:g})
-echo "couple $&cc" > couple.txt
 .endc
 .end
 """
 
 
-def read_cv(folder):
-    path, couple_path = folder / "cv.txt", folder / "couple.txt"
-    if not path.is_file() or not couple_path.is_file():
-        raise MeasureError("C-V run wrote no table")
+def couple_deck(header, slices):
+    """Every slice's coupling capacitor at CV_HZ, each from its own source."""
+    lines = []
+    for part in slices:
+        k = part["number"]
+        lines += [f"Vplate{k} plate{k} 0 dc 0 ac 1", " ".join([f"Xcouple{k}", f"plate{k}", "0"] + list(part["couple"]))]
+    lets = [f"let cc = -imag(i(vplate{part['number']})) / (2 * pi * {CV_HZ:g})\necho \"{part['number']} $&cc\" >> couple.txt"
+            for part in slices]
+    return f"""Coupling capacitors of the varactor slices
+.include {header}
+{chr(10).join(lines)}
+.control
+echo "slice c" > couple.txt
+ac lin 1 {CV_HZ:g} {CV_HZ:g}
+{chr(10).join(lets)}
+.endc
+.end
+"""
+
+
+def read_cv(path, gates):
+    if not path.is_file():
+        raise MeasureError(f"C-V run wrote no table {path}")
     rows = [line.split() for line in path.read_text().splitlines()[1:]]
-    expected = len(CV_TUNE) * round(2 * CV_GATE_SPAN / CV_GATE_STEP + 1)
+    expected = len(CV_TUNE) * len(gates)
     try:
         grid = np.array([[float(word) for word in row] for row in rows])
-        couple = float(couple_path.read_text().split()[1])
-    except (ValueError, IndexError):
-        raise MeasureError("C-V table has a line that is not three numbers") from None
-    if grid.shape != (expected, 3) or not couple > 0:
-        raise MeasureError(f"C-V table has {grid.shape[0]} rows, not {expected}, or no coupling capacitance")
-    return grid, couple
+    except ValueError:
+        raise MeasureError(f"C-V table {path} has a word that is no number") from None
+    if grid.ndim != 2 or grid.shape != (expected, 3):
+        raise MeasureError(f"C-V table {path} has {len(rows)} rows, not {expected} rows of three numbers")
+    return grid
+
+
+def read_couple(path, numbers):
+    if not path.is_file():
+        raise MeasureError(f"coupling run wrote no table {path}")
+    found = {}
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        try:
+            found[int(words[0])] = float(words[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"coupling table {path} has the line {line!r}") from None
+    if sorted(found) != sorted(numbers) or not all(value > 0 for value in found.values()):
+        raise MeasureError(f"coupling table {path} gives {found}, not a positive capacitance for each of slices {numbers}")
+    return found
+
+
+def measure_slices(folder, header, slices, levels):
+    """C-V grid (one run per distinct device) and coupling capacitance of each slice."""
+    ngspice(folder, "couple.sp", couple_deck(header, slices))
+    couples = read_couple(folder / "couple.txt", [part["number"] for part in slices])
+
+    devices = {}
+    for part in slices:
+        devices.setdefault(tuple(part["varactor"]), []).append(part["number"])
+    grids = {}
+    for index, (device, numbers) in enumerate(devices.items(), 1):
+        run = folder / f"cv_{index}"
+        run.mkdir(exist_ok=True)
+        gates = gate_grid([levels[k] for k in numbers])
+        ngspice(run, "cv.sp", cv_deck(header, device, gates))
+        grid = read_cv(run / "cv.txt", gates)
+        for k in numbers:
+            grids[k] = grid
+    return grids, couples
 
 
 # transistor VCO at one tune point
 
-def vco_deck(header, netlist, v_tune):
+def vco_deck(header, netlist, v_tune, slices):
+    gates = " ".join(f"v(xcore.{part[side]})" for part in slices for side in ("gate_p", "gate_n"))
     return f"""VCO at one tune point
 .include {header}
 .include {netlist}
@@ -129,15 +198,15 @@ Vcc vcc 0 dc {{vdd}}
 .control
 stop after {NGSPICE_STEPS}
 tran 0.5p {STOP:g} 0 0.5p
-write vco.raw v(tx_p) v(tx_n) v(tap_p) v(tap_n) v(xcore.base_p) v(xcore.base_n) v(xcore.gate_p) v(xcore.gate_n) v(xcore.tune)
+write vco.raw v(tx_p) v(tx_n) v(tap_p) v(tap_n) i(vtap_p) i(vtap_n) v(xcore.base_p) v(xcore.base_n) v(xcore.tune) {gates}
 .endc
 .end
 """
 
 
-def vco_point(folder, header, netlist, v_tune):
+def vco_point(folder, header, netlist, v_tune, slices):
     folder.mkdir(exist_ok=True)
-    ngspice(folder, "vco.sp", vco_deck(header, netlist, v_tune))
+    ngspice(folder, "vco.sp", vco_deck(header, netlist, v_tune, slices))
     waves = read_raw(folder / "vco.raw")
     t = waves.time
     if t[-1] < STOP * (1 - 1e-6):
@@ -156,13 +225,22 @@ def vco_point(folder, header, netlist, v_tune):
     def amplitude(a, b):
         return swing.fundamental_amplitude(t, waves[a] - waves[b], freq, start, STOP)
 
+    def level_of(net):
+        return swing.mean(t, waves[net], start, STOP)
+
+    gate_amplitudes, gate_levels = {}, {}
+    for part in slices:
+        p, n = (f"xcore.{part[side]}" for side in ("gate_p", "gate_n"))
+        gate_amplitudes[part["number"]] = amplitude(p, n) / 2
+        gate_levels[part["number"]] = (level_of(p) + level_of(n)) / 2
+
     return {
         "freq": freq,
         "tx_amplitude": amplitude("tx_p", "tx_n"),
-        "tap_dbm": swing.power_dbm(amplitude("tap_p", "tap_n"), LOAD_OHM),
+        "tap_dbm": swing.available_power_dbm(t, waves["tap_p"] - waves["tap_n"], tap_current(waves), freq, start, STOP),
         "base_amplitude": amplitude("xcore.base_p", "xcore.base_n") / 2,
-        "gate_amplitude": amplitude("xcore.gate_p", "xcore.gate_n") / 2,
-        "gate_level": (swing.mean(t, waves["xcore.gate_p"], start, STOP) + swing.mean(t, waves["xcore.gate_n"], start, STOP)) / 2,
+        "gate_amplitude": gate_amplitudes,
+        "gate_level": gate_levels,
     }
 
 
@@ -174,23 +252,55 @@ def line_through(points, key):
     return a - slope * v0, slope
 
 
-def fit(grid, couple, points, threshold):
-    v_gate = sum(points[v]["gate_level"] for v in FIT_POINTS) / len(FIT_POINTS)
-    near = np.abs(grid[:, 1] - v_gate) <= CV_GATE_SPAN + 1e-9
-    cv = tank.fit_cv(grid[near, 1], grid[near, 0], grid[near, 2])
+def slice_levels(points):
+    """Each slice's gate level, averaged over the fit runs."""
+    numbers = points[FIT_POINTS[0]]["gate_level"]
+    return {k: sum(points[v]["gate_level"][k] for v in FIT_POINTS) / len(FIT_POINTS) for k in numbers}
 
-    params = {"c_couple": couple, "v_gate": v_gate}
-    params.update({f"cv_{name}": cv[name] for name in tank.CV_PARAMETERS})
-    for key in ("base_amplitude", "tx_amplitude"):
+
+def fit(grids, couples, points, thresholds):
+    """The model's parameters, and each slice's C-V fit error.
+
+    Each slice gets its own C-V fit over its own gate window, CV_GATE_SPAN about
+    its gate level. thresholds maps each searched frequency to its threshold in dBm.
+    """
+    levels = slice_levels(points)
+    params = {"slices": len(levels)}
+    cv_rms = {}
+    for k, v_gate in levels.items():
+        grid = grids[k]
+        near = np.abs(grid[:, 1] - v_gate) <= CV_GATE_SPAN + 1e-9
+        cv = tank.fit_cv(grid[near, 1], grid[near, 0], grid[near, 2])
+        params[f"c_couple_{k}"], params[f"v_gate_{k}"] = couples[k], v_gate
+        params.update({f"cv_{name}_{k}": cv[name] for name in tank.CV_PARAMETERS})
+        cv_rms[k] = cv["rms"]
+
+    for key in ("base_amplitude", "tx_amplitude", "tap_dbm"):
         params[f"{key}_0"], params[f"{key}_slope"] = line_through(points, key)
-    params["tap_dbm_0"], params["tap_dbm_slope"] = line_through(points, "tap_dbm")
-    params["threshold_dbm"] = threshold
+    for name, freq in zip(tank.THRESHOLD_POINTS, THRESHOLD_FREQUENCIES):
+        params[f"{name}_hz"], params[f"{name}_dbm"] = freq, thresholds[freq]
 
-    # L and C0 from the two fit runs, with the model's own varactor at each
+    # L and C0 from the two fit runs, with the model's own slices at each
     low, high = FIT_POINTS
-    series = {v: tank.series(couple, tank.varactor_capacitance(params, v)[1]) for v in FIT_POINTS}
-    params["l_tank"], params["c_fixed"] = tank.fit_tank(points[low]["freq"], points[high]["freq"], series[low], series[high])
-    return params, cv["rms"]
+    params["l_tank"], params["c_fixed"] = tank.fit_tank(points[low]["freq"], points[high]["freq"],
+                                                        tank.tank_capacitance(params, low), tank.tank_capacitance(params, high))
+    return params, cv_rms
+
+
+def thresholds(folder, header, netlist, search=None):
+    """Divider threshold at each of THRESHOLD_FREQUENCIES: the full search at the middle one, then the
+    searches from a bracket around it at the band's edges. A frequency at which it never divides fails."""
+    if search is None:
+        search = sensitivity
+    middle = THRESHOLD_FREQUENCIES[1]
+    found = {middle: search.threshold_dbm(middle, folder / "threshold", header, netlist)}
+    if found[middle] is None:
+        raise MeasureError(f"the divider does not divide at {middle / 1e9:g} GHz at any level of the search")
+    for freq in (THRESHOLD_FREQUENCIES[0], THRESHOLD_FREQUENCIES[2]):
+        found[freq] = search.threshold_near_dbm(freq, found[middle], folder / f"threshold_{freq / 1e9:g}ghz", header, netlist)
+        if found[freq] is None:
+            raise MeasureError(f"the divider does not divide at {freq / 1e9:g} GHz at any level up to {sensitivity.HIGH_DBM:g} dBm")
+    return found
 
 
 # model in Verilator
@@ -237,26 +347,25 @@ def read_model(text, points):
 
 def main():
     folder, header, netlist = environment()
+    slices = varactor_slices(netlist)
+    print(f"{len(slices)} varactor slice(s) in vco_core", flush=True)
 
     # transistor VCO at the fit and check points
     points = {}
     for v in FIT_POINTS + CHECK_POINTS:
-        points[v] = vco_point(folder / f"vco_{v:g}", header, netlist, v)
+        points[v] = vco_point(folder / f"vco_{v:g}", header, netlist, v, slices)
+        gates = ", ".join(f"{1e3 * points[v]['gate_amplitude'][k]:.0f} mV on {points[v]['gate_level'][k]:.3f} V"
+                          for k in points[v]["gate_level"])
         print(f"transistors at vtune {v:g} V: {points[v]['freq'] / 1e9:.4f} GHz, TX {points[v]['tx_amplitude']:.4f} V, "
-              f"tap {points[v]['tap_dbm']:.2f} dBm, gate swing {points[v]['gate_amplitude']:.4f} V", flush=True)
+              f"tap {points[v]['tap_dbm']:.2f} dBm available, gate swing {gates}", flush=True)
 
-    # varactor C-V at this corner, around the gate bias of the VCO runs
-    v_gate = sum(points[v]["gate_level"] for v in FIT_POINTS) / len(FIT_POINTS)
-    ngspice(folder, "cv.sp", cv_deck(header, netlist, v_gate))
-    grid, couple = read_cv(folder)
+    # varactor C-V at this corner, around each slice's gate level in the VCO runs
+    grids, couples = measure_slices(folder, header, slices, slice_levels(points))
 
     # divider threshold on the netlist under test
-    from fleqo import sensitivity
-    threshold = sensitivity.threshold_dbm(THRESHOLD_HZ, folder / "threshold", header, netlist)
-    if threshold is None:
-        raise MeasureError(f"the divider does not divide at {THRESHOLD_HZ / 1e9:g} GHz at any level of the search")
+    found = thresholds(folder, header, netlist)
 
-    params, cv_rms = fit(grid, couple, points, threshold)
+    params, cv_rms = fit(grids, couples, points, found)
     model = run_model(folder, params, FIT_POINTS + CHECK_POINTS)
 
     errors = {}
@@ -273,6 +382,8 @@ def main():
     for v, values in model.items():
         if values["divides"] and abs(values["div_freq_hz"] * 4 / values["edge_freq_hz"] - 1) > 1e-3:
             raise MeasureError(f"model divider does not divide by four at vtune {v:g} V")
+        if bool(values["divides"]) != (values["tap_dbm"] >= tank.threshold_dbm(params, values["freq_hz"])):
+            raise MeasureError(f"model divider at vtune {v:g} V does not follow S(f)")
 
     point, worst = swing.worst_max({v: abs(e) for v, e in errors.items()})
     emit("freq_err_pct", worst)
@@ -281,19 +392,23 @@ def main():
     emit("amp_err_pct", worst)
     print(f"amp_err_pct at vtune {point:g} V")
 
-    # the model's band and its fitted parameters
+    # the model's band, S(f) and its fitted parameters
     emit("f_low_ghz", model[FIT_POINTS[0]]["edge_freq_hz"] / 1e9)
     emit("f_high_ghz", model[FIT_POINTS[1]]["edge_freq_hz"] / 1e9)
-    emit("threshold_dbm", threshold)
+    for name, freq in zip(tank.THRESHOLD_POINTS, THRESHOLD_FREQUENCIES):
+        emit(f"{name}_dbm", found[freq])
+        print(f"{name}_dbm at {freq / 1e9:g} GHz")
     emit("l_tank_ph", params["l_tank"] * 1e12)
     emit("c_fixed_ff", params["c_fixed"] * 1e15)
-    emit("c_couple_ff", params["c_couple"] * 1e15)
-    emit("cv_low_ff", (params["cv_c_mid"] - params["cv_c_step"]) * 1e15)
-    emit("cv_high_ff", (params["cv_c_mid"] + params["cv_c_step"]) * 1e15)
-    emit("cv_width_low_mv", params["cv_width_low"] * 1e3)
-    emit("cv_width_high_mv", params["cv_width_high"] * 1e3)
-    emit("cv_fit_rms_ff", cv_rms * 1e15)
-    emit("gate_swing_mv", 1e3 * max(points[v]["gate_amplitude"] for v in FIT_POINTS))
+    for k in range(1, params["slices"] + 1):
+        emit(f"c_couple_{k}_ff", params[f"c_couple_{k}"] * 1e15)
+        emit(f"v_gate_{k}_mv", params[f"v_gate_{k}"] * 1e3)
+        emit(f"cv_low_{k}_ff", (params[f"cv_c_mid_{k}"] - params[f"cv_c_step_{k}"]) * 1e15)
+        emit(f"cv_high_{k}_ff", (params[f"cv_c_mid_{k}"] + params[f"cv_c_step_{k}"]) * 1e15)
+        emit(f"cv_width_low_{k}_mv", params[f"cv_width_low_{k}"] * 1e3)
+        emit(f"cv_width_high_{k}_mv", params[f"cv_width_high_{k}"] * 1e3)
+        emit(f"cv_fit_rms_{k}_ff", cv_rms[k] * 1e15)
+        emit(f"gate_swing_{k}_mv", 1e3 * max(points[v]["gate_amplitude"][k] for v in FIT_POINTS))
     return 0
 
 

@@ -7,6 +7,9 @@ divide-by-four, whose 6 GHz output leaves through a 50 ohm driver for the board'
 synthesizer. The main figure is the divider's input sensitivity, held under mismatch.
 
 ```
+                  vco_bias ─── vbias_var, vbias_core ──► vco_core
+                  (gate, base    vbias_cb ─────────────► vco_buffer
+                   and CB bias)
  vtune ──► vco_core ══► vco_buffer ══► tx_p/tx_n          100 ohm differential, transmit chain
           (Colpitts,     (split CB     ║
            tail R)        cascode)     ╚══ tap_p/tap_n ─► div4 ───────────────────────────────► out_p/out_n
@@ -95,13 +98,40 @@ fails LVS of div4 (design notes, Planted faults).
 
 Only a line that ends SIGNOFF PASS is signed off.
 
+## Quick start
+
+You need:
+
+- ngspice 45, KLayout with its Python module, Magic and Netgen, and Verilator 5
+- the IHP SG13G2 kit under `$PDK_ROOT`
+- the `signoff` command, which judges every row against the specification's limits
+- Python 3.11 with the packages of `requirements.txt` (every make target installs them first)
+
+| Command | What it does | Run time |
+|---|---|---|
+| `make test` | the measurement package's tests | 75 s, and about 1 min more for the kick case, which runs div_sens |
+| `make gds` | the drawn divider, `build/gds/div4.gds`, from `layout/div4.py` | 2 s |
+| `make chain` | the whole chain at tt, both ends of vtune, after the GDS | 4 min on one core in a fresh clone, set-up and GDS included (two chain runs of about 2 min) |
+| `make div_sens CORNER=slow_cold` | one bench at one corner with nominal devices (likewise vco_band, vco_balance, vco_startup, vco_noise, vco_pushing, vco_tune_max, vco_tx_mismatch, vco_late_bias) | about 20 s a run: div_sens takes 1.2 min on two cores (`JOBS=2`), a VCO bench 20 s to 1 min |
+| `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | 7 min at tt: five VCO runs, the C-V, 18 divider runs for S(f), the fit and the Verilator build |
+| `make div-free` | the divider running free with no input, at the five corners | 1.9 min for the five corners on two cores (`JOBS=2`), 38 s a corner |
+| `make sensitivity-curve` | divider threshold from 10 to 50 GHz at tt and slow_hot: `doc/sensitivity_curve.csv` and `.png` | 56 CPU minutes (130 ngspice runs) |
+| `make tuning-curve` | VCO frequency, drive and KVCO over vtune at tt, slow_hot and fast_cold: `doc/tuning_curve.csv` and `.png` | 7.6 CPU minutes |
+| `make results` | `signoff run` on both configurations, tables copied into `doc/results/` | 23 min on 8 cores for a whole CI run of the first design (architecture, Corners and run time), more with the revision's rows |
+
+`JOBS=N` limits a target to N cores (all of them by default), and `CORNER=` picks the
+corner of a one-bench target or of `make model`. Every target that runs on the drawn
+divider builds the GDS first, so a fresh clone needs no separate `make gds`. The last
+line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
+
 ## Blocks
 
 | Block | File | Ports besides vcc, gnd | Current at tt |
 |---|---|---|---|
 | coil | `circuits/coil.sp` | a b (coil_ct: a b ct) | none |
-| vco_core | `circuits/vco_core.sp` | vtune col_p col_n | 2 x 7.3 mA DC, 8.9 mA oscillating, 1 mA bias |
-| vco_buffer | `circuits/vco_buffer.sp` | col_p col_n tx_p tx_n tap_p tap_n | shares the core's current, 2 x 1.5 mA bleed, 0.5 mA bias |
+| vco_bias | `circuits/vco_bias.sp` | vbias_var vbias_core vbias_cb | about 1.5 mA: 0.24 mA gate bias, 0.74 mA base replica, 0.5 mA CB string |
+| vco_core | `circuits/vco_core.sp` | vtune col_p col_n vbias_var vbias_core | 2 x 7.3 mA DC, 8.9 mA oscillating |
+| vco_buffer | `circuits/vco_buffer.sp` | col_p col_n tx_p tx_n tap_p tap_n vbias_cb | shares the core's current, 2 x 1.5 mA bleed |
 | div_input | `circuits/div_input.sp` | in_p in_n ck_p ck_n | 2 x 2.5 mA, 0.5 mA tap |
 | latch | `circuits/latch.sp` | d_p d_n ck_p ck_n q_p q_n bias | 2.5 mA (first stage), 1.5 mA (second); each pair is two Nx = 1 units a side, drawn p n n p |
 | div2 | `circuits/div2.sp` | ck_p ck_n q_p q_n bias | two latches |
@@ -115,8 +145,9 @@ from the power row of the run above. The other currents are the design values th
 set the devices' sizes. vco_core filters its own tune pin (93 ohm rppd in series,
 4.4 pF cmim to gnd at the varactors), so the board needs only its loop filter.
 
-signoff lists vco_core, vco_buffer and div4 as cells. The chain testbench includes
-`circuits/fleqo.sp`.
+The vco_bias currents are the design values of its present netlist, which the VCO
+revision replaces. signoff lists vco_bias, vco_core, vco_buffer and div4 as cells. The
+chain testbench includes `circuits/fleqo.sp`.
 
 ## Testbenches
 
@@ -136,7 +167,8 @@ circuit and its loads in `benches/vco_loads.sp`.
 | vco_startup | as vco_band at vtune 0 V, from a 100 ps supply ramp | t90_ns |
 | chain | fleqo from a 100 ps supply ramp, vtune held at its setting from t = 0 | ratio, f_vco_ghz, f_drift_mhz, vtune_v, tune_ripple_mv, power_mw, swing_mv, tx_swing_mv, vce_max_v, vvar_max_v, vmos_max_v |
 | vco_noise | as vco_band near 25 GHz, .ac and .noise of the tank at its operating point, .noise of the varactors' control voltage at 1 MHz | pn_1mhz_dbc (an estimate), pn_leeson_dbc, pn_fm_dbc, f0_ghz, kvco_ghz_per_v, q_loaded, p_carrier_dbm, noise_factor |
-| model | a command: the VCO at vtune 0, 0.15, 0.3, 0.6 and 1.2 V, the varactor's C-V, the divider's threshold search at 25 GHz, the fit, and the model in Verilator | freq_err_pct, amp_err_pct, f_low_ghz, f_high_ghz, threshold_dbm, the fitted parameters |
+| model | a command: the VCO at vtune 0, 0.15, 0.3, 0.6 and 1.2 V, each varactor slice's C-V and coupling capacitor, the divider's threshold at 23.8, 25 and 26.2 GHz, the fit, and the model in Verilator | freq_err_pct, amp_err_pct, f_low_ghz, f_high_ghz, threshold_low_dbm, threshold_dbm, threshold_high_dbm, the fitted parameters of each slice |
+| div_free (`benches/curves.toml`) | div4 with its inputs terminated by the tap's 100 ohm at 0 V and no signal, outputs through 1 nH and 50 fF into the board's 50 ohm, supply ramp | f_free_ghz, swing_p_mv, swing_n_mv, fundamental_p_mv, fundamental_n_mv |
 
 Every VCO bench and the chain feed the tune pin from a stand-in for a 1 MHz loop
 filter (1 kohm into 330 pF, charged by the operating point) through a 1 nH bond wire.
@@ -149,43 +181,29 @@ The post scripts look up every kick and probe in the netlist that was simulated 
 fail when one reaches no device. Every deck caps its step count with `stop after`, and a post script that
 finds the run cut short prints no figure.
 
-## Running it
+## Other targets
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Verilator 5,
-Python 3.11 with pip, and `signoff`, the project's sign-off tool, which judges every
-row against the specification's limits. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. On a fresh machine each command below installs the Python
-packages first:
-
-```
-make chain    # the whole chain at tt, both ends of vtune: ratio, power and swings
-make test     # the measurement package's tests and the start-up kick case
-make gds      # the drawn divider, build/gds/div4.gds, from layout/div4.py
-make model    # the model bench at tt, then the model in Verilator from 0 to 1.2 V
-make sensitivity-curve  # divider threshold, 10 to 50 GHz, tt and slow_hot, extracted div4: doc/sensitivity_curve.csv and .png
-make tuning-curve       # VCO frequency, drive and KVCO over vtune at tt, slow_hot and fast_cold: doc/tuning_curve.csv and .png
-make output-waveform    # divider output into 50 ohm at tt, extracted div4: doc/output_waveform.png
-```
-
-`make layout-png` redraws `doc/div4_layout.png`. The curves and plots are kept out of
-CI, and their files name the command and the run that made them.
-
-`make div_sens CORNER=slow_cold` (likewise vco_band, vco_balance, vco_startup) runs one
-bench at one corner with nominal devices. `make signoff` runs every row at every
-corner in both configurations, and `make results` does the same and copies their
-tables into `doc/results/`. CI (`.ci/run`) installs what it uses, runs `make test`,
-builds the GDS, runs `signoff run` on every configuration in `signoff/`, and prints the
-pending list and each bench run's time. `benches/crossings.toml` adds the crossings of
-the specification's ranges for runs by hand, outside CI.
+`make layout-png` redraws `doc/div4_layout.png`, and `make output-waveform` the
+divider's output into 50 ohm at tt (`doc/output_waveform.png`). The curves, plots and
+the free-running divider are kept out of CI, and their files name the command and the
+run that made them. `make signoff` runs every row at every corner in both
+configurations. CI (`.ci/run`) installs what it uses, runs `make test`, builds the
+GDS, runs `signoff run` on every configuration in `signoff/`, and prints the pending
+list and each bench run's time. `benches/crossings.toml` adds the crossings of the
+specification's ranges for runs by hand, outside CI.
 
 ## The model
 
 `model/fleqo_model.sv` is a real-number model of the IP for system testbenches, for
 records too long for the transistors (a PLL's acquisition, say). Its frequency is the
-tank equation f = 1/(2 pi sqrt(L (C0 + Cc Cv / (Cc + Cv)))), where Cv is the
-varactor's tanh C-V averaged over its RF swing. The TX amplitude and the tap's power
-are straight lines in vtune, and the divide-by-four counts only while the tap's power
-is at or above the divider's threshold.
+tank equation f = 1/(2 pi sqrt(L (C0 + sum of Cc_k Cv_k / (Cc_k + Cv_k)))) over the
+varactor slices (up to four), where Cc_k is a slice's coupling capacitor and Cv_k its
+tanh C-V averaged over that slice's own RF swing. The TX amplitude and the tap's power
+are straight lines in vtune. The tap's power is the available power of a 100 ohm
+source that gives the same voltage at the divider's pins. The divide-by-four counts
+only while that power is at or above the divider's threshold S(f) at the VCO's
+frequency. S(f) is searched at 23.8, 25 and 26.2 GHz and runs linearly in dB between
+them, held at the end values outside.
 
 | Port | Type | Meaning |
 |---|---|---|
@@ -194,18 +212,20 @@ is at or above the divider's threshold.
 | div_out | output logic | divided output, a quarter of lo while divides is high |
 | freq_hz | output real | VCO frequency, Hz |
 | tx_amplitude_v | output real | TX fundamental, V peak differential |
-| tap_dbm | output real | tap power into the divider, dBm |
-| divides | output logic | the tap is at or above the threshold |
+| tap_dbm | output real | tap's available power from 100 ohm, dBm |
+| divides | output logic | the tap is at or above S(f) |
 
 The model takes every parameter from the file named by `+fleqo_params=FILE` and stops
 when one is missing. The model bench writes that file at each corner from its block
-runs (`model_params.txt` in its run folder), so `make model CORNER=slow_hot` fits the
-model at slow_hot and runs it, and `make model PARAMS=FILE` runs it from a file
-already made. Compile it with `--timing` and a 1 fs time precision, as the Makefile
+runs (`model_params.txt` in its run folder, each slice's parameters ending in `_1` to
+`_4`), so `make model CORNER=slow_hot` fits the model at slow_hot and runs it, and
+`make model PARAMS=FILE` runs it from a file already made. Compile it with `--timing` and a 1 fs time precision, as the Makefile
 does. At the five corners the model's frequency is within 0.45 to 1.13% of the
 transistors at 0.15, 0.3 and 0.6 V, tune points that the fit never uses, and its TX
-amplitude within 2.6 to 5.2% (run above). The threshold is held flat at its 25 GHz
-value over the band.
+amplitude within 2.6 to 5.2% (run above, with one slice and the threshold held flat
+at its 25 GHz value). The model bench at tt, run on the vco_core of commit 13dc501
+(one slice) with the new vco_bias, reads +0.24, -0.27 and +0.97% at those points
+and an S(f) of -47.5, -37 and -31 dBm at 23.8, 25 and 26.2 GHz.
 
 ## Open items
 
@@ -220,8 +240,9 @@ VCO and buffer).
 
 ## Documents
 
-- `doc/datasheet.rst`: the IP's pins, operating conditions, characteristics over the
-  corners, interface budgets and plots.
+- `doc/datasheet.rst`: the IP's pins, absolute maximum ratings, operating conditions,
+  characteristics over the corners, tuning gain, pushing, the free-running divider,
+  interface budgets, phase-noise contributors and plots.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/results/`: the tables and values of the run quoted above, copied by `make results`.
