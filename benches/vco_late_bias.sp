@@ -5,7 +5,7 @@ VCO power-up with the bias held back, 100 ps supply ramp
 * reference would leave it. The post script measures each net's rise and
 * fails when one is not late or has not arrived by the end of the run.
 .param vtune=0.6
-.param c_late_var=1p c_late_core=3p c_late_cb=30p
+.param c_late_var=12p c_late_core=3p c_late_cb=30p
 
 .include vco_loads.sp
 

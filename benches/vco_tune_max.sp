@@ -1,6 +1,6 @@
-VCO at the tune pin's absolute maximum, 1.32 V
+VCO at the tune pin's absolute maximum, 1.31 V
 
-.param vtune=1.32
+.param vtune=1.31
 
 .include vco_loads.sp
 

@@ -2,6 +2,9 @@ VCO into a TX load of VSWR 1.5 at four phases
 
 * Each reactance is an ideal L or C sized for 40 ohm at 25 GHz (255 pH, 159 fF),
 * in series with 100 ohm. The resistive phases keep vco_loads.sp's negligible L and C.
+* Every run holds its time step to 0.4 ps. At 0.5 ps the run at +j40 ohm,
+* vtune 1.2 V and fast_cold stopped with a time step too small as the cascode
+* came out of saturation at the crest of its swing.
 .param vtune=0
 
 .include vco_loads.sp
@@ -18,14 +21,14 @@ foreach point 0 0.6 1.2
   reset
   delete all
   stop after 20000
-  tran 0.5p 3.5n 0 0.5p
+  tran 0.5p 3.5n 0 0.4p
   write vco_tx_mismatch_67_{$point}.raw
 
   alterparam tx_ohm = 150
   reset
   delete all
   stop after 20000
-  tran 0.5p 3.5n 0 0.5p
+  tran 0.5p 3.5n 0 0.4p
   write vco_tx_mismatch_150_{$point}.raw
 
   alterparam tx_ohm = 100
@@ -33,7 +36,7 @@ foreach point 0 0.6 1.2
   reset
   delete all
   stop after 20000
-  tran 0.5p 3.5n 0 0.5p
+  tran 0.5p 3.5n 0 0.4p
   write vco_tx_mismatch_plus40_{$point}.raw
 
   alterparam tx_henry = 1f
@@ -41,7 +44,7 @@ foreach point 0 0.6 1.2
   reset
   delete all
   stop after 20000
-  tran 0.5p 3.5n 0 0.5p
+  tran 0.5p 3.5n 0 0.4p
   write vco_tx_mismatch_minus40_{$point}.raw
 end
 .endc

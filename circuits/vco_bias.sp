@@ -1,22 +1,36 @@
-* VCO bias: varactor gate bias, core base bias and CB base bias
+* VCO bias: varactor gate reference, core base and CB base
 
 .subckt vco_bias vbias_var vbias_core vbias_cb vcc gnd
 
-* varactor gate bias
-XRvar_top vcc vbias_var gnd rppd w=2u l=60u b=0      $ 7.8 kohm, 0.24 mA divider
-XRvar_bot vbias_var gnd gnd rppd w=2u l=20.9u b=0    $ 2.75 kohm, 0.26 vcc (0.65 V)
-XCvar_top vcc vbias_var cap_cmim w=29u l=29u         $ 1.26 pF, 0.26 of the divider's capacitance
-XCvar_bot vbias_var gnd cap_cmim w=49u l=49u         $ 3.6 pF
+* varactor gate reference
+* A diode behind a resistor moves by r_e/R of any supply step, here 2%, and
+* its noise is that of a few ohms. Nothing may couple this node to vcc, since
+* the gate levels act on the varactors directly.
+XRvar_feed vcc vbias_var gnd rppd w=8u l=9.9u b=0      $ 330 ohm, 4.9 mA at tt, 0.84 mA of it into the gate ladder
+Xq_var vbias_var vbias_var gnd gnd npn13G2 Nx=4        $ 1 mA a unit, 0.88 V at tt, the top slice's gate level
 
-* core base bias replica
-XRfeed vcc vbias_core gnd rppd w=5u l=27.2u b=0        $ 1.43 kohm, 0.74 mA into the replica
-Xq_rep vbias_core vbias_core rep_emit gnd npn13G2 Nx=1  $ a tenth of a core transistor at its current density
-XRrep rep_emit gnd gnd rppd w=5u l=15.1u b=0           $ 800 ohm, ten times the core's tail
-XCspeed vcc vbias_core cap_cmim w=12u l=12u            $ 0.22 pF, lifts the bias with the supply ramp
+* core base
+* Vbe multiplier at the foot of the string. Part of its top resistor is rsil,
+* whose positive tempco makes up for the fall of Vbe, so the 0.42 V that the
+* core leaves across its tail resistors, and the tail current, hold over
+* temperature.
+Xq_mult vbias_core mult gnd gnd npn13G2 Nx=2                $ 0.55 mA a unit, near the core's density
+XRmult_top vbias_core mult_mid gnd rsil w=0.5u l=38u b=0    $ 540 ohm rsil
+XRmult_mid mult_mid mult gnd rppd w=1u l=1.95u b=0          $ 580 ohm, 48% rsil in all, 1.52 Vbe = 1.28 V
+XRmult_bot mult gnd gnd rppd w=1u l=8u b=0                  $ 2.15 kohm, 0.4 mA divider
+XCcore vbias_core gnd cap_cmim w=21u l=21u                  $ 0.66 pF return for the base coil, small so that the core is biased 1 ns after the ramp
 
 * CB base
-XRbase_top vcc vbias_cb gnd rppd w=10u l=1.9u b=0  $ 56 ohm, 0.03 V below vcc
-XRbase_bot vbias_cb gnd gnd rppd w=1u l=18u b=0    $ 4.7 kohm, 0.5 mA string
-XCbase vcc vbias_cb cap_cmim w=25u l=25u           $ 0.94 pF bypass to vcc
+* The top of the same string. It follows vcc with a gain of 0.95 on purpose:
+* the TX collectors sit at vcc, so a CB base that held still would put the
+* whole supply range across the cascode.
+XRcb_top vcc vbias_cb gnd rppd w=8u l=0.98u b=0         $ 41 ohm
+XRcb_bot vbias_cb vbias_core gnd rppd w=4u l=11.6u b=0  $ 772 ohm, 1.5 mA string, CB base 2.44 V at tt
+XCcb vbias_cb gnd cap_cmim w=30u l=30u                  $ 1.35 pF
+
+* wire estimates
+Cwvar vbias_var gnd 10f    $ wire estimate, bias to gate ladder
+Cwcore vbias_core gnd 10f  $ wire estimate, bias to base coil
+Cwcb vbias_cb gnd 10f      $ wire estimate, bias to CB bases
 
 .ends vco_bias

@@ -5,35 +5,47 @@
 .subckt vco_buffer col_p col_n tx_p tx_n tap_p tap_n vbias_cb vcc gnd
 
 * common-base pairs
-Xtx_p tx_p vbias_cb emit_tx_p gnd npn13G2 Nx=4     $ 4 of 5 emitter units, so 80% of the core current reaches the TX load
-Xtx_n tx_n vbias_cb emit_tx_n gnd npn13G2 Nx=4     $ matches Xtx_p
-Xtap_p tap_p vbias_cb emit_tap_p gnd npn13G2 Nx=1  $ the other 20%, about -2 dBm into the divider at tt
-Xtap_n tap_n vbias_cb emit_tap_n gnd npn13G2 Nx=1  $ matches Xtap_p
+Xtx_p tx_p vbias_cb emit_tx_p gnd npn13G2 Nx=7     $ 7 of 9 emitter units, so 78% of the core current reaches the TX load
+Xtx_n tx_n vbias_cb emit_tx_n gnd npn13G2 Nx=7     $ matches Xtx_p
+Xtap_p tap_p vbias_cb emit_tap_p gnd npn13G2 Nx=2  $ the other 22%, -3.9 dBm available to the divider at slow_hot
+Xtap_n tap_n vbias_cb emit_tap_n gnd npn13G2 Nx=2  $ matches Xtap_p
 
 * split degeneration
 * The kit draws each npn13G2's area with 10% sigma whatever its Nx, so a bare
 * split moves by tens of percent between the sides. The 40 mV across these
 * resistors takes over most of it. More would cost tuning range, because the
 * core's collector then swings further into its Vbc limit.
-XRsplit_tx_p col_p emit_tx_p gnd rppd w=40u l=0.58u b=0    $ 5.5 ohm, 40 mV at 7 mA, rppd like XRsplit_tap_p so the ratio holds over temperature
-XRsplit_tx_n col_n emit_tx_n gnd rppd w=40u l=0.58u b=0    $ matches XRsplit_tx_p
-XRsplit_tap_p col_p emit_tap_p gnd rppd w=10u l=0.5u b=0    $ 20 ohm, 40 mV at 1.8 mA
-XRsplit_tap_n col_n emit_tap_n gnd rppd w=10u l=0.5u b=0    $ matches XRsplit_tap_p
+XRsplit_tx_p col_p emit_tx_p gnd rppd w=44u l=0.58u b=0      $ 5.1 ohm, 40 mV at 7.8 mA, rppd like XRsplit_tap_p so the ratio holds over temperature
+XRsplit_tx_n col_n emit_tx_n gnd rppd w=44u l=0.58u b=0      $ matches XRsplit_tx_p
+XRsplit_tap_p col_p emit_tap_p gnd rppd w=11.2u l=0.5u b=0   $ 18 ohm, 3.5 times XRsplit_tx_p for the 7:2 split
+XRsplit_tap_n col_n emit_tap_n gnd rppd w=11.2u l=0.5u b=0   $ matches XRsplit_tap_p
 
 * TX collector load
 * The TX load floats between tx_p and tx_n, so the common mode of the collector
 * currents sees only this network. One center-tapped coil with tightly coupled
 * halves shows it 53 pH, and the tuning capacitor sits across the pair, so a
 * few percent of current mismatch can't turn the outputs out of antiphase.
-Xload tx_p tx_n vcc coil_ct l=176p k=0.7      $ 300 pH a half in differential mode, 44 ohm at 23.5 GHz
-XCload tx_p tx_n cap_cmim w=7.2u l=7.2u       $ 78 fF across the pair, tunes the load to 23.5 GHz, where the slow corners are weakest
+Xload tx_p tx_n tx_ct coil_ct l=176p k=0.7      $ 300 pH a half in differential mode, 44 ohm at 23.5 GHz
+XCload tx_p tx_n cap_cmim w=7.2u l=7.2u         $ 78 fF across the pair, tunes the load to 23.5 GHz, where the slow corners are weakest
 
-* collector bleed
-* The core turns off for most of each cycle. Without a floor current the CB
-* pair turns off with it, col rises toward vbias_cb and the core's Vce reaches
-* 1.55 V at fast_hot, so these keep the CB pair conducting.
-XRbleed_p col_p gnd gnd rppd w=1u l=3.6u b=0    $ 1 kohm, 1.5 mA floor current
-XRbleed_n col_n gnd gnd rppd w=1u l=3.6u b=0    $ matches XRbleed_p
+* TX collector feed
+* The drop takes the collectors 0.1 V under vcc, which keeps the cascode under
+* 1.6 V into a 150 ohm load at fast_cold. More would saturate it at the troughs
+* of the swing at the fast corners. The capacitor keeps the center tap an AC
+* ground for the common mode.
+XRtx_feed vcc tx_ct gnd rppd w=40u l=0.58u b=0  $ 5.6 ohm, 0.1 V at 17 mA
+XCtx_ct tx_ct gnd cap_cmim w=36u l=36u          $ 1.9 pF
+
+* collector hold
+* The core turns off for most of each cycle. The bleed keeps the CB pair
+* conducting then, or col rises toward vbias_cb and the core's Vce passes
+* 1.55 V at fast_hot. With the hold resistor the pair of them is a divider
+* that parks col near half of vcc when the bias is not up yet, so neither the
+* core nor the cascode sees the whole supply.
+XRbleed_p col_p gnd gnd rppd w=2u l=2.7u b=0    $ 387 ohm, 3.9 mA
+XRbleed_n col_n gnd gnd rppd w=2u l=2.7u b=0    $ matches XRbleed_p
+XRhold_p vcc col_p gnd rppd w=2u l=3.2u b=0     $ 452 ohm, 2.2 mA back in, so the net floor current is 1.7 mA
+XRhold_n vcc col_n gnd rppd w=2u l=3.2u b=0     $ matches XRhold_p
 
 * tap collector loads
 Xtapload_p vcc tap_p coil l=600p              $ 94 ohm at 25 GHz beside the divider's 50 ohm termination
@@ -46,5 +58,6 @@ Cwtx_p tx_p gnd 5f       $ wire estimate
 Cwtx_n tx_n gnd 5f       $ wire estimate
 Cwtap_p tap_p gnd 5f     $ wire estimate, runs to the divider
 Cwtap_n tap_n gnd 5f     $ wire estimate, runs to the divider
+Cwct tx_ct gnd 5f        $ wire estimate
 
 .ends vco_buffer

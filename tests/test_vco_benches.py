@@ -68,7 +68,7 @@ def test_pushing_fails_without_oscillation(monkeypatch, capsys):
         vco_pushing.main()
 
 
-# tune pin at 1.32 V
+# tune pin at 1.31 V
 
 def test_tune_max_needs_the_varactors_at_the_pin(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

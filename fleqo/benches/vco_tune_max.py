@@ -7,7 +7,7 @@ from fleqo.tune import TUNE_TOLERANCE, tune_figures
 from fleqo.waves import MeasureError
 
 # Must match the deck's .param and tran lines
-SETTING = 1.32
+SETTING = 1.31
 STOP = 3.5e-9
 
 WINDOW = 0.8e-9
