@@ -13,11 +13,11 @@ XQdrive_p out_n base_p tail gnd npn13G2 Nx=8      $ Nx = 8 carries the 13 mA tai
 XQdrive_n out_p base_n tail gnd npn13G2 Nx=8      $ matches XQdrive_p
 
 * back-termination
-* Both terminations hang from a shared bypassed resistor. Its 0.36 V drop keeps the off
+* Both terminations hang from a shared bypassed resistor. Its 0.35 V drop keeps the off
 * transistor's Vce under 1.5 V at slow_cold while the on transistor stays out of saturation.
 XRback_p top out_p gnd rppd w=12u l=2.04u b=0     $ 50 ohm back-termination, 12 um for the 11.6 mA of the on side at fast_hot
 XRback_n top out_n gnd rppd w=12u l=2.04u b=0     $ matches XRback_p
-XRshare vcc top gnd rppd w=20u l=1.88u b=0        $ 28 ohm, wide for the 13 mA
+XRshare vcc top gnd rppd w=20u l=1.8u b=0         $ 27 ohm, wide for the 13 mA
 XCtop top gnd cap_cmim w=36u l=36u                $ 2 pF, holds top steady at the output rate
 
 * tail and its mirror

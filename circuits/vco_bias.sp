@@ -26,7 +26,7 @@ XCcore vbias_core gnd cap_cmim w=21u l=21u                  $ 0.66 pF return for
 * whole supply range across the cascode.
 XRcb_top vcc vbias_cb gnd rppd w=8u l=0.98u b=0         $ 41 ohm
 XRcb_bot vbias_cb vbias_core gnd rppd w=4u l=11.6u b=0  $ 772 ohm, 1.5 mA string, CB base 2.44 V at tt
-XCcb vbias_cb gnd cap_cmim w=30u l=30u                  $ 1.35 pF
+XCcb vbias_cb gnd cap_cmim w=115u l=115u                $ 20 pF, slows the CB base to the core base's pace through the supply ramp
 
 * wire estimates
 Cwvar vbias_var gnd 10f    $ wire estimate, bias to gate ladder

@@ -887,9 +887,152 @@ The tune path sets the phase noise
    XRtune then still give about -90.5 dBc/Hz at tt. Meeting it needs KVCO cut by about
    6 (a switched-capacitor band with 3 bits) or a quiet vvar (about 50 ohm equivalent
    at 1 MHz, for example 200 kohm into 50 pF) together with KVCO cut by 3. Both change
-   the architecture, so the row stays a printed stretch figure, unmet. The margin at
+   the architecture, so in the first design the row stayed a printed stretch figure, unmet. The margin at
    slow_hot would stay thin either way, because the Leeson term there is -96.4 dBc/Hz by
    itself, set by the low tank swing.
+
+VCO revision
+------------
+
+The revision keeps the core's topology and replaces the bias and tune network
+around it (architecture, VCO revision). Its entries supersede the figures of the
+VCO sections above, which describe the first design. vco_bias now holds three junction-referenced
+sources. The varactor gate reference is a diode-connected npn13G2 (Nx = 4, about
+4 mA) behind 330 ohm. The core base comes from a Vbe multiplier at the foot of a
+string whose top is the CB base, so the two bases rise together. Each side's varactor
+is split into four slices whose gates sit on four taps of a ladder hung from the gate
+reference, and each slice is fed through a centre-tapped coil with a resistor across
+each half. The figures below come from ``signoff sim`` runs of the bench named at the
+five corners, on working copies of the project with the change described, unless a
+commit is named. They were development runs and are not kept.
+
+Tail current followed temperature
+   A Vbe multiplier of rppd alone sets 1.43 Vbe, so the 0.45 V left across the tail
+   resistors fell as Vbe does. The emitter sat at 0.44 V at slow_hot and 0.53 V at
+   fast_cold, the drive fell to +2.2 dBm at slow_hot and the TX cascode reached 1.62 V
+   at fast_cold. With the multiplier's top resistor all rsil the current rose with
+   temperature instead (emitter 0.43 V at slow_cold, 0.51 V at slow_hot). A top
+   resistor of 48% rsil and 52% rppd holds the emitter at 0.40 to 0.42 V over the
+   corners, and what is left of the tail spread is the rppd corner of the tail
+   resistors.
+
+Gate resistors loaded the tank
+   With four slices each fed through 1 kohm resistors, the resistors seen from the
+   bases halved the tank's parallel resistance at the top of the band. The base swing
+   fell to 0.17 to 0.28 V, the loaded Q to 8.8 and the Leeson term to -94.5 dBc/Hz at
+   slow_hot, and the gate resistors alone gave 73% of the control path's noise (vco_noise
+   with the first-design post script, slice 1 only). A centre-tapped coil between each
+   slice's gates holds them at their level with only its series loss at 1 MHz.
+
+Coil feeds let the swing run away
+   With coil feeds alone the tank lost almost nothing at the top of the band, and the
+   base swing grew from 0.28 V at vtune 0 to 0.64 V at vtune 1.2 V at fast_cold. The top
+   slice's gate reached 1.51 V and the TX cascode 1.91 V, and one fast_cold run stopped.
+   A 2 kohm rppd across each coil half puts the loss back at 25 GHz only. The coil
+   shorts it at 1 MHz, so it makes no FM noise (vco_noise gives each of them under
+   0.03% of the control path's noise).
+
+KVCO over 9 GHz/V
+   The band must be crossed inside the window that the gates' 1.32 V limit leaves,
+   about vtune 0 to 0.7 V. With equal slices the local KVCO peaked at 11 to 12 GHz/V,
+   because the tuning range was larger than the corners need: the top of the band at
+   slow_hot sat 5% over 26.72 GHz. The varactors were scaled to 0.88 with 15 fF between
+   the bases, which trims the range, and the slices were sized unevenly (20, 13, 8 and
+   27 fingers from the top level down), so that the slope is flat where each corner
+   crosses 25 GHz: the fast corners cross it near vtune 0.2 V, on the lower slices, and
+   the slow corners near 0.4 V. The top slice was raised 22 mV above the ladder for
+   the last few percent. KVCO at 25 GHz went from 9.8 to 8.6 GHz/V at the worst corner.
+
+Pushing of 0.7 GHz/V at slow_cold
+   The first gate reference was a Vbe multiplier of 1.06 whose transistor carried only
+   0.36 mA, the rest of its feed going into its divider and the gate ladder. Its supply
+   gain was about 0.09, which with a local KVCO of 8 GHz/V gave -0.70 GHz/V at vtune
+   0.4 V at slow_cold. With 3 mA in the transistor the pushing fell to 0.23 GHz/V, but
+   the multiplier's 240 ohm top resistor sits in series with the output and gave 57%
+   of the control path's noise. A plain diode at 4 mA has a supply gain of 0.02 and
+   the noise of a few ohms, and pushing is now under 0.2 GHz/V.
+
+Varactor gate at 1.318 V at fast_cold
+   Raising the gate reference's current also raised its voltage, and the top slice's
+   gate reached 1.318 V at fast_cold, 2 mV from the limit. With a diode of Nx = 10 at
+   0.877 V the band's bottom edge then missed its 2% margin at fast_cold. The diode is
+   now Nx = 4 and the other three slices hang 22 mV lower, below a 26 ohm ladder
+   resistor, which leaves the top gate at 1.297 V at fast_cold.
+
+Slow start at slow_hot
+   With 1.4 pF on vbias_core, charged through the 813 ohm string, the core base reached
+   its level about 2 ns after the ramp and t90 was 3.13 ns at slow_hot. 0.3 pF gave
+   2.54 ns but moved the band's bottom edge up by 0.15 GHz at fast_cold, and 0.66 pF
+   gives 2.83 ns.
+
+TX cascode over 1.6 V into a mismatched load
+   With the TX load's centre tap at vcc the cascode reached 1.71 V at fast_cold into
+   100 + j40 ohm at vtune 1.2 V (design review, R34). A 5.6 ohm feed to the centre tap
+   takes the collectors 0.1 V down (1.52 V), and a 3.5 ohm feed left 1.59 V. With 10.9
+   ohm the cascode saturated at the troughs of its swing at the fast corners, and
+   vco_band stopped at fast_cold and fast_hot with a time step too small. With 5.6 ohm
+   the mismatch run at +j40 ohm, vtune 1.2 V and fast_cold still stopped the same way
+   with a 0.5 ps step, and the bench now holds the step to 0.4 ps.
+
+CB base follows the supply
+   The CB base has a supply gain of 0.95, against the 0.04 asked of the bias sources.
+   Its collectors sit at vcc through the load coils, so a CB base that held still would
+   put the whole supply range across the cascode: to stay under 1.6 V at fast_cold, with
+   0.45 V of swing a side and 0.9 V of Vbe, the base must be at least 2.36 V, above the
+   2.375 V supply at slow_cold once a feed resistor drops anything. With the base
+   following vcc the supply range falls on the resistor string, and pushing through the
+   collector node is measured with the rest (vco_pushing).
+
+Core saturation limit
+   The npn13G2 model file gives its valid range as Vbe 0.65 to 0.96 V and Vce 0.4 to
+   2.0 V (the header of sg13g2_hbt_mod.lib in the kit). A device inside both has Vbc at
+   most 0.96 - 0.4 = 0.56 V, which is the limit of core_vbc, and core_vce holds Vce
+   to 0.4 V. The first design reached 0.63 V and 0.33 V. The lower core base (1.28 V
+   against 1.43 V) and the higher collector give at most 0.43 V and at least 0.58 V.
+
+Late bias
+   With all three bias nets held back (vco_late_bias), the core and the cascodes were
+   off together, the bleed resistors pulled the CB emitters to 0 V and the TX cascode
+   saw the whole supply (2.60 V at fast_hot on the first bias). A resistor from vcc to
+   each collector node makes the bleed a divider that parks the node near half of vcc
+   while nothing conducts, so the worst device now sees 1.53 V.
+
+Tune pin at 1.32 V
+   At a tune pin of 1.32 V the varactors' source and drain sit 1.3209 to 1.3221 V above
+   the substrate, because the tune node carries 2 to 7 mV of ripple at twice the VCO
+   frequency. Any ripple takes a 1.32 V pin over the lv MOS limit, and a larger XCtune
+   only shrinks the excess. The tune pin's absolute maximum is therefore 1.31 V, where
+   the largest is 1.312 V, and vco_tune_max runs there.
+
+Core overstress in the chain's supply ramp
+   The first whole sign-off run of the revision (``make results`` on commit 9979dd5,
+   stopped after its spec check) failed vce_chain: the core reached 1.72 V at 0.29 ns
+   at fast_hot. The CB base, 41 ohm from vcc behind 1.35 pF, followed the 100 ps ramp,
+   while the core base charged through the 813 ohm string, so for a few hundred
+   picoseconds the CB held the collectors high over a core that was still off
+   (design review, R1 and R30). A 1 pF capacitor from vcc to the core base made it
+   worse (1.82 V, on the tap cascode). 20 pF on the CB base slows it to the core
+   base's pace, and the chain at fast_hot gives 1.54 V.
+
+Divider output pair with the bond wire
+   With 1 nH and 50 fF between the driver and the board's 50 ohm (design review,
+   R26), the odd harmonics of the output no longer see the board, and the output
+   pair's least Vce fell from 0.689 V to 0.598 V at fast_hot, 26.2 GHz, which failed
+   driver_vce in the same run. The shared back-termination resistor went from 28 to
+   27 ohm, which lifts the collectors by 13 mV (0.613 V). It also lifts the off
+   transistor's Vce during the supply ramp, so vce_divider_strong is now 1.595 V at
+   slow_cold, 5 mV under its limit. The drawn divider was rebuilt with the shorter
+   resistor, and DRC, LVS and extraction passed.
+
+The phase-noise estimate meets the stretch row
+   The revised core gives -95.4 to -98.1 dBc/Hz at 1 MHz from 25 GHz over the corners
+   (vco_noise). Three earlier runs missed it at slow_hot: -94.3 dBc/Hz with the first
+   gate reference and four coil feeds (Leeson -96.9, control path -98.2 dBc/Hz, 42% of
+   it from the reference transistor's noise at 0.36 mA), -93.9 dBc/Hz with the stronger
+   multiplier (control path -97.2 dBc/Hz, 57% from its top resistor), and -95.7 dBc/Hz
+   with the diode reference at 0.92 V, whose top gate then stood too high. The Leeson
+   term at slow_hot, -96.8 dBc/Hz, is still 1.7 dB short of the plan's -98.5, because
+   the tank swing there is 0.42 V against 0.57 V at tt.
 
 Planted faults
 --------------
@@ -907,7 +1050,7 @@ must turn a met row or check into a failed one.
      - XRsplit_tx_n in vco_buffer drawn with l=5.8u where the p side has 0.58u
      - balance (20 mismatch runs at tt)
    * - coil_default
-     - the n half of the base coil in vco_core left without its l=177p, so it takes
+     - the n half of the base coil in vco_core left without its l=164p, so it takes
        the coil model's 200 pH
      - model_band_high (the model bench at every corner)
    * - open_clock_via

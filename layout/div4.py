@@ -572,7 +572,7 @@ def driver(top):
 
     # shared back-termination node: TopMetal1 spine, shared resistor to vcc, cap above the rail
     metal(top, 6, pair - 5.0, -13.8, pair - 2.6, CAP_Y + 1.0)
-    lower, upper = resistor(top, 20, 1.88, pair - 3.0, 21.6)
+    lower, upper = resistor(top, 20, 1.8, pair - 3.0, 21.6)
     vias(top, pair - 3.0, 19.2, pair + 17.0, lower.top, 1, 6)
     vias(top, pair - 0.9, upper.bottom - 0.05, pair + 17.0, upper.bottom + 2.15, 1, 7)
 
