@@ -54,8 +54,10 @@ alterparam level_p = $&pin_p
 alterparam level_n = $&pin_n
 reset
 
+* The time step is held to 0.4 ps: at 0.5 ps the run at fast_hot and vtune 1.2 V
+* stopped with a time step too small as the TX cascode came out of saturation.
 stop after 40000
-tran 0.5p 6n 0 0.5p
+tran 0.5p 6n 0 0.4p
 write chain.raw
 .endc
 

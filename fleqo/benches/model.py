@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -296,8 +297,14 @@ def thresholds(folder, header, netlist, search=None):
     found = {middle: search.threshold_dbm(middle, folder / "threshold", header, netlist)}
     if found[middle] is None:
         raise MeasureError(f"the divider does not divide at {middle / 1e9:g} GHz at any level of the search")
-    for freq in (THRESHOLD_FREQUENCIES[0], THRESHOLD_FREQUENCIES[2]):
-        found[freq] = search.threshold_near_dbm(freq, found[middle], folder / f"threshold_{freq / 1e9:g}ghz", header, netlist)
+
+    # The two edge searches need only the middle result, so they run side by side.
+    edges = (THRESHOLD_FREQUENCIES[0], THRESHOLD_FREQUENCIES[2])
+    with ThreadPoolExecutor(max_workers=len(edges)) as pool:
+        pending = {freq: pool.submit(search.threshold_near_dbm, freq, found[middle],
+                                     folder / f"threshold_{freq / 1e9:g}ghz", header, netlist) for freq in edges}
+    for freq in edges:
+        found[freq] = pending[freq].result()
         if found[freq] is None:
             raise MeasureError(f"the divider does not divide at {freq / 1e9:g} GHz at any level up to {sensitivity.HIGH_DBM:g} dBm")
     return found
@@ -350,6 +357,10 @@ def main():
     slices = varactor_slices(netlist)
     print(f"{len(slices)} varactor slice(s) in vco_core", flush=True)
 
+    # The divider's searches run beside the VCO runs, one ngspice run each at a time.
+    divider = ThreadPoolExecutor(max_workers=1)
+    searched = divider.submit(thresholds, folder, header, netlist)
+
     # transistor VCO at the fit and check points
     points = {}
     for v in FIT_POINTS + CHECK_POINTS:
@@ -363,7 +374,8 @@ def main():
     grids, couples = measure_slices(folder, header, slices, slice_levels(points))
 
     # divider threshold on the netlist under test
-    found = thresholds(folder, header, netlist)
+    found = searched.result()
+    divider.shutdown()
 
     params, cv_rms = fit(grids, couples, points, found)
     model = run_model(folder, params, FIT_POINTS + CHECK_POINTS)
