@@ -18,7 +18,12 @@ Xq_mult vbias_core mult gnd gnd npn13G2 Nx=2                $ 0.55 mA a unit, ne
 XRmult_top vbias_core mult_mid gnd rsil w=0.5u l=38u b=0    $ 540 ohm rsil
 XRmult_mid mult_mid mult gnd rppd w=1u l=1.95u b=0          $ 580 ohm, 48% rsil in all, 1.52 Vbe = 1.28 V
 XRmult_bot mult gnd gnd rppd w=1u l=8u b=0                  $ 2.15 kohm, 0.4 mA divider
-XCcore vbias_core gnd cap_cmim w=14u l=14u                  $ 0.3 pF return for the base coil, small so that the core is biased within 1 ns of the ramp
+XCcore vbias_core gnd cap_cmim w=21u l=21u                  $ 0.66 pF return for the base coil, which holds the bases' common mode at twice the VCO frequency
+* The string charges the core base through 813 ohm, while the CB base follows the
+* ramp through 41 ohm. XCspeed lifts the core base with the ramp, so that the core
+* conducts before the CB holds its collector high. Behind the multiplier's 40 ohm it
+* couples nothing of the supply at 1 MHz.
+XCspeed vcc vbias_core cap_cmim w=15.2u l=15.2u            $ 0.35 pF, the core at 1.56 V in the chain's ramp at fast_hot; 0.5 pF turned the cascodes on late
 
 * CB base
 * The top of the same string. It follows vcc with a gain of 0.95 on purpose:
@@ -26,7 +31,7 @@ XCcore vbias_core gnd cap_cmim w=14u l=14u                  $ 0.3 pF return for 
 * whole supply range across the cascode.
 XRcb_top vcc vbias_cb gnd rppd w=8u l=0.98u b=0         $ 41 ohm
 XRcb_bot vbias_cb vbias_core gnd rppd w=4u l=11.6u b=0  $ 772 ohm, 1.5 mA string, CB base 2.44 V at tt
-XCcb vbias_cb gnd cap_cmim w=52u l=52u                  $ 4 pF, holds the CB base back in the supply ramp until the core base is nearly up
+XCcb vbias_cb gnd cap_cmim w=30u l=30u                  $ 1.35 pF
 
 * wire estimates
 Cwvar vbias_var gnd 10f    $ wire estimate, bias to gate ladder

@@ -962,7 +962,8 @@ Varactor gate at 1.318 V at fast_cold
 Slow start at slow_hot
    With 1.4 pF on vbias_core, charged through the 813 ohm string, the core base reached
    its level about 2 ns after the ramp and t90 was 3.13 ns at slow_hot. 0.3 pF gave
-   2.54 ns. The CB base's capacitor later moved t90 again (next entry).
+   2.54 ns, but the top gate then rose (next entries), so it is 0.66 pF again, and
+   the capacitor that lifts the core base in the ramp shortens the start as well.
 
 TX cascode over 1.6 V into a mismatched load
    With the TX load's centre tap at vcc the cascode reached 1.71 V at fast_cold into
@@ -1009,17 +1010,17 @@ Core overstress in the chain's supply ramp
    at fast_hot. The CB base, 41 ohm from vcc behind 1.35 pF, followed the 100 ps ramp,
    while the core base charged through the 813 ohm string, so for a few hundred
    picoseconds the CB held the collectors high over a core that was still off
-   (design review, R1 and R30). A 1 pF capacitor from vcc to the core base made it
-   worse (1.82 V, on the tap cascode). 20 pF on the CB base slows it to the core
-   base's pace, and the chain at fast_hot gave 1.54 V, but the next sign-off run
-   (commit a1e7fe9) found no t90 at slow_cold or slow_hot: the oscillator had not
-   settled within vco_startup's 4 ns. With 8 pF t90 was 3.07 to 3.24 ns at slow_hot,
-   and 0.3 pF to vcc on the core base lifted it but left the core at 1.60 V. 4 pF on
-   the CB base with 0.3 pF on the core base gives t90 of 2.49 and 2.76 ns at
-   slow_cold and slow_hot and 1.52 V in the chain at fast_hot (development runs of
-   vco_startup and chain). That chain run at vtune 1.2 V stopped with a time step too
-   small in the TX cascode, as vco_tx_mismatch had, so the chain now holds its step
-   to 0.4 ps too.
+   (design review, R1 and R30). Slowing the CB base works against start-up: with 20 pF
+   on it the chain gave 1.54 V, but the next sign-off run (commit a1e7fe9) found no
+   t90 at the slow corners, because the oscillator had not settled within
+   vco_startup's 4 ns, and with 8 pF t90 was 3.20 ns at slow_hot. 4 pF with 0.3 pF on
+   the core base passed both, but the smaller core-base capacitor let the top gate
+   reach 1.321 V in vco_band and 1.332 V in the chain at fast_cold (the sign-off run of
+   .ci/run on commit 94c6cd5). Lifting the core base with the ramp instead, through a
+   capacitor from vcc, gave 1.60 V with 0.3 pF, 1.56 V with 0.35 pF and 1.70 to 1.77 V
+   with 0.5 pF, where the core came on before the cascodes and they took the supply
+   (chain at fast_hot and fast_cold, development runs). The core base keeps its
+   0.66 pF to gnd and gets 0.35 pF to vcc.
 
 Divider output pair with the bond wire
    With 1 nH and 50 fF between the driver and the board's 50 ohm (design review,
