@@ -3,21 +3,38 @@ Fleqo datasheet
 
 Fleqo is a 24 GHz local-oscillator source for a radar sensor chip in IHP SG13G2. A
 differential Colpitts VCO, tuned by MOS varactors from one tune pin, drives the
-transmit chain through a common-base cascode. The cascode is split, and a fifth of its
-current goes to a tap that feeds a static divide-by-four. The divider's 6 GHz output
-leaves through a 50 ohm driver for the board's PLL synthesizer, which closes the loop
-through the tune pin.
+transmit chain through a common-base cascode. The cascode is split, and 22% of its
+current (two of nine emitter units a side) goes to a tap that feeds a static
+divide-by-four. The divider's 6 GHz output leaves through a 50 ohm driver for the
+board's PLL synthesizer, which closes the loop through the tune pin.
+
+The VCO's bias block, vco_bias, sets the varactor gate level from a diode-connected
+npn13G2, the core base from a Vbe multiplier, and the CB base from the top of the
+multiplier's resistor string. Each side's varactor is split into four slices whose
+gates sit on four taps of a ladder from the gate reference, each fed through a
+centre-tapped coil. The slices switch at different tune voltages, so that the local
+KVCO at 25 GHz can stay under 9 GHz/V (row kvco), and the gates see almost no supply
+or resistor noise at 1 MHz.
+
+The gate reference, a diode behind 330 ohm, moves by about 2% of a supply step. The
+CB base is different, and follows vcc with a gain of 0.95 by design. The TX
+collectors sit near vcc through their load coil, so a CB base that held still would
+put the whole supply range across the cascode. With the base following vcc, that
+range falls on the bias string instead. The frequency shift that the CB base brings
+through the collector node is part of the measured pushing (Pushing).
 
 ::
 
              +-------------------------------------------------------------------+
              |  fleqo                                                            |
              |                                                                   |
-    vtune ---+--[93 ohm]--+--> vco_core ===> vco_buffer =========================+===> tx_p, tx_n
+             |               vco_bias: vbias_var, vbias_core, vbias_cb           |
+             |                                                                   |
+    vtune ---+--[33 ohm]--+--> vco_core ===> vco_buffer =========================+===> tx_p, tx_n
              |            |    Colpitts,     split common-base  ||               |     100 ohm differential
              |        [4.4 pF] tail R,       cascode            || tap_p, tap_n  |
-             |            |    varactors                        ||               |
-             |           gnd                                    \/               |
+             |            |    4 varactor                       ||               |
+             |           gnd   slices a side                    \/               |
              |            div4: div_input --> div2 --> div2 --> out_driver ======+===> out_p, out_n
              |                  100 ohm       ECL      ECL      50 ohm           |     50 ohm a side
              |                                                                   |
@@ -25,7 +42,7 @@ through the tune pin.
                 vcc 2.5 V, gnd
 
 The divider (div4) is drawn, and every divider figure below was simulated on its
-extracted layout. The VCO core and its buffer are not drawn yet. Their figures come
+extracted layout. The VCO's bias, core and buffer are not drawn yet. Their figures come
 from the schematic, with the coils as lumped models with a Q of 15 at 25 GHz.
 
 Pins
@@ -42,15 +59,15 @@ These are the pins of the top subcircuit, fleqo.
      - Description
    * - vtune
      - input
-     - Tune voltage from the PLL's loop filter, 0 to 1.2 V. The frequency rises with
-       vtune. On chip the pin passes 93 ohm of rppd into 4.4 pF of cmim at the
-       varactors.
+     - Tune voltage from the PLL's loop filter, 0 to 1.2 V, absolute maximum 1.31 V.
+       The frequency rises with vtune. On chip the pin passes 33 ohm of rppd into
+       4.4 pF of cmim at the varactors.
    * - tx_p, tx_n
      - output
      - VCO output to the transmit chain, into 100 ohm differential. These are the
        collectors of the TX cascode, returned to vcc through an on-chip
-       centre-tapped coil, so they sit at vcc. The load must float between them or
-       be AC-coupled.
+       centre-tapped coil and a 5.6 ohm feed, so they sit about 0.1 V below vcc. The
+       load must float between them or be AC-coupled.
    * - out_p, out_n
      - output
      - Divided output, a quarter of the VCO frequency, from a CML pair with 50 ohm
@@ -79,40 +96,46 @@ Absolute maximum ratings
      - V
    * - Tune pin, vtune, at any time, power-up and loss of lock included
      - 0
-     - 1.32
-     - V, the sg13_lv limit of the varactors' source and drain to the substrate
+     - 1.31
+     - V, set by the sg13_lv limit of 1.32 V from the varactors' source and drain to the substrate
 
-The varactors' source and drain sit at the tune pin's DC level, so the tune pin has
-no more headroom than the lv MOS itself. There is no clamp on chip. A clamp that leaks
-under 1 uA at 1.2 V at fast_hot would still have to hold 1.32 V against a rail at
-slow_cold, which needs four decades of current within 0.12 V, and no junction clamp
-gives that across the corners. The board must therefore keep vtune at or below
-1.32 V by itself, for example with a charge pump supplied at or below 1.3 V, or with
-an external clamp where the charge pump runs from a higher rail. Note that a charge
-pump out of lock drives the pin to its own rail, and a 2.5 V rail puts about 1.85 V
-from the varactors' source and drain to their gates.
+The varactors' source and drain sit at the tune node inside vco_core, so the tune pin
+has no more headroom than the lv MOS itself. Once the VCO runs, the tune node also
+carries 2 to 7 mV of ripple at twice the VCO frequency (the varactors' common-mode
+current in the 4.4 pF). With the pin at 1.32 V the source and drain then reach 1.3209
+to 1.3221 V, over the limit, and a larger capacitor only shrinks the excess. At
+1.31 V the largest is 1.312 V (design notes, Tune pin at 1.32 V), so the absolute
+maximum is 1.31 V.
 
-The vco_tune_max bench holds vtune at 1.32 V at every corner and checks every device
-against its limit (results):
+There is no clamp on chip. A clamp that leaks under 1 uA at 1.2 V at fast_hot would
+still have to hold 1.31 V against a rail at slow_cold, which needs four decades of
+current within about 0.1 V, and no junction clamp gives that across the corners. The
+board must keep vtune at or below 1.31 V by itself, either with a charge pump supplied
+at or below 1.3 V or with an external clamp where the charge pump runs from a higher
+rail. Note that a charge pump out of lock drives the pin to its own rail, and a 2.5 V
+rail puts about 1.85 V from the varactors' source and drain to their gates.
+
+The vco_tune_max bench holds the tune pin at 1.31 V at every corner and checks every
+device against its limit (results, measured column empty as below):
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - At vtune = 1.32 V, worst corner
+   * - At vtune = 1.31 V, worst corner
      - Measured
      - Limit
      - Row
    * - Largest varactor voltage, V
-     -
+     - 1.3121 (fast_cold)
      - at most 1.32
      - tune_max_varactor
    * - Largest voltage across any sg13_lv device, V
-     -
+     - 1.3121 (fast_cold)
      - at most 1.32
      - tune_max_vmos
    * - Largest npn13G2 collector-emitter voltage, V
-     -
+     - 1.5347 (fast_hot)
      - at most 1.6
      - tune_max_vce
 
@@ -212,16 +235,19 @@ the specification's limit, or the project's own where it says so. The runs are:
    * - Run
      - What was run
    * - results
-     - ``make results`` on commit 04cf98e: ``signoff run`` on ``signoff/fleqo.toml``
-       and on ``signoff/div4.toml``, whose tables are in ``doc/results``. Figures that
-       a bench prints beside its rows (KVCO, tap power, tail current) are from the
-       same runs' logs.
+     - The sign-off run of .ci/run on commit f982bea, which ended SIGNOFF PASS on both configurations: ``signoff run`` on
+       ``signoff/fleqo.toml`` and on ``signoff/div4.toml``, whose tables are in
+       ``doc/results``. Figures that a bench prints beside its rows (tail current,
+       pushing's tune point, the phase-noise contributors) are from the same runs'
+       logs.
    * - tuning
-     - ``make tuning-curve``: the schematic VCO from 0 to 1.2 V in 0.05 V steps at tt,
-       slow_hot and fast_cold (``doc/tuning_curve.csv``).
+     - ``make tuning-curve`` on commit f982bea: the schematic VCO from 0 to 1.2 V in
+       0.05 V steps at tt, slow_hot and fast_cold (``doc/tuning_curve.csv``).
    * - sensitivity
-     - ``make sensitivity-curve``: the bisection search on the extracted div4 from
-       10 to 50 GHz at tt and slow_hot (``doc/sensitivity_curve.csv``).
+     - ``make sensitivity-curve`` on commit 94c6cd5, whose div4 and div_sens are those
+       of f982bea, in a clean clone whose only local change was the tuning curve that
+       the same session wrote just before: the bisection search on the extracted div4
+       from 10 to 50 GHz at tt and slow_hot (``doc/sensitivity_curve.csv``).
    * - div-free
      - ``make div-free`` on commit 13dc501: ``signoff sim`` of div_free
        (``benches/curves.toml``) on the extracted div4 at the five corners.
@@ -239,63 +265,87 @@ VCO and buffer, schematic:
      - Limit
      - Run
    * - Lowest frequency (vtune 0 V), GHz
-     - 21.65 (slow_hot)
-     - 22.51
-     - 23.34 (fast_cold)
-     - at most 23.8
+     - 21.74 (slow_hot)
+     - 22.41
+     - 23.13 (fast_cold)
+     - at most 23.8, and 23.33 (project)
      - results
    * - Highest frequency (vtune 1.2 V), GHz
-     - 26.71 (slow_hot)
-     - 28.08
-     - 29.09 (fast_cold)
-     - at least 26.2
+     - 26.81 (slow_hot)
+     - 28.24
+     - 29.61 (fast_cold)
+     - at least 26.2, and 26.72 (project)
+     - results
+   * - Local KVCO where the tuning curve crosses 25 GHz, GHz/V
+     - 7.72 (slow_cold)
+     - 7.73
+     - 8.65 (fast_hot)
+     - at most 9 (project)
+     - results
+   * - Largest over least local KVCO from 23.8 to 26.2 GHz
+     - 1.14 (fast_cold)
+     - 1.17
+     - 1.67 (slow_hot)
+     - at most 3 (project)
      - results
    * - KVCO, steepest over 0.05 V steps, GHz/V
-     - 13.9 (fast_cold)
-     - 14.7
-     - 15.7 (slow_hot)
+     - 8.61 (slow_hot)
+     - 8.83
+     - 9.35 (fast_cold)
      -
      - tuning
-   * - TX power into 100 ohm differential, least over the five tune points, dBm
-     - +2.60 (slow_hot), +2.55 over 25 tune points
-     - +5.18
-     - +7.13 (fast_cold)
-     - at least +2
+   * - TX power into 100 ohm differential, least over the ten tune points, dBm
+     - 3.84 (slow_hot)
+     - 5.96
+     - 7.52 (fast_cold)
+     - at least +2, and +3 (project)
      - results, tuning
    * - Tap's available power at the divider, least over the tune points, dBm
-     -
-     -
-     -
+     - -3.90 (slow_hot)
+     - -1.97
+     - 0.22 (fast_hot)
      - at least -5 (project)
      - results
    * - Core tail current per side, oscillating at vtune 0.6 V, mA
-     - 6.81 (slow_hot)
-     - 8.92
-     - 11.51 (fast_cold)
+     - 9.3 (slow_cold)
+     - 10.9
+     - 12.9 (fast_hot)
      -
      - results
    * - TX outputs from antiphase, 20 mismatch runs at tt, degrees
+     - 0.034 (tt)
      -
-     - 1.24 (worst run)
-     -
+     - 0.491 (tt)
      - at most 3
      - results
    * - Time to 90% of the final amplitude after a 100 ps supply ramp, vtune 0 V, ns
-     - 1.87 (slow_cold)
+     - 2.38 (slow_cold)
      -
-     - 2.12 (slow_hot)
+     - 2.66 (slow_hot)
      - at most 3, slow corners
      - results
+   * - Least core collector-emitter voltage, settled, V
+     - 0.586 (slow_cold)
+     - 0.635
+     - 0.693 (fast_hot)
+     - at least 0.4 (project)
+     - results
+   * - Largest core base-collector voltage, settled, V
+     - 0.214 (fast_hot)
+     - 0.326
+     - 0.416 (slow_cold)
+     - at most 0.56 (project)
+     - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.20 (slow_hot)
-     - 1.32
-     - 1.51 (fast_cold)
+     - 1.259 (slow_hot)
+     - 1.348
+     - 1.534 (fast_hot)
      - at most 1.6
      - results
    * - Largest varactor voltage, V
-     - 1.20
-     - 1.20
-     - 1.20
+     - 1.201 (slow_hot)
+     - 1.202
+     - 1.288 (fast_cold)
      - at most 1.32
      - results
 
@@ -312,39 +362,39 @@ Divider, extracted layout, from a 100 ohm differential sine source at -6 dBm:
      - Limit
      - Run
    * - Division ratio at 23.8, 25.0 and 26.2 GHz
-     - 3.9998
-     - 4.0000 to 4.0004
-     - 4.0004
+     - 3.9997 (slow_cold)
+     - 4.0000 to 4.0003
+     - 4.0003 (fast_hot)
      - 3.99 to 4.01
      - results
    * - Division ratio, 20 mismatch runs at tt
-     - 3.9997
+     - 3.9996 (tt)
      -
-     - 4.0005
+     - 4.0005 (tt)
      - 3.99 to 4.01
      - results
-   * - Output swing per side into 50 ohm, mVpp
-     - 301.0 (slow_hot)
-     - 368.7 to 373.1
-     - 441.0 (fast_cold)
+   * - Output swing per side at the board's 50 ohm, behind 1 nH and 50 fF, mVpp
+     - 284 (slow_hot)
+     - 345 to 346
+     - 408 (fast_cold)
      - at least 250
      - results
    * - Latch output common mode from its input's, mV
-     -
-     - 0.43
-     - 1.0 (slow_hot), 6.0 over 20 mismatch runs
+     - 0.17 (fast_cold)
+     - 0.43 to 0.43
+     - 1.02 (slow_hot)
      - at most 50 (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.24
-     - 1.37
-     - 1.48 (slow_cold), 1.49 from 0 dBm
+     - 1.368 (slow_hot)
+     - 1.491 to 1.502
+     - 1.579 (slow_cold)
      - at most 1.6
      - results
    * - Least NMOS tail drain-source voltage, V
-     - 0.34 (slow_cold)
-     - 0.53
-     -
+     - 0.340 (slow_cold)
+     - 0.530 to 0.531
+     - 0.746 (fast_hot)
      - at least 0.25 (project)
      - results
 
@@ -362,50 +412,47 @@ vtune 0 and 1.2 V:
      - Limit
      - Run
    * - Division ratio
-     - 3.9997 (slow_hot)
-     - 4.0000 and 4.0003
-     - 4.0003
+     - 3.9992 (slow_hot)
+     - 4.0001 to 4.0001
+     - 4.0001 (slow_cold)
      - 3.99 to 4.01
      - results
    * - VCO frequency at vtune 0 V, GHz
-     - 21.61
-     -
-     - 23.33
+     - 21.73 (slow_hot)
+     - 22.42
+     - 23.13 (fast_cold)
      -
      - results
    * - VCO frequency at vtune 1.2 V, GHz
-     - 26.73
-     - 28.09
-     - 29.09
+     - 26.83 (slow_hot)
+     - 28.25
+     - 29.62 (fast_cold)
      -
      - results
    * - Supply power, mW
-     -
-     - 136.5 and 138.4
-     -
+     - 134.3 (slow_cold)
+     - 171.0 to 173.8
+     - 220.5 (fast_hot)
      - at most 200, tt
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.30 (slow_hot)
-     - 1.40 and 1.36
-     - 1.54 (fast_cold)
+     - 1.394 (slow_hot)
+     - 1.479 to 1.479
+     - 1.567 (slow_cold)
      - at most 1.6
      - results
    * - Largest varactor voltage, V
-     - 0.80 (slow_hot)
-     - 0.88 and 1.22
-     - 1.28 (fast_cold)
+     - 0.957 (slow_hot)
+     - 1.020 to 1.212
+     - 1.299 (fast_cold)
      - at most 1.32
      - results
    * - Settled ripple at the varactors, peak to peak, mV
-     - 5.0 (slow_hot)
-     - 19.5 and 6.7
-     - 23.2 (fast_cold)
+     - 2.1 (slow_hot)
+     - 3.5 to 5.1
+     - 6.5 (fast_cold)
      - at most 40 (project)
      - results
-
-The output frequency is a quarter of the VCO frequency, so 5.40 to 7.27 GHz over the
-corners and the tune range. At 138.4 mW the chain draws 55.4 mA from 2.5 V.
 
 Tuning gain
 -----------
@@ -424,41 +471,41 @@ output, so its phase detector sees a quarter of these figures in hertz per volt.
      - slow_hot
      - fast_cold
    * - 0.1
-     -
-     -
-     -
+     - 8.32
+     - 8.61
+     - 7.82
    * - 0.2
-     -
-     -
-     -
+     - 8.31
+     - 7.86
+     - 8.29
    * - 0.3
-     -
-     -
-     -
+     - 7.93
+     - 7.27
+     - 8.62
    * - 0.4
-     -
-     -
-     -
+     - 7.93
+     - 8.00
+     - 7.82
    * - 0.5
-     -
-     -
-     -
+     - 8.83
+     - 7.60
+     - 9.35
    * - 0.6
-     -
-     -
-     -
+     - 6.36
+     - 4.42
+     - 7.87
    * - 0.8
-     -
-     -
-     -
+     - 1.74
+     - 0.47
+     - 3.48
    * - 1.0
-     -
-     -
-     -
+     - 0.42
+     - 0.32
+     - 0.64
    * - 1.2
-     -
-     -
-     -
+     - 0.43
+     - 0.33
+     - 0.53
 
 Inside 23.8 to 26.2 GHz the local KVCO at 25 GHz must stay at or below 9 GHz/V and
 the ratio of the largest to the least local KVCO at or below 3 (rows kvco and
@@ -469,8 +516,9 @@ Pushing
 
 Pushing is the VCO's frequency change per volt of vcc. It matters because supply
 noise reaches the carrier through it as FM, just as tune noise does through KVCO.
-The vco_pushing bench runs the VCO at vcc +-2% at each tune point inside the band and
-prints the largest slope in magnitude (row pushing, at most 0.4 GHz/V, results).
+The vco_pushing bench runs the VCO at vcc +-2% at vtune 0.1 to 0.6 V, keeps the
+points whose frequency lies inside 23.8 to 26.2 GHz and prints the largest slope in
+magnitude with its tune point (row pushing, at most 0.4 GHz/V, results).
 
 .. list-table:: Pushing, worst tune point inside the band (results)
    :header-rows: 1
@@ -479,20 +527,20 @@ prints the largest slope in magnitude (row pushing, at most 0.4 GHz/V, results).
      - Pushing, GHz/V
      - At vtune, V
    * - tt
-     -
-     -
+     - +0.018
+     - 0.4
    * - slow_cold
-     -
-     -
+     - +0.104
+     - 0.3
    * - slow_hot
-     -
-     -
+     - +0.183
+     - 0.5
    * - fast_cold
-     -
-     -
+     - -0.060
+     - 0.3
    * - fast_hot
-     -
-     -
+     - -0.055
+     - 0.4
 
 As an example, 0.4 GHz/V with 20 nV/sqrt(Hz) on vcc at 1 MHz, a plain LDO, gives a
 supply term of -105 dBc/Hz at 1 MHz from the carrier. The first design pushed
@@ -544,7 +592,8 @@ until the VCO runs.
 Power budget
 ------------
 
-Each interface's need is set against the worst figure measured for it.
+Each interface's need is set against the worst figure measured for it. The measured
+and margin columns come from the results run.
 
 .. list-table::
    :header-rows: 1
@@ -557,33 +606,33 @@ Each interface's need is set against the worst figure measured for it.
      - Source and run
    * - Supply
      - at most 200 mW at tt
-     - 138.4 mW (tt, vtune 1.2 V)
-     - 61.6 mW
+     - 173.8 mW (tt, vtune 1.2 V)
+     - 26.2 mW
      - schematic VCO, extracted div4, results
    * - VCO to the transmit chain, 100 ohm differential
-     - at least +2 dBm
-     - +2.60 dBm (slow_hot)
-     - 0.60 dB
+     - at least +2 dBm, and +3 dBm (project)
+     - +3.84 dBm (slow_hot)
+     - 1.84 dB, and 0.84 dB over +3 dBm
      - schematic, results
    * - Tap to divider, as available power from 100 ohm, against the project's level
      - at least -5 dBm (project)
-     -
-     -
+     - -3.90 dBm (slow_hot)
+     - 1.10 dB
      - schematic, results
    * - Tap to divider, as available power from 100 ohm, against the divider's threshold S(f)
-     - S(f) at 23.8, 25 and 26.2 GHz, highest over the corners
-     -
-     -
+     - S(f) at 23.8, 25 and 26.2 GHz at the same corner
+     - -3.90 dBm against -19.5 dBm at 26.2 GHz (slow_hot)
+     - 15.6 dB
      - extracted div4 (model bench), schematic VCO, results
-   * - Divider to the board, 50 ohm a side
+   * - Divider to the board, 50 ohm a side behind 1 nH and 50 fF
      - at least 250 mVpp a side
-     - 301.0 mVpp (slow_hot)
-     - 51 mV (1.6 dB)
+     - 283.9 mVpp (slow_hot, 26.2 GHz)
+     - 33.9 mV
      - extracted, results
    * - Tune pin, settled ripple at the varactors
      - at most 40 mV peak to peak (project)
-     - 23.2 mV (chain, fast_cold, vtune 0 V)
-     - 16.8 mV
+     - 6.8 mV (fast_cold, vco_band)
+     - 33.2 mV
      - schematic VCO, extracted div4, results
 
 The tap's figure is the available power of a 100 ohm source that would give the same
@@ -592,37 +641,36 @@ is defined. The divider's input is not a plain 100 ohm, because 0.2 pF sits in
 series with each 50 ohm termination (about 51 - j33 ohm a side), so the older figure
 of the pin voltage squared over 2 x 100 ohm read 1.4 to 1.9 dB high. Taken that way,
 the first design's slow_hot tap of -5.15 dBm was about -6.3 dBm available, below the
-specified -6 dBm. The revision asks for at least -5 dBm at every corner.
+specified -6 dBm. The revision asks for at least -5 dBm at every corner (row tap,
+figure p_tap_avail_dbm of vco_band).
 
 The divider's threshold is the lowest input level from which it divides by four and
 stays locked to its input. The model bench searches it at 25 GHz by bisection from
 -64 to 0 dBm to 1 dB, and at 23.8 and 26.2 GHz from a bracket of +-12 dB around the
-25 GHz result to 1.5 dB. At tt the first design divided from -48, -37 and -32 dBm at
-23.8, 25.0 and 26.2 GHz, and at slow_hot from -24, -21 and -19 dBm (sensitivity).
+25 GHz result to 1.5 dB.
 
 Tune pin
 --------
 
-The tune pin takes 0 to 1.2 V. Inside vco_core it passes 93 ohm of rppd into 4.4 pF of
-cmim at the varactors, which hold the varactors' source and drain and damp the 1 nH
-bond wire (damping ratio 3.1, corner 390 MHz). The corner is far above any PLL loop
-bandwidth, so the board needs only its own loop filter. The varactor channels add 80
-to 360 fF each over the tune range by their design values, so the loop filter sees
-about 4.6 to 5.1 pF behind 93 ohm. The series resistor is kept under 100 ohm because
-its thermal noise frequency-modulates the VCO.
+The tune pin takes 0 to 1.2 V in operation and must never exceed 1.31 V (Absolute
+maximum ratings). Inside vco_core it passes 33 ohm of rppd into 4.4 pF of cmim at the
+varactors, which hold the varactors' source and drain and damp the 1 nH bond wire
+(damping ratio 1.1, corner 1.1 GHz). The corner is far above any PLL loop bandwidth,
+so the board needs only its own loop filter. The series resistor is kept small because
+its thermal noise frequency-modulates the VCO, and 33 ohm still damps the bond wire.
+The board must keep the pin at or below 1.31 V at all times,
+either with a charge pump supplied at or below 1.3 V or with an external clamp.
 
 Every VCO testbench and the chain feed the pin through a 1 nH bond wire from a
 stand-in for a 1 MHz loop filter (1 kohm into 330 pF, charged by the operating point),
-so the pin holds its setting from power-up. With that source the tune voltage at the
-varactors sits 0.14 mV from its setting in the chain at tt and 1.2 V (results).
+so the pin holds its setting from power-up.
 
 Once the VCO runs, the tune node carries a ripple at twice the VCO frequency, which is
-the varactors' common-mode current in the 4.4 pF. It is 5.0 to 23.2 mV peak to peak
-over the corners, largest at vtune 0 V (results). It distorts the carrier rather than
-making a spur, and averaged over each VCO period it is under 0.4 mV (design notes, Tune
-port). The board must not add a slow ripple of its own, because any voltage on vtune
-moves the frequency by KVCO, up to 15.7 MHz for each millivolt (15.7 GHz/V at
-slow_hot and 0.3 V, tuning).
+the varactors' common-mode current in the 4.4 pF (rows tune_ripple_band and
+tune_ripple_chain, at most 40 mV peak to peak). It distorts the carrier rather than
+making a spur (design notes, Tune port). The board must not add a slow
+ripple of its own, because any voltage on vtune moves the frequency by KVCO, up to
+about 9 MHz for each millivolt near 25 GHz at the kvco row's limit of 9 GHz/V.
 
 Plots
 -----
@@ -648,8 +696,8 @@ Plots
    The drawn div4, from ``make layout-png``. The signal runs from in_p and in_n on the
    left to out_p and out_n on the right.
 
-The drawn divider is 28,417 um2 with 942 fF of extracted wiring. It is DRC clean and
-matches its schematic in LVS with 100 devices (results).
+The drawn divider is 28,417 um2. It is DRC clean and matches its schematic in LVS with
+100 devices (design notes, Divider layout).
 
 Model
 -----
@@ -684,33 +732,32 @@ from 0 to 1.2 V. In a testbench the model reads its parameter file from the plus
      - 0.6 V
      - TX amplitude, worst
    * - tt
-     - +0.24%
-     - -0.26%
-     - +0.97%
-     - 3.9%
+     - -0.096%
+     - -0.079%
+     - +0.120%
+     - 1.9%
    * - slow_cold
-     - -0.02%
-     - +1.04%
-     - -0.11%
-     - 5.2%
+     - +0.026%
+     - -0.220%
+     - +0.306%
+     - 2.2%
    * - slow_hot
-     - +0.27%
-     - +0.45%
-     - +0.05%
-     - 4.3%
+     - -0.062%
+     - -0.209%
+     - +0.094%
+     - 2.2%
    * - fast_cold
-     - +0.18%
-     - -1.13%
-     - +0.22%
+     - -0.146%
+     - +0.023%
+     - +0.094%
      - 2.6%
    * - fast_hot
-     - +0.14%
-     - -0.30%
-     - -0.46%
-     - 3.4%
+     - -0.319%
+     - -0.206%
+     - -0.074%
+     - 2.0%
 
-The specification's limit on the frequency is 1.5%, and the worst is 1.13% at
-fast_cold and 0.3 V, in the steepest part of the tuning curve.
+The specification's limit on the frequency is 1.5% (row model_frequency).
 
 .. list-table:: Divider threshold S(f) that the model holds, dBm available from 100 ohm (results)
    :header-rows: 1
@@ -720,25 +767,25 @@ fast_cold and 0.3 V, in the steepest part of the tuning curve.
      - 25 GHz
      - 26.2 GHz
    * - tt
-     -
-     -
-     -
+     - -47.5
+     - -37
+     - -31
    * - slow_cold
-     -
-     -
-     -
+     - -31
+     - -28
+     - -25
    * - slow_hot
-     -
-     -
-     -
+     - -24
+     - -21
+     - -19.5
    * - fast_cold
-     -
-     -
-     -
+     - -33.5
+     - -38
+     - -45.5
    * - fast_hot
-     -
-     -
-     -
+     - -32.5
+     - -37
+     - -47.5
 
 Rows model_threshold_low, model_threshold and model_threshold_high hold each of the
 three at or below -6 dBm.
@@ -762,11 +809,13 @@ worked out from small-signal runs near 25 GHz:
    * - Control path
      - The FM term KVCO²·S_v/(2 fm²), where S_v is the noise on the varactors'
        control voltage (tune against the mean of the gates) from one .noise at
-       1 MHz. Every resistor on that voltage counts: the series tune resistor, the
-       gate feed and the source of the gate bias.
+       1 MHz. Every part on that voltage counts: the series tune resistor, each
+       slice's coil feed and the resistors across it, the gate ladder and the gate
+       reference in vco_bias.
    * - Supply
      - The same FM expression with the pushing in place of KVCO and 20 nV/sqrt(Hz)
-       on vcc at 1 MHz, a plain LDO.
+       on vcc at 1 MHz, a plain LDO. The pushing comes from two transients at vcc
+       2% either side at the same tune voltage.
 
 .. list-table:: Phase-noise estimate at 1 MHz from 25 GHz, schematic VCO (results)
    :header-rows: 1
@@ -779,52 +828,50 @@ worked out from small-signal runs near 25 GHz:
      - KVCO at 25 GHz
      - Loaded Q
    * - tt
-     -
-     -
-     -
-     -
-     -
-     -
+     - -97.4 dBc/Hz
+     - -100.4
+     - -100.4
+     - -132.4
+     - 7.72 GHz/V
+     - 10.6
    * - slow_cold
-     -
-     -
-     -
-     -
-     -
-     -
+     - -97.6 dBc/Hz
+     - -99.3
+     - -102.6
+     - -118.7
+     - 7.71 GHz/V
+     - 10.3
    * - slow_hot
-     -
-     -
-     -
-     -
-     -
-     -
+     - -95.4 dBc/Hz
+     - -96.8
+     - -101.2
+     - -112.8
+     - 8.24 GHz/V
+     - 10.4
    * - fast_cold
-     -
-     -
-     -
-     -
-     -
-     -
+     - -98.0 dBc/Hz
+     - -103.0
+     - -99.7
+     - -123.2
+     - 8.50 GHz/V
+     - 10.6
    * - fast_hot
-     -
-     -
-     -
-     -
-     -
-     -
+     - -96.5 dBc/Hz
+     - -101.1
+     - -98.4
+     - -126.0
+     - 8.76 GHz/V
+     - 10.8
 
 The stretch goal is -95 dBc/Hz at every corner, planned as -98.5 dBc/Hz for the
 Leeson term and -98.5 dBc/Hz for the control path and the supply together. The
 first design's estimate was -83.1 to -85.0 dBc/Hz (commit 04cf98e), set by the FM
 noise of its varactor gate bias divider. The stretch goal gates nothing. The design
-notes (Phase-noise estimate) give the budget of each resistor.
+notes (Phase-noise estimate, and VCO revision) give the budget of each part.
 
 Limitations
 -----------
 
 The VCO and buffer figures hold for the schematic only. The coils are lumped models,
-the TX coil's coupling of 0.7 is an estimate for a symmetric centre-tapped spiral, and
-the base coil must be drawn as two spirals. At the fast and cold corners the VCO core
-runs into quasi-saturation at the top of each swing, which costs nothing in the rows
-above but matters for phase noise.
+the coupling of 0.7 in the TX coil and the gate feeds is an estimate for a symmetric
+centre-tapped spiral, and the base coil must be drawn as two spirals.

@@ -957,7 +957,8 @@ Varactor gate at 1.318 V at fast_cold
    gate reached 1.318 V at fast_cold, 2 mV from the limit. With a diode of Nx = 10 at
    0.877 V the band's bottom edge then missed its 2% margin at fast_cold. The diode is
    now Nx = 4 and the other three slices hang 22 mV lower, below a 26 ohm ladder
-   resistor, which leaves the top gate at 1.297 V at fast_cold.
+   resistor, which leaves the top gate at 1.288 V at fast_cold in vco_band and 1.299 V
+   in the chain (the sign-off run of .ci/run on commit f982bea).
 
 Slow start at slow_hot
    With 1.4 pF on vbias_core, charged through the 813 ohm string, the core base reached
@@ -1033,8 +1034,8 @@ Divider output pair with the bond wire
    resistor, and DRC, LVS and extraction passed.
 
 The phase-noise estimate meets the stretch row
-   The revised core gives -95.4 to -98.1 dBc/Hz at 1 MHz from 25 GHz over the corners
-   (vco_noise). Three earlier runs missed it at slow_hot: -94.3 dBc/Hz with the first
+   The revised core gives -95.4 to -98.0 dBc/Hz at 1 MHz from 25 GHz over the corners
+   (vco_noise, the sign-off run of .ci/run on commit f982bea). Three earlier runs missed it at slow_hot: -94.3 dBc/Hz with the first
    gate reference and four coil feeds (Leeson -96.9, control path -98.2 dBc/Hz, 42% of
    it from the reference transistor's noise at 0.36 mA), -93.9 dBc/Hz with the stronger
    multiplier (control path -97.2 dBc/Hz, 57% from its top resistor), and -95.7 dBc/Hz
@@ -1065,12 +1066,14 @@ must turn a met row or check into a failed one.
      - one cut left out on the second stage's clock path in layout/div4.py
      - LVS of div4
 
-The split resistor's slip moves the TX outputs 5.72 degrees from antiphase at tt with
-nominal devices (``signoff sim`` of vco_balance on a patched copy), and the balance row
-fails in every one of its 20 runs (4.57 to 6.44 degrees). Smaller slips barely move
-the balance, so they would make poor faults. On the same bench at tt, one tap split
-resistor at w=1u gave 1.93 degrees, a coupling capacitor at 12u 0.13 degrees, one base
-coil half at 117 pH 0.36 degrees, and one tail resistor at l=28u 3.19 degrees.
+On the revised buffer (7:2 split, 5.1 ohm TX split resistors) the split resistor's
+slip puts the TX outputs 4.60 to 5.58 degrees from antiphase over the balance row's 20
+runs, and the row fails in every one of them (the fault's own run in the sign-off run
+of .ci/run on commit f982bea). On the first design it gave 5.72 degrees at tt with
+nominal devices, and smaller slips barely moved the balance, so they would make poor
+faults: on the first design's vco_balance at tt, one tap split resistor at w=1u gave
+1.93 degrees, a coupling capacitor at 12u 0.13 degrees, one base coil half at 117 pH
+0.36 degrees, and one tail resistor at l=28u 3.19 degrees.
 
 The coil slip makes the tank lopsided and about 3% slower. With it the model bench
 fits a band whose top is 27.19 GHz at tt and 25.90 GHz at slow_hot, under the 26.2 GHz

@@ -5,11 +5,12 @@ The plan was reviewed once before design work began, and a second set of cases w
 worked from the plan and the specification afterwards. The first cut, the changed
 plan, the first design and the VCO revision plan were each reviewed in turn. Each finding below names the
 failing case, its severity, the fix taken in the design (or why there is none), the
-test or run that covers it, and whether that run has been made. Figures in the last
-column come from ``make results`` (``signoff run`` on ``signoff/fleqo.toml`` and
-``signoff/div4.toml``) on commit 04cf98e, whose tables are in ``doc/results``. The
-divider ran there on its extracted layout, the VCO on its schematic. A figure from
-another run names it.
+test or run that covers it, and whether that run has been made. For R1 to R20 the
+figures in the last column come from ``make results`` (``signoff run`` on
+``signoff/fleqo.toml`` and ``signoff/div4.toml``) on commit 04cf98e, the first design,
+whose tables are in ``doc/results``. For R21 to R34 the covering run is the sign-off
+run of .ci/run on commit f982bea, the VCO revision. In both runs the divider ran on
+its extracted layout and the VCO on its schematic. A figure from another run names it.
 
 First review
 ------------
@@ -42,7 +43,8 @@ First review
      - high
      - Drive target of about +5 dBm at tt; Vvar and the varactor coupling set for a
        fast-corner peak near 1.2 V.
-     - vco_band prints p_min_dbm, p_tap_min_dbm and i_tail_ma at every corner (rows
+     - vco_band prints p_min_dbm, the tap's power (p_tap_min_dbm then,
+       p_tap_avail_dbm since R22) and i_tail_ma at every corner (rows
        drive, varactor_band). Run: least drive +2.60 dBm (slow_hot), varactor peak
        1.20 V (fast_cold) in vco_band and 1.28 V in the chain at its true tune end.
    * - R3
@@ -273,8 +275,8 @@ Review of the changed plan
        noise (1 kohm alone gives -91 dBc/Hz at 1 MHz), which Leeson's expression
        does not see.
      - low
-     - The series rppd is kept near 100 ohm, and the phase-noise estimate is to add
-       the tune path's FM term.
+     - The series rppd is kept near 100 ohm (33 ohm in the VCO revision), and the
+       phase-noise estimate is to add the tune path's FM term.
      - vco_noise with the FM term. Run: at tt the FM term is -83.3 dBc/Hz against a
        Leeson term of -99.2 dBc/Hz. Not only the series rppd feeds the varactors. The
        vvar divider and the gate resistors make 96% of the FM noise, and the stretch
@@ -285,8 +287,9 @@ Review of the first design
 
 The first design, with every row met on commit 04cf98e, was read as netlists and
 benches, and some of its benches were rerun outside CI. The VCO revision answers most
-of these cases, and its rows of the project's own are named in the last column. Those
-rows have not yet run in a sign-off run, and the column says so.
+of these cases, and its rows of the project's own are named in the last column. Each
+has run in the sign-off run of .ci/run on commit f982bea, which ended SIGNOFF PASS on
+both configurations, and the column gives each row's worst value there.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +310,9 @@ rows have not yet run in a sign-off run, and the column says so.
        gain is at most about 0.04, with no capacitor from the gate bias node to vcc.
        vco_noise adds the supply term.
      - Row pushing (vco_pushing, vcc 2% either side, at the tune points inside the
-       band, every corner, at most 0.4 GHz/V) and the supply term of vco_noise. Not
-       yet run on the revised bias.
+       band, every corner, at most 0.4 GHz/V) and the supply term of vco_noise. Run:
+       pushing met at every corner, and vco_noise printed its supply term at every
+       corner.
    * - R22
      - The tap's power was read as the pin voltage squared over 2 · 100 ohm, but the
        divider's input is about 51 - j33 ohm a side, so the figure read 1.4 to
@@ -318,9 +322,8 @@ rows have not yet run in a sign-off run, and the column says so.
      - The tap figure is that available power, from the pin voltage and the current
        into the divider (0 V sources in the VCO benches). The model's tap is the same
        figure. The tap is to be raised to at least -5 dBm.
-     - Row tap (vco_band, at least -5 dBm, every corner). Not yet run. The model bench
-       at tt on the first design's VCO with the new bias block reads -3.61 to
-       -3.05 dBm available over its five tune points.
+     - Row tap (vco_band, at least -5 dBm, every corner). Run: met at every corner, at worst
+       -3.90 dBm (slow_hot).
    * - R23
      - The core ran with 0.63 V of forward base-collector voltage and 0.33 V of Vce at
        the top of each swing (tt, vtune 1.2 V), outside the fitted range of the
@@ -329,16 +332,21 @@ rows have not yet run in a sign-off run, and the column says so.
      - Bring the core back into the fitted range, or argue the limit from the model's
        documentation, and hold it.
      - Rows core_vce (at least 0.4 V) and core_vbc (at most 0.56 V), vco_band at every
-       tune point and corner, limits argued in the design notes. Not yet run.
+       tune point and corner, limits argued in the design notes. Run: both met (0.586 V
+       and 0.416 V at worst, slow_cold) at
+       every corner.
    * - R24
      - Nothing limits the tune pin above 1.2 V. A charge pump at its 2.5 V rail puts
        2.5 V on the varactors' source and drain to the substrate.
      - medium
-     - The datasheet gives the tune pin's absolute maximum of 1.32 V and the board's
-       part (a charge pump supplied at or below 1.3 V, or an external clamp). No
-       clamp on chip (R33).
+     - The datasheet gives the tune pin's absolute maximum and the board's part (a
+       charge pump supplied at or below 1.3 V, or an external clamp). No clamp on
+       chip (R33). The maximum is 1.31 V, not 1.32 V, because the tune node's ripple
+       at twice the VCO frequency takes a 1.32 V pin over the lv MOS limit (design
+       notes, Tune pin at 1.32 V).
      - Rows tune_max_varactor, tune_max_vmos (at most 1.32 V) and tune_max_vce (at
-       most 1.6 V), vco_tune_max at vtune 1.32 V at every corner. Not yet run.
+       most 1.6 V), vco_tune_max at vtune 1.31 V at every corner. Run: all three met,
+       at worst 1.312 V, 1.312 V and 1.535 V (fast_cold, fast_cold, fast_hot).
    * - R25
      - The TX cascode's Vce margin holds only for an exact 100 ohm: at fast_cold a
        120 ohm load raises the CB Vce from 1.54 to about 1.63 V.
@@ -351,8 +359,11 @@ rows have not yet run in a sign-off run, and the column says so.
      - low
      - 1 nH and 50 fF on out_p and out_n in div_sens and the chain, and the output
        row taken at the board's 50 ohm.
-     - Row output and the chain rows. Not yet run with the bond wire. The
-       free-running bench (div_free) already has it.
+     - Row output, the driver rows and the chain rows, all with the bond wire. Run:
+       output, driver_vce, driver_vbc and the chain's ratio rows met at every
+       corner. The bond wire first failed driver_vce, and the shared
+       back-termination went from 28 to 27 ohm (design notes, Divider output pair
+       with the bond wire).
    * - R27
      - The model held the divider's threshold flat at its 25 GHz value, while the
        drawn divider's threshold moves by 10 to 16 dB across the band (tt -48, -37,
@@ -364,8 +375,8 @@ rows have not yet run in a sign-off run, and the column says so.
        25 GHz result (five or six runs each, against seven).
      - Rows model_threshold_low, model_threshold and model_threshold_high (at most
        -6 dBm each, every corner), and the unit tests of the bracketed search and of
-       S(f). Run: the model bench at tt on the one-slice vco_core reads -47.5, -37
-       and -31 dBm at 23.8, 25 and 26.2 GHz, from 18 divider runs in all.
+       S(f). Run: the unit tests passed, and the three rows met at every corner, at
+       worst -24, -21 and -19.5 dBm at slow_hot.
    * - R28
      - ``make chain`` failed on a fresh clone, because nothing built the GDS of the
        drawn divider that the chain runs on.
@@ -380,7 +391,10 @@ rows have not yet run in a sign-off run, and the column says so.
        raw-file reader.
      - low
      - Curves and results rerun on a committed tree, naming the commit.
-     - The CSV headers and ``doc/results/commit``. Not yet run.
+     - The CSV headers and ``doc/results/commit``. Done: ``doc/results/commit`` and
+       the tuning curve name commit f982bea. The sensitivity curve names 94c6cd5,
+       whose divider and div_sens bench are those of f982bea, with the tuning curve
+       that the same clone had just written as its only local change.
 
 Review of the VCO revision plan
 -------------------------------
@@ -405,7 +419,11 @@ plan was changed for each. Nothing was simulated for the review itself.
      - The CB base comes from the same bias string as the core base, so both rise
        together.
      - Row late_bias_vce (vco_late_bias, 100 ps ramp with the bias held back, at
-       fast_hot, at most 1.6 V) and vce_chain at every corner. Not yet run.
+       fast_hot, at most 1.6 V) and vce_chain at every corner. Run: both met, at worst
+       1.53 V and 1.567 V. The
+       first whole run of the revision had failed vce_chain at fast_hot, and the CB
+       base's capacitor was changed for it (design notes, Core overstress in the
+       chain's supply ramp).
    * - R31
      - An RC gate feed that is right during the ramp needs a capacitor from the gate
        node to vcc with the bias ratio, and above its corner that ratio is the supply
@@ -414,7 +432,9 @@ plan was changed for each. Nothing was simulated for the review itself.
      - No capacitor couples the gate bias node to vcc. The bias is a low-impedance
        source that is not self-biased, or the gates are fed through a centre-tapped
        coil.
-     - Row pushing, and varactor_chain and varactor_band from t = 0. Not yet run.
+     - Row pushing, and varactor_chain and varactor_band from t = 0. Run: all met,
+       pushing at worst 0.18 GHz/V (slow_hot), the varactors at worst 1.299 and
+       1.288 V (fast_cold).
    * - R32
      - With the gate limited to 1.25 V with its swing, no distributed bias moves the
        crossing to 1.0 V, so the band with 2% margin needs about 8.6 GHz/V, and at
@@ -424,17 +444,19 @@ plan was changed for each. Nothing was simulated for the review itself.
        and for the FM terms (-95.5 dBc/Hz in all), the crossing spread by varactor
        slices inside the window the gate limit leaves.
      - Rows kvco (at most 9 GHz/V at 25 GHz) and kvco_ratio (at most 3), vco_band at
-       every corner, and the phase_noise stretch row. Not yet run. The model takes up
-       to four slices, each with its own gate level and coupling capacitor.
+       every corner, and the phase_noise stretch row. Run: kvco and kvco_ratio met at
+       every corner, and the phase-noise estimate met the stretch row at every
+       corner. The model takes up to four slices, each with its own gate level and
+       coupling capacitor.
    * - R33
      - A tune clamp that leaks under 1 uA at 1.2 V at fast_hot and holds 1.32 V against
        a rail at slow_cold needs four decades of current within 0.12 V, which no
        junction gives across the corners.
      - high
-     - No clamp. The tune pin's absolute maximum is 1.32 V, stated in the datasheet
+     - No clamp. The tune pin's absolute maximum is 1.31 V, stated in the datasheet
        with the board's part (R24).
-     - Rows tune_max_varactor, tune_max_vmos and tune_max_vce at vtune 1.32 V. Not yet
-       run.
+     - Rows tune_max_varactor, tune_max_vmos and tune_max_vce at vtune 1.31 V. Run:
+       as R24.
    * - R34
      - At 150 ohm (VSWR 1.5) the CB's swing rises about 1.45 times, and its Vce
        reaches about 1.68 V at slow_cold, where Vbe is largest. A mismatch bench at
@@ -443,9 +465,12 @@ plan was changed for each. Nothing was simulated for the review itself.
      - The mismatch bench runs at slow_cold and fast_cold. Either the swing at 150 ohm
        stays within 1.6 V or the collector's DC level comes down.
      - Row tx_load_vce (vco_tx_mismatch, VSWR 1.5 at four phases, vtune 0, 0.6 and
-       1.2 V, slow_cold and fast_cold, at most 1.6 V). Not yet run.
+       1.2 V, slow_cold and fast_cold, at most 1.6 V). Run: met at both corners, at worst
+       1.522 V (fast_cold).
 
 The revision also adds rows band_low_margin and band_high_margin (the band 2% beyond
 23.8 and 26.2 GHz, at most 23.33 and at least 26.72 GHz) and drive_margin (at least
-+3 dBm into 100 ohm differential) on vco_band at every corner. None has run yet. The
-phase_noise row stays a stretch row.
++3 dBm into 100 ohm differential) on vco_band at every corner. All three were met at
+every corner in the sign-off run of .ci/run on commit f982bea (at worst 23.13 GHz,
+26.81 GHz and +3.84 dBm). The phase_noise row stays a stretch row, met by the
+estimate at every corner (at worst -95.4 dBc/Hz at slow_hot).
