@@ -235,7 +235,7 @@ the specification's limit, or the project's own where it says so. The runs are:
    * - Run
      - What was run
    * - results
-     - The sign-off run of .ci/run on commit f982bea, which ended SIGNOFF PASS on both configurations: ``signoff run`` on
+     - The sign-off run of .ci/run on commit f982bea, in which every row was met (its fleqo fault check ended on a full disk): ``signoff run`` on
        ``signoff/fleqo.toml`` and on ``signoff/div4.toml``, whose tables are in
        ``doc/results``. Figures that a bench prints beside its rows (tail current,
        pushing's tune point, the phase-noise contributors) are from the same runs'

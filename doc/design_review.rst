@@ -288,8 +288,8 @@ Review of the first design
 The first design, with every row met on commit 04cf98e, was read as netlists and
 benches, and some of its benches were rerun outside CI. The VCO revision answers most
 of these cases, and its rows of the project's own are named in the last column. Each
-has run in the sign-off run of .ci/run on commit f982bea, which ended SIGNOFF PASS on
-both configurations, and the column gives each row's worst value there.
+has run in the sign-off run of .ci/run on commit f982bea, in which every row was met,
+and the column gives each row's worst value there.
 
 .. list-table::
    :header-rows: 1

@@ -36,8 +36,10 @@ so master and slave connect directly with no level shifter.
 
 All figures below come from one run, the sign-off run of `.ci/run` on commit f982bea
 (`signoff run` on `signoff/fleqo.toml` and on `signoff/div4.toml`), whose full tables
-are in `doc/results/`. Both configurations ended SIGNOFF PASS, with every row met at
-every corner and every planted fault caught. The divider rows ran on the extracted
+are in `doc/results/`. Every row of both configurations was met at every corner, and
+`signoff/div4.toml` ended SIGNOFF PASS. On `signoff/fleqo.toml` the fault check caught
+tx_split_decimal, but its coil_default check could not write its report because the
+disk was full, so that run ended SIGNOFF FAIL on the fault check alone. The divider rows ran on the extracted
 netlist of the drawn div4, the VCO rows on the schematic of vco_bias, vco_core and
 vco_buffer, and the chain rows on the schematic VCO with the extracted div4. Each
 row's worst value is the worst over its corners (tt, slow_cold, slow_hot, fast_cold,
@@ -125,10 +127,11 @@ into the band, which deepens the notch of the sensitivity curve there.
 
 ![div4 layout](doc/div4_layout.png)
 
-Each planted fault fails its row in the same run: a slipped decimal point in one TX
-split resistor fails balance, a base coil half left at the coil model's default
-inductance fails model_band_high, and a missing cut on the second stage's clock path
-fails LVS of div4 (design notes, Planted faults).
+Each planted fault aims at one row: a slipped decimal point in one TX split resistor
+fails balance (caught in the run above, 4.60 to 5.58 degrees over the 20 runs), a
+base coil half left at the coil model's default inductance aims at model_band_high
+(its check in the run above ended on a full disk, as said), and a missing cut on the
+second stage's clock path fails LVS of div4 (caught) (design notes, Planted faults).
 
 Only a line that ends SIGNOFF PASS is signed off.
 
