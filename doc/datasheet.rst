@@ -245,9 +245,10 @@ the specification's limit, or the project's own where it says so. The runs are:
        0.05 V steps at tt, slow_hot and fast_cold (``doc/tuning_curve.csv``).
    * - sensitivity
      - ``make sensitivity-curve`` on commit 94c6cd5, whose div4 and div_sens are those
-       of f982bea, in a clean clone whose only local change was the tuning curve that
-       the same session wrote just before: the bisection search on the extracted div4
-       from 10 to 50 GHz at tt and slow_hot (``doc/sensitivity_curve.csv``).
+       of f982bea, in a clean clone whose only local change was the tuning curve
+       that ``make tuning-curve`` had written there just before: the bisection search
+       on the extracted div4 from 10 to 50 GHz at tt and slow_hot
+       (``doc/sensitivity_curve.csv``).
    * - div-free
      - ``make div-free`` on commit 13dc501: ``signoff sim`` of div_free
        (``benches/curves.toml``) on the extracted div4 at the five corners.
