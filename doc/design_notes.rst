@@ -1076,7 +1076,8 @@ faults: on the first design's vco_balance at tt, one tap split resistor at w=1u 
 0.36 degrees, and one tail resistor at l=28u 3.19 degrees.
 
 On the revised VCO a single half at 200 pH no longer failed model_band_high: in the
-CI run on commit 369cd5c the fitted top stayed at 26.92 GHz or more, so the slip now
+CI run on commit 369cd5c the fitted top stayed at 26.92 GHz or more at the three corners
+whose model runs finished (the other two stopped in the threshold search), so the slip now
 leaves both halves at the default, which by the tank equation puts the top about 9%
 lower. That version has not been run yet. On the first design the single-half slip
 made the tank lopsided and about 3% slower. With it the model bench
