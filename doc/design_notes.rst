@@ -1059,8 +1059,8 @@ must turn a met row or check into a failed one.
      - XRsplit_tx_n in vco_buffer drawn with l=5.8u where the p side has 0.58u
      - balance (20 mismatch runs at tt)
    * - coil_default
-     - both halves of the base coil in vco_core left without their l=164p, so each
-       takes the coil model's 200 pH
+     - the n half of the base coil in vco_core left without its l=164p, so it takes
+       the coil model's 200 pH
      - model_band_high (the model bench at every corner)
    * - open_clock_via
      - one cut left out on the second stage's clock path in layout/div4.py
@@ -1075,11 +1075,11 @@ faults: on the first design's vco_balance at tt, one tap split resistor at w=1u 
 1.93 degrees, a coupling capacitor at 12u 0.13 degrees, one base coil half at 117 pH
 0.36 degrees, and one tail resistor at l=28u 3.19 degrees.
 
-On the revised VCO a single half at 200 pH no longer failed model_band_high: in the
-CI run on commit 369cd5c the fitted top stayed at 26.92 GHz or more at the three corners
-whose model runs finished (the other two stopped in the threshold search), so the slip now
-leaves both halves at the default, which by the tank equation puts the top about 9%
-lower. That version has not been run yet. On the first design the single-half slip
+On the revised VCO this slip is not caught: in the CI run on commit 369cd5c the model
+bench fitted a top of 26.92 GHz or more at the three corners whose runs finished, so
+model_band_high stayed met. Leaving both halves at the default stops the oscillation
+at vtune 0 (a development run of the model bench at slow_hot and tt), so that row
+errors rather than fails. The fault must be re-aimed. On the first design the slip
 made the tank lopsided and about 3% slower. With it the model bench
 fits a band whose top is 27.19 GHz at tt and 25.90 GHz at slow_hot, under the 26.2 GHz
 of model_band_high, while the model still follows the transistors within 1.13% (the

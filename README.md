@@ -129,9 +129,9 @@ into the band, which deepens the notch of the sensitivity curve there.
 
 Each planted fault aims at one row: a slipped decimal point in one TX split resistor
 fails balance (caught in the run above, 4.60 to 5.58 degrees over the 20 runs), a
-base coil left at the coil model's default inductance in both halves aims at
-model_band_high (a single half no longer failed it in CI's run on commit 369cd5c, and
-the two-half slip has not been run yet), and a missing cut on the
+base coil half left at the coil model's default inductance aims at model_band_high
+but no longer fails it on the revised VCO, so it must be re-aimed (design notes,
+Planted faults), and a missing cut on the
 second stage's clock path fails LVS of div4 (caught) (design notes, Planted faults).
 
 Only a line that ends SIGNOFF PASS is signed off.
