@@ -10,7 +10,7 @@ DIVIDER_BENCHES := div_sens
 VCO_BENCHES := vco_band vco_balance vco_startup vco_noise vco_pushing vco_tune_max vco_tx_mismatch vco_late_bias
 BENCHES := $(DIVIDER_BENCHES) $(VCO_BENCHES)
 
-.PHONY: all setup chain test signoff results gds layout-png output-waveform model sensitivity-curve tuning-curve div-free $(BENCHES)
+.PHONY: all setup chain test saves signoff results gds layout-png output-waveform model sensitivity-curve tuning-curve div-free $(BENCHES)
 
 all: test chain
 
@@ -26,6 +26,10 @@ chain: setup $(GDS)
 
 test: setup
 	python3 -m pytest -q tests
+
+# each deck's .save lines, from its post script's list and the devices of the circuits
+saves: setup
+	python3 -m fleqo.saves
 
 # one bench at one corner, nominal devices: make div_sens CORNER=slow_cold
 $(DIVIDER_BENCHES): $(GDS)

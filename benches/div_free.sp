@@ -4,6 +4,9 @@ Divide-by-four running free with its input terminated and no signal
 
 .include ../circuits/div4.sp
 
+* KLU, as in div_sens
+.options klu
+
 * supply ramp
 Vcc vcc 0 dc {vdd} pwl(0 0 100p {vdd})
 
@@ -31,6 +34,10 @@ Vlevel_n level_n 0 pwl(0 0 100p {level_n})
 * would rest in its metastable state and show no free-running output at all.
 Ikick xdut.half_p 0 dc 0 trrandom(2 5p 0 15u 0)
 
+* saved vectors, written by make saves
+.save board_p board_n level_p level_n
+* end of saved vectors
+
 .control
 * pin levels with the loads lifted
 alter Rboard_p 1e12
@@ -42,7 +49,6 @@ alterparam level_p = $&pin_p
 alterparam level_n = $&pin_n
 reset
 
-save board_p board_n level_p level_n xdut.half_p xdut.half_n
 stop after 30000
 tran 0.5p 5n 0 1p
 write div_free.raw

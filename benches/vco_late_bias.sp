@@ -15,6 +15,15 @@ Clate_var vbias_var 0 {c_late_var}
 Clate_core vbias_core 0 {c_late_core}
 Clate_cb vbias_cb 0 {c_late_cb}
 
+* saved vectors, written by make saves
+.save vbias_var vbias_core vbias_cb clock_n clock_p col_n
+.save col_p tap_n tap_p tx_n tx_p xbias.mult
+.save xbuffer.emit_tap_n xbuffer.emit_tap_p xbuffer.emit_tx_n xbuffer.emit_tx_p xcore.base_n xcore.base_p
+.save xcore.emit_n xcore.emit_p xcore.gate_n1 xcore.gate_n2 xcore.gate_n3 xcore.gate_n4
+.save xcore.gate_p1 xcore.gate_p2 xcore.gate_p3 xcore.gate_p4 xcore.tune xdivider.base_n
+.save xdivider.base_p xdivider.collector
+* end of saved vectors
+
 .control
 stop after 80000
 tran 0.5p 12n 0 0.5p

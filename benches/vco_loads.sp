@@ -11,9 +11,15 @@ Rloop tune_source loop 1k
 Cloop loop 0 330p
 Lbond loop vtune 1n
 
-Xbias vbias_var vbias_core vbias_cb vcc 0 vco_bias
-Xcore vtune col_p col_n vbias_var vbias_core vcc 0 vco_core
-Xbuffer col_p col_n tx_p tx_n tap_p tap_n vbias_cb vcc 0 vco_buffer
+* supply current of each block
+* The core's current flows on through the buffer's cascode, so one ammeter
+* takes both. These 0 V sources stand only in the benches, never in fleqo.
+Vsupply_bias vcc vcc_bias dc 0
+Vsupply_vco vcc vcc_vco dc 0
+
+Xbias vbias_var vbias_core vbias_cb vcc_bias 0 vco_bias
+Xcore vtune col_p col_n vbias_var vbias_core vcc_vco 0 vco_core
+Xbuffer col_p col_n tx_p tx_n tap_p tap_n vbias_cb vcc_vco 0 vco_buffer
 
 * transmit chain
 * A floating 100 ohm across tx_p and tx_n, whose DC and common mode return

@@ -7,8 +7,11 @@ VCO start-up after the supply ramp
 
 Vcc vcc 0 pwl(0 0 100p {vdd})
 
+* saved vectors, written by make saves
+.save tx_p tx_n
+* end of saved vectors
+
 .control
-save v(tx_p) v(tx_n)
 stop after 30000
 tran 0.5p 4n 0 0.5p
 write vco_startup.raw

@@ -11,38 +11,43 @@ VCO into a TX load of VSWR 1.5 at four phases
 
 Vcc vcc 0 dc {vdd}
 
+* saved vectors, written by make saves
+.save tx_n tx_p vbias_cb xbuffer.emit_tx_n xbuffer.emit_tx_p
+* end of saved vectors
+
 .control
+* delete all drops the .save lines with the last run's stop, and reset loads them again
 foreach point 0 0.6 1.2
   alterparam vtune = $point
 
   alterparam tx_ohm = 67
   alterparam tx_henry = 1f
   alterparam tx_farad = 1n
-  reset
   delete all
+  reset
   stop after 20000
   tran 0.5p 3.5n 0 0.4p
   write vco_tx_mismatch_67_{$point}.raw
 
   alterparam tx_ohm = 150
-  reset
   delete all
+  reset
   stop after 20000
   tran 0.5p 3.5n 0 0.4p
   write vco_tx_mismatch_150_{$point}.raw
 
   alterparam tx_ohm = 100
   alterparam tx_henry = 254.6p
-  reset
   delete all
+  reset
   stop after 20000
   tran 0.5p 3.5n 0 0.4p
   write vco_tx_mismatch_plus40_{$point}.raw
 
   alterparam tx_henry = 1f
   alterparam tx_farad = 159.2f
-  reset
   delete all
+  reset
   stop after 20000
   tran 0.5p 3.5n 0 0.4p
   write vco_tx_mismatch_minus40_{$point}.raw

@@ -24,12 +24,12 @@ XRrebias_n replica base2_n gnd rppd w=1u l=7.5u b=0   $ matches XRrebias_p
 * under 1.32 V until the caps charge.
 XQfollow_p vcc base2_p ck2_p gnd npn13G2 Nx=1     $ 1 mA, near the input followers' current density
 XQfollow_n vcc base2_n ck2_n gnd npn13G2 Nx=1     $ matches XQfollow_p
-XRpull_p ck2_p gnd gnd rppd w=1.2u l=6.4u b=0     $ 1.43 kohm, 1 mA at the clock level, 1.2 um for the 1.23 mA at fast_hot
-XRpull_n ck2_n gnd gnd rppd w=1.2u l=6.4u b=0     $ matches XRpull_p
+XRpull_p ck2_p gnd gnd rppd w=1u l=7.67u b=0     $ 2.06 kohm, 0.7 mA at the clock level, 1 um for the 0.86 mA at fast_hot
+XRpull_n ck2_n gnd gnd rppd w=1u l=7.67u b=0     $ matches XRpull_p
 
 * second divide-by-two and driver
 Xsecond ck2_p ck2_n quarter_p quarter_n bias vcc gnd div2
-+ tail_fingers=6 load_width=2u load_length=1.27u
++ tail_fingers=4 load_width=2u load_length=2.05u
 Xdriver quarter_p quarter_n out_p out_n vcc gnd out_driver
 
 * replica of the input center tap

@@ -21,7 +21,7 @@ XCtap tap vcc cap_cmim w=52u l=52u              $ 4 pF to vcc
 XQfollow_p collector base_p ck_p gnd npn13G2 Nx=2   $ Nx = 2 keeps Vbe low at 2.5 mA for the clock tail headroom
 XQfollow_n collector base_n ck_n gnd npn13G2 Nx=2   $ matches XQfollow_p
 XRcollector vcc collector gnd rppd w=8u l=0.65u b=0  $ 30 ohm, 0.15 V off the followers' Vce, which peaks during the supply ramp
-XRpull_p ck_p gnd gnd rppd w=3u l=6.42u b=0     $ 570 ohm, 2.5 mA at the 1.43 V clock level, 3 um for the 3.03 mA at fast_hot (0.6 fF more on ck_p)
-XRpull_n ck_n gnd gnd rppd w=3u l=6.42u b=0     $ matches XRpull_p
+XRpull_p ck_p gnd gnd rppd w=2u l=7.16u b=0     $ 970 ohm, 1.5 mA at the 1.43 V clock level, 2 um for the 1.8 mA at fast_hot
+XRpull_n ck_n gnd gnd rppd w=2u l=7.16u b=0     $ matches XRpull_p
 
 .ends div_input

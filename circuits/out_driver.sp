@@ -20,6 +20,14 @@ XRback_n top out_n gnd rppd w=12u l=2.04u b=0     $ matches XRback_p
 XRshare vcc top gnd rppd w=20u l=1.8u b=0         $ 27 ohm, wide for the 13 mA
 XCtop top gnd cap_cmim w=36u l=36u                $ 2 pF, holds top steady at the output rate
 
+* snubber
+* Each output edge first sees only its back-termination, because the bond wire still
+* carries the board's current, so the collectors step twice as far and ring against the
+* pad. The series RC across the pair damps that step during the supply ramp and at fast_hot.
+XRsnub_p out_p snub_p gnd rppd w=4u l=0.5u b=0    $ 50 ohm, as a back-termination
+XRsnub_n out_n snub_n gnd rppd w=4u l=0.5u b=0    $ matches XRsnub_p
+XCsnub snub_n snub_p cap_cmim w=4.8u l=6.6u        $ 50 fF, 0.1 pF a side to the differential ground
+
 * tail and its mirror
 XMtail tail rail gnd gnd sg13_lv_nmos w=126u l=0.3u ng=28 as=25.3p ad=23.9p ps=147u pd=137u   $ 13 mA, saturated at 0.35 V
 XMref rail rail gnd gnd sg13_lv_nmos w=9u l=0.3u ng=2 as=3.06p ad=1.71p ps=19.4u pd=9.76u      $ 1/14 of the tail

@@ -130,3 +130,59 @@ class Circuit:
 def schematic(name):
     """A file of the project's circuits."""
     return Path(__file__).resolve().parent.parent / "circuits" / name
+
+
+# saved vectors
+
+# Every deck saves only what its post script reads. ngspice drops a .save name that
+# is no vector of the circuit without a word and takes no wildcards, so the names
+# are written out here, and a post script fails on any vector that was not saved.
+SAVES_BEGIN = "* saved vectors, written by make saves"
+SAVES_END = "* end of saved vectors"
+SAVES_PER_LINE = 6
+EVERY = "every"
+
+
+def device_nets(circuit, devices, layouts=()):
+    """Terminal nets of the devices (EVERY npn13G2 and MOS, or (cell, own names) pairs), an npn's substrate aside.
+
+    Where an instance of a cell in layouts runs extracted, its inner nets are flat
+    (xdut.x1.n becomes xdut.x1_n), so each such net is given in both forms.
+    """
+    if devices == EVERY:
+        chosen = [element for element in circuit.elements if element.model in stress.TERMINALS]
+    else:
+        chosen = [device for cell_name, names in devices for device in stress.in_cell(circuit, cell_name, names)]
+    if not chosen:
+        raise MeasureError("no device to save the nets of")
+    nets = {net for device in chosen for terminal, net in device.nets.items() if terminal != "bn"} - {stress.GROUND}
+
+    paths = [path for path, (model, _) in circuit.instances.items() if model in layouts]
+    found = set(nets)
+    for net in nets:
+        for path in paths:
+            rest = net[len(path) + 1:]
+            if net.startswith(path + ".") and "." in rest:
+                found.add(f"{path}.{rest.replace('.', '_')}")
+    return sorted(found)
+
+
+def save_block(vectors):
+    """The .save lines of a deck, between their markers."""
+    if not vectors:
+        raise MeasureError("a deck must save at least one vector")
+    if len(set(vectors)) != len(vectors):
+        raise MeasureError("a vector is saved twice")
+    lines = [SAVES_BEGIN]
+    lines += [".save " + " ".join(vectors[start:start + SAVES_PER_LINE]) for start in range(0, len(vectors), SAVES_PER_LINE)]
+    return lines + [SAVES_END]
+
+
+def with_saves(text, vectors):
+    """A deck's text with its block of saved vectors renewed; the deck must hold the markers once."""
+    lines = text.splitlines()
+    begins = [number for number, line in enumerate(lines) if line.strip() == SAVES_BEGIN]
+    ends = [number for number, line in enumerate(lines) if line.strip() == SAVES_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise MeasureError(f"the deck must hold one '{SAVES_BEGIN}' and one '{SAVES_END}' after it")
+    return "\n".join(lines[:begins[0]] + save_block(vectors) + lines[ends[0] + 1:]) + "\n"

@@ -199,7 +199,7 @@ def bracketed_search(divides, centre_dbm, half_db=BRACKET_DB, steps=BRACKET_STEP
 
 
 def circuit_lines():
-    """The circuit of div_sens, without its title, control block and its own div4."""
+    """The circuit of div_sens, without its title, control block, saved vectors and its own div4."""
     lines = BENCH.read_text().splitlines()[1:]
     kept, inside, dropped = [], False, 0
     for line in lines:
@@ -208,7 +208,7 @@ def circuit_lines():
             inside = True
         elif word.startswith(".endc"):
             inside = False
-        elif inside or word == ".end":
+        elif inside or word == ".end" or word.startswith(".save"):
             continue
         elif line.strip() == CELL_INCLUDE:
             dropped += 1
@@ -241,9 +241,10 @@ def deck(fin_hz, level_dbm, header, netlist, raw):
         *circuit_lines(),
         f".param fin={fin_hz!r} pin_dbm={level_dbm!r}",
         "",
+        # a save in .control would not outlive the reset below, and every node would be written
+        ".save source_p source_n out_p out_n",
         ".control",
         "set num_threads=1",
-        "save source_p source_n out_p out_n",
         "alter Rboard_p 1e12",
         "alter Rboard_n 1e12",
         "op",
@@ -319,7 +320,7 @@ def threshold_dbm(fin_hz, folder, header, netlist, low_dbm=LOW_DBM, high_dbm=HIG
     return search(lambda level: divides_at(fin_hz, level, folder, header, netlist), low_dbm, high_dbm, steps)
 
 
-def threshold_near_dbm(fin_hz, centre_dbm, folder, header, netlist):
+def threshold_near_dbm(fin_hz, centre_dbm, folder, header, netlist, half_db=BRACKET_DB, steps=BRACKET_STEPS):
     """As threshold_dbm, searched from a bracket around centre_dbm (bracketed_search)."""
     check_kick(netlist)
-    return bracketed_search(lambda level: divides_at(fin_hz, level, folder, header, netlist), centre_dbm)
+    return bracketed_search(lambda level: divides_at(fin_hz, level, folder, header, netlist), centre_dbm, half_db, steps)

@@ -3,7 +3,7 @@
 import itertools
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -76,10 +76,18 @@ class _Subckt:
 
 @dataclass
 class Netlist:
-    """A run's circuit, flat: every element, and each subcircuit instance with its outer nets."""
+    """A run's circuit, flat: every element, each subcircuit instance with its outer nets, and each subcircuit's ports."""
 
     elements: list
     instances: dict
+    ports: dict = field(default_factory=dict)
+
+    def pins(self, instance):
+        """{port: outer net} of one subcircuit instance."""
+        if instance not in self.instances:
+            raise MeasureError(f"the run holds no instance {instance}")
+        model, nets = self.instances[instance]
+        return dict(zip(self.ports[model], nets))
 
 
 def _logical_lines(path, skip_title):
@@ -229,13 +237,19 @@ def _kit_root():
     return Path(kit).resolve() if kit else None
 
 
-def netlist(run_folder, deck="run.sp"):
-    """The run's whole circuit from its deck and the files it includes, kit models aside."""
+def netlist(run_folder, deck="run.sp", cells=()):
+    """The run's whole circuit from its deck and the files it includes, kit models aside.
+
+    cells are files of subcircuits that the deck uses without including them, as
+    signoff supplies them to a bench's deck.
+    """
     subckts, globals_ = {}, set()
+    for path in cells:
+        _read(Path(path), [], subckts, globals_, False, _kit_root(), frozenset())
     top = _read(Path(run_folder) / deck, [], subckts, globals_, True, _kit_root(), frozenset())
     found, instances = [], {}
     _flatten(top, "", {}, subckts, globals_, found, instances)
-    return Netlist(found, instances)
+    return Netlist(found, instances, {name: inner.ports for name, inner in subckts.items()})
 
 
 def cell(path, name, prefix, nets):
@@ -344,13 +358,20 @@ def control_path(run_netlist, nets, inside):
 
     The walk passes through kit resistors, ideal R and L and diode-connected
     transistors (an npn13G2 from base to emitter, a MOS from gate to source).
-    It stops at ground, at the nets in STOPS and at elements outside the given instances. It
+    It stops at ground, at the nets in STOPS or fed from them by an ideal source, and at elements outside the given instances. It
     returns the instances whose noise .noise must show: each resistor (an ideal
     one as the subcircuit that holds it, a coil's loss for example) and each
     transistor on a net that it reached.
     """
     chip = tuple(name + "." for name in inside)
     elements = [element for element in run_netlist.elements if element.name.startswith(chip)]
+
+    # A bench's ammeter puts a block's supply pin on a net of its own, which is still the supply
+    stops = set(STOPS)
+    for element in run_netlist.elements:
+        ends = set(element.nets.values())
+        if element.model == "" and element.own_name[0] == "v" and ends & STOPS:
+            stops |= ends - {GROUND}
     conducting = {}
     for element in elements:
         if element.model in RESISTIVE or (element.model == "" and element.own_name[0] in "rl"):
@@ -364,7 +385,7 @@ def control_path(run_netlist, nets, inside):
             if net in terminals and name not in passed:
                 passed.add(name)
                 for other in terminals:
-                    if other not in reached and other != GROUND and other not in STOPS:
+                    if other not in reached and other != GROUND and other not in stops:
                         reached.add(other)
                         frontier.append(other)
 

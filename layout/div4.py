@@ -91,14 +91,14 @@ def rppd(width, length):
     return pcell("rppd", w=f"{width}u", l=f"{length}u", b=0)
 
 
-def cmim(side):
-    return pcell("cmim", w=f"{side}u", l=f"{side}u")
+def cmim(side, length=None):
+    return pcell("cmim", w=f"{side}u", l=f"{length or side}u")
 
 
-def capacitor(cell, side, x, y):
-    """A square cmim with its MIM corner at (x, y). Returns its top plate, whose
-    margin inside the MIM depends on the size."""
-    device = cmim(side)
+def capacitor(cell, side, x, y, length=None):
+    """A cmim, square unless length is given, with its MIM corner at (x, y). Returns
+    its top plate, whose margin inside the MIM depends on the size."""
+    device = cmim(side, length)
     trans = place(cell, device, x, y)
     plate = db.Region(device.begin_shapes_rec(layout.layer(*METAL[6]))).bbox().to_dtype(layout.dbu)
     return trans * plate
@@ -363,6 +363,7 @@ SPLIT_X = FIRST_X + OUT_RIGHT            # interstage start
 FOLLOW2_X = SPLIT_X + 27.0               # second-stage followers
 DRIVE_FOLLOW_X, DRIVE_X = 172.0, 180.55  # driver followers and pair
 TAIL2_X = DRIVE_X + 17.0                 # driver tail
+SNUB_X, SNUB_Y = TAIL2_X + 11.75, 8.6    # snubber resistors, clear of the mirror diode
 # Rails and supply vias follow the current limits of IHP's SG13G2 process
 # specification (section Maximum Current Densities, 11 years at 105 C): TopMetal2
 # 16 mA/um, TopMetal1 15 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a cut for Via1 to
@@ -394,10 +395,10 @@ def input_half():
     vias(cell, FOLLOW_X - 0.925, 9.52, FOLLOW_X + 2.775, 9.96, 1, 4)
 
     # pull-down: emitter to its top, its bottom to gnd
-    _, pull_top = resistor(cell, 3, 6.42, FOLLOW_X + 5.8, 2.8)
+    _, pull_top = resistor(cell, 2, 7.16, FOLLOW_X + 5.8, 2.8)
     metal(cell, 2, FOLLOW_X + 2.0, 7.715, FOLLOW_X + 8.8, 9.3)
-    metal(cell, 2, FOLLOW_X + 5.8, 7.715, FOLLOW_X + 8.8, pull_top.top + 0.5)
-    vias(cell, FOLLOW_X + 5.8, pull_top.bottom - 0.05, FOLLOW_X + 8.8, pull_top.top + 0.5, 1, 2)
+    metal(cell, 2, FOLLOW_X + 5.8, 7.715, FOLLOW_X + 7.8, pull_top.top + 0.5)
+    vias(cell, FOLLOW_X + 5.8, pull_top.bottom - 0.05, FOLLOW_X + 7.8, pull_top.top + 0.5, 1, 2)
     vias(cell, FOLLOW_X + 5.7, 0.85, FOLLOW_X + 8.9, 3.05, 1, 7)
 
     # clock tap down to ck_p
@@ -463,10 +464,10 @@ def interstage_half():
     vias(cell, follow - 1.1, 22.0, follow + 1.1, 24.2, 4, 7)
 
     # emitter to the pull-down and the clock wire
-    _, pull_top = resistor(cell, 1.2, 6.4, follow + 3.9, 2.8)
+    _, pull_top = resistor(cell, 1, 7.67, follow + 3.9, 2.8)
     metal(cell, 2, follow + 0.5, 7.9, follow + 5.1, 9.2)
-    metal(cell, 2, follow + 3.9, 7.9, follow + 5.1, pull_top.top + 0.5)
-    vias(cell, follow + 3.9, pull_top.bottom - 0.05, follow + 5.1, pull_top.top + 0.5, 1, 2)
+    metal(cell, 2, follow + 3.9, 7.9, follow + 4.9, pull_top.top + 0.5)
+    vias(cell, follow + 3.9, pull_top.bottom - 0.05, follow + 4.9, pull_top.top + 0.5, 1, 2)
     vias(cell, follow + 3.3, 0.85, follow + 5.5, 3.05, 1, 7)
     via(cell, follow + 2.0, 8.5, 2, 3)
     vwire(cell, 3, follow + 2.0, 0.35, 8.5)
@@ -553,6 +554,10 @@ def driver_half():
     metal(cell, 4, pair + 11.575, 10.0, right, 12.5)
     metal(cell, 4, pair + 11.575, 10.5, RIGHT, 12.5)
 
+    # snubber resistor, its far end up to the collector wire on Metal4
+    _, far = resistor(cell, 4, 0.5, SNUB_X, SNUB_Y)
+    vias(cell, SNUB_X, far.bottom - 0.03, SNUB_X + 4.0, 11.1, 1, 4)
+
     # back-termination top to the shared node on TopMetal1
     vias(cell, pair - 0.925, upper.bottom - 0.05, pair + 11.075, upper.bottom + 2.15, 1, 6)
     metal(cell, 6, pair - 5.0, upper.bottom - 0.05, pair + 11.075, upper.bottom + 2.15)
@@ -617,6 +622,15 @@ def driver(top):
     vias(top, tail_x + 16.5, -10.2, tail_x + 18.7, -8.0, 1, 6)
     metal(top, 1, tail_x + 16.5, -11.76, tail_x + 17.0, -8.0)
 
+    # snubber cap on the axis, top plate to out_n's resistor, bottom plate to out_p's
+    # The top plate's stack stands clear of the bottom plate's Metal5, which reaches 0.6 um past the MIM.
+    plate = capacitor(top, 4.8, SNUB_X - 0.75, -3.1, 6.6)
+    inner = SNUB_Y - 0.13
+    vias(top, SNUB_X + 0.2, 7.2, SNUB_X + 3.8, inner + 0.03, 1, 6)
+    metal(top, 6, SNUB_X + 0.2, plate.top - 1.0, SNUB_X + 3.8, 7.2)
+    vias(top, SNUB_X + 0.2, -inner - 0.03, SNUB_X + 3.8, -7.2, 1, 5)
+    metal(top, 5, SNUB_X + 0.2, -7.2, SNUB_X + 3.8, -2.0)
+
     # shared-node cap above the rail, its bottom plate down to the gnd rail on TopMetal1
     place(top, cmim(36), pair - 5.5, CAP_Y)
     metal(top, 5, pair + 31.0, 38.0, RIGHT - 7.5, 42.0)
@@ -642,7 +656,7 @@ def div4():
     first, bias = div2("first", 10, 4, 1.58)
     place(top, first, FIRST_X)
     interstage(top)
-    second, _ = div2("second", 6, 2, 1.27)
+    second, _ = div2("second", 4, 2, 2.05)
     place(top, second, SECOND_X)
     driver(top)
     bypass_caps(top)

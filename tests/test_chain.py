@@ -131,6 +131,9 @@ def test_ratio_only_on_setting(tmp_path, monkeypatch, capsys, offset, has_ratio)
     stub = {key: (1.0, "xchip.xcore.xq_p", 1e-10) for key in ("vce_max", "vvar_max", "vmos_max")}
     monkeypatch.setattr(stress, "worst", lambda folder, waves: stub)
     monkeypatch.setattr(chain, "probes", Probes)
+    (tmp_path / "chip.sp").write_text(CHIP)
+    circuit = stress.netlist(tmp_path, "chip.sp")
+    monkeypatch.setattr(stress, "netlist", lambda folder: circuit)
 
     assert chain.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -141,3 +144,66 @@ def test_ratio_only_on_setting(tmp_path, monkeypatch, capsys, offset, has_ratio)
     assert ("ratio" in figures) is has_ratio
     if has_ratio:
         assert float(figures["ratio"]) == pytest.approx(4, abs=1e-3)
+    assert float(figures["power_mw"]) == pytest.approx(137.5, rel=1e-6)
+    assert float(figures["power_vcc_mw"]) == pytest.approx(137.5, rel=1e-6)
+
+
+# supply pins and their power
+CHIP = """chip
+.subckt fleqo vtune tx_p tx_n out_p out_n vcc gnd
+R1 vcc tx_p 50
+.ends fleqo
+Vcc vcc 0 dc 2.5
+Xchip vtune tx_p tx_n out_p out_n vcc 0 fleqo
+.end
+"""
+TWO_SUPPLIES = """chip
+.subckt fleqo vtune x3_p out_p vcc vcc_x3 gnd
+R1 vcc x3_p 50
+R2 vcc_x3 x3_p 50
+.ends fleqo
+Vcc vcc 0 dc 2.5
+Vcc_x3 supply_x3 0 dc 2.5
+Xchip vtune x3_p out_p vcc supply_x3 0 fleqo
+.end
+"""
+
+
+def circuit_of(tmp_path, text):
+    (tmp_path / "chip.sp").write_text(text)
+    return stress.netlist(tmp_path, "chip.sp")
+
+
+def test_every_supply_pin_is_found(tmp_path):
+    assert chain.supplies(circuit_of(tmp_path, CHIP)) == {"vcc": "vcc"}
+    assert chain.supplies(circuit_of(tmp_path, TWO_SUPPLIES)) == {"vcc": "vcc", "vcc_x3": "supply_x3"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (TWO_SUPPLIES.replace("Vcc_x3 supply_x3 0 dc 2.5\n", ""), "no voltage source feeds the supply pins on supply_x3"),
+    (CHIP.replace(" vcc gnd", " vdd gnd"), "has no supply pin"),
+    (CHIP.replace("Xchip", "Xother"), "no instance xchip"),
+    (CHIP.replace("Vcc vcc 0", "Vcc vcc rail"), "not from ground"),
+])
+def test_supply_pins_without_a_source_fail(tmp_path, text, message):
+    with pytest.raises(MeasureError, match=message):
+        chain.supplies(circuit_of(tmp_path, text))
+
+
+def test_power_sums_every_supply_at_its_own_voltage():
+    t = uneven_time(6e-9, 600)
+    waves = Waves(["time", "vcc", "supply_x3", "i(vcc)", "i(vcc_x3)"],
+                  [t, np.full_like(t, 2.5), np.full_like(t, 2.4), np.full_like(t, -0.05), np.full_like(t, -0.01)])
+    power = chain.supply_power(waves, {"vcc": "vcc", "vcc_x3": "supply_x3"}, 3.5e-9, 6e-9)
+    assert power == pytest.approx(0.125 + 0.024, rel=1e-9)
+    with pytest.raises(MeasureError, match="no vector"):
+        chain.supply_power(waves, {"vcc": "vcc", "vcc_tx": "supply_tx"}, 3.5e-9, 6e-9)
+
+
+def test_power_of_one_pin(tmp_path):
+    circuit = circuit_of(tmp_path, TWO_SUPPLIES)
+    sources = chain.supplies(circuit)
+    assert chain.on_pin(circuit, sources, "vcc") == {"vcc": "vcc"}
+    assert chain.on_pin(circuit, sources, "vcc_x3") == {"vcc_x3": "supply_x3"}
+    with pytest.raises(MeasureError, match="no voltage source feeds pin vdd"):
+        chain.on_pin(circuit, sources, "vdd")

@@ -283,8 +283,9 @@ class Search:
         self.calls.append(("full", freq, None))
         return self.levels[freq]
 
-    def threshold_near_dbm(self, freq, centre, folder, header, netlist):
-        self.calls.append(("bracket", freq, centre))
+    def threshold_near_dbm(self, freq, centre, folder, header, netlist, half_db=12.0, steps=4):
+        # the middle search's bracket gives the full search's 1 dB over 32 dB
+        self.calls.append(("wide" if (half_db, steps) == (16.0, 5) else "bracket", freq, centre))
         return self.levels[freq]
 
 
@@ -292,7 +293,7 @@ def test_thresholds_search_the_centre_then_bracket_the_edges(tmp_path):
     search = Search({23.8e9: -48.0, 25e9: -37.0, 26.2e9: -32.0})
     found = model.thresholds(tmp_path, "header", "netlist", search)
     assert found == {23.8e9: -48.0, 25e9: -37.0, 26.2e9: -32.0}
-    assert search.calls == [("full", 25e9, None), ("bracket", 23.8e9, -37.0), ("bracket", 26.2e9, -37.0)]
+    assert search.calls == [("wide", 25e9, -30.0), ("bracket", 23.8e9, -37.0), ("bracket", 26.2e9, -37.0)]
 
 
 @pytest.mark.parametrize("never", [23.8e9, 25e9, 26.2e9])

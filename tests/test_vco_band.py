@@ -9,7 +9,6 @@ from signals import sine, uneven_time
 # frequency at each tune point, steepest from 0.2 to 0.4 V
 FREQUENCIES = {"0": 22.5e9, "0.1": 23.0e9, "0.2": 23.5e9, "0.3": 24.5e9, "0.4": 25.5e9, "0.5": 26.3e9,
                "0.6": 27.0e9, "0.7": 27.5e9, "0.9": 27.9e9, "1.2": 28.1e9}
-TAIL = "n.xcore.xrtail_{}.nr1#flow(b_re1)"
 PAIR = [Device(f"xcore.xq_{side}", "npn13g2", {"c": f"xcore.col_{side}", "b": f"xcore.base_{side}", "e": f"xcore.emit_{side}", "bn": "0"})
         for side in "pn"]
 
@@ -30,14 +29,14 @@ def synthetic_point(point, offset, tap_sign=1, squeeze=None):
         "i(vtap_p)": tap_sign * tap / 100,
         "i(vtap_n)": -tap_sign * tap / 100,
         "xcore.tune": float(point) + offset + sine(t, 2 * freq, 0.02),
+        "i(vsupply_bias)": 0 * t + 8e-3,
+        "i(vsupply_vco)": 0 * t + 32e-3 + 1e-3 * float(point),
         "xcore.col_p": collector,
         "xcore.col_n": sine(t, freq, -0.5, offset=1.3),
         "xcore.base_p": 0 * t + 1.4 + high,
         "xcore.base_n": 0 * t + 1.4,
         "xcore.emit_p": 0 * t + 0.6,
         "xcore.emit_n": 0 * t + 0.6,
-        TAIL.format("p"): 0 * t + 9e-3,
-        TAIL.format("n"): 0 * t + 9e-3,
     }
     return Waves(["time", *vectors], [t, *vectors.values()])
 
@@ -71,6 +70,9 @@ def test_band_and_tuning(tmp_path, monkeypatch, capsys):
     assert figures["kvco_ratio"] == pytest.approx(10 / 7.625, rel=1e-3)
     assert figures["tune_offset_mv"] == pytest.approx(8, abs=0.2)
     assert figures["tune_ripple_mv"] == pytest.approx(40, rel=1e-2)
+    # block currents at vtune 1.2 V, where the vco's ammeter reads 33.2 mA
+    assert figures["i_bias_ma"] == pytest.approx(8, rel=1e-6)
+    assert figures["i_vco_ma"] == pytest.approx(33.2, rel=1e-6)
 
 
 def test_tap_as_available_power(tmp_path, monkeypatch, capsys):

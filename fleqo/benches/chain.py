@@ -1,10 +1,12 @@
 """Figures of the chain bench."""
 
+import re
 import sys
 
-from fleqo import counter, probes, swing
+from fleqo import counter, probes, stress, swing
 from fleqo.benches import emit, emit_stress, load, run_folder
 from fleqo.tune import slow_ripple, tune_figures, tune_setting
+from fleqo.waves import MeasureError
 
 # Must match the deck's tran line
 STOP = 6e-9
@@ -17,11 +19,50 @@ MIN_CYCLES = 8
 # The varactors' source and drain node inside vco_core
 TUNE_NET = "xchip.xcore.tune"
 
+# Every supply pin of fleqo is named vcc or vcc_<something>
+CHIP = "xchip"
+SUPPLY_PIN = re.compile(r"vcc(_\w+)?")
+
+SAVED = (TUNE_NET, "xchip.tap_p", "xchip.tap_n", "board_p", "board_n", "tx_p", "tx_n", "out_p", "out_n", "vcc", "i(vcc)")
+DEVICES = probes.EVERY
+
 
 def drift(t, v, start, stop, min_cycles):
     """Frequencies counted over the first and the second half of the window."""
     middle = (start + stop) / 2
     return counter.frequency(t, v, start, middle, min_cycles), counter.frequency(t, v, middle, stop, min_cycles)
+
+
+def supplies(circuit, chip=CHIP):
+    """{source: net} of the bench's voltage sources that feed a supply pin of the chip, from the deck's netlist."""
+    pins = {net for port, net in circuit.pins(chip).items() if SUPPLY_PIN.fullmatch(port)}
+    if not pins:
+        raise MeasureError(f"{chip} has no supply pin")
+    found = {}
+    for element in circuit.elements:
+        if element.model == "" and "." not in element.name and element.name[0] == "v" and element.nets["+"] in pins:
+            if element.nets["-"] != stress.GROUND:
+                raise MeasureError(f"{element.name} feeds {element.nets['+']} from {element.nets['-']}, not from ground")
+            found[element.name] = element.nets["+"]
+    fed = set(found.values())
+    if fed != pins:
+        raise MeasureError(f"no voltage source feeds the supply pins on {', '.join(sorted(pins - fed))}")
+    return found
+
+
+def on_pin(circuit, sources, port, chip=CHIP):
+    """The sources of supplies() that feed one supply pin of the chip."""
+    net = circuit.pins(chip).get(port)
+    found = {source: fed for source, fed in sources.items() if fed == net}
+    if not found:
+        raise MeasureError(f"no voltage source feeds pin {port} of {chip}")
+    return found
+
+
+def supply_power(waves, sources, start, stop):
+    """Power from the sources over the window, each at its own voltage and current."""
+    t = waves.time
+    return sum(swing.mean(t, -waves[net] * waves[f"i({source})"], start, stop) for source, net in sources.items())
 
 
 def main():
@@ -55,10 +96,12 @@ def main():
         emit("f_vco_second_ghz", second / 1e9)
         emit("f_drift_mhz", (second - first) / 1e6)
 
-    # supply power, from the settled window
-    current = -waves["i(vcc)"]
-    vdd = swing.mean(t, waves["vcc"], SETTLED, STOP)
-    emit("power_mw", 1e3 * vdd * swing.mean(t, current, SETTLED, STOP))
+    # supply power of every supply pin, from the settled window, and of vcc alone
+    circuit = stress.netlist(folder)
+    sources = supplies(circuit)
+    emit("power_mw", 1e3 * supply_power(waves, sources, SETTLED, STOP))
+    print(f"power_mw from {', '.join(sorted(sources))}")
+    emit("power_vcc_mw", 1e3 * supply_power(waves, on_pin(circuit, sources, "vcc"), SETTLED, STOP))
 
     # swings
     sides = {side: swing.peak_to_peak(t, waves[side], SETTLED, STOP) for side in ("board_p", "board_n")}

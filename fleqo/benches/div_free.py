@@ -12,6 +12,9 @@ STOP = 5e-9
 SETTLED = 2e-9
 MIN_CYCLES = 8
 
+SAVED = ("board_p", "board_n", "level_p", "level_n")
+DEVICES = ()
+
 
 def main():
     folder = run_folder()

@@ -13,6 +13,9 @@ SETTLED = 1e-9
 MIN_CYCLES = 8
 OUTPUT_PERIODS = 4
 
+SAVED = ("in_p", "in_n", "out_p", "out_n", "board_p", "board_n", "level_p", "level_n", "i(vcc)")
+DEVICES = probes.EVERY
+
 # Input and output nets of each latch, as the schematic names them
 LATCHES = {
     "first master": (("xdut.half_n", "xdut.half_p"), ("xdut.xfirst.m_p", "xdut.xfirst.m_n")),
@@ -62,6 +65,9 @@ def main():
     # output swing at the board's 50 ohm
     sides = {side: swing.peak_to_peak(t, waves[f"board_{side}"] - waves[f"level_{side}"], SETTLED, STOP) for side in "pn"}
     emit("swing_mv", 1e3 * swing.worst_min(sides)[1])
+
+    # supply current, for the datasheet's power by block
+    emit("i_divider_ma", -1e3 * swing.mean(t, waves["i(vcc)"], SETTLED, STOP))
 
     # latch common modes, over whole output cycles
     start = STOP - OUTPUT_PERIODS * 4 / f_in

@@ -23,6 +23,14 @@ CHECK_POINTS = (0.15, 0.3, 0.6)
 # S(f) is searched at the band's edges and centre
 THRESHOLD_FREQUENCIES = (23.8e9, 25e9, 26.2e9)
 
+# The 25 GHz threshold lay between -38 and -21 dBm over the corners, so its search
+# starts from a bracket of -46 to -14 dBm. Five halvings give the full search's
+# 1 dB in six runs, against seven from 0 dBm, and a threshold outside the bracket
+# moves it.
+MIDDLE_PRIOR_DBM = -30.0
+MIDDLE_HALF_DB = 16.0
+MIDDLE_STEPS = 5
+
 # C-V grid around the gate bias, wide enough for the largest gate swing
 CV_TUNE = np.round(np.arange(-0.1, 1.301, 0.1), 3)
 CV_GATE_SPAN = 0.5
@@ -289,12 +297,13 @@ def fit(grids, couples, points, thresholds):
 
 
 def thresholds(folder, header, netlist, search=None):
-    """Divider threshold at each of THRESHOLD_FREQUENCIES: the full search at the middle one, then the
+    """Divider threshold at each of THRESHOLD_FREQUENCIES: the middle one from a wide bracket, then the
     searches from a bracket around it at the band's edges. A frequency at which it never divides fails."""
     if search is None:
         search = sensitivity
     middle = THRESHOLD_FREQUENCIES[1]
-    found = {middle: search.threshold_dbm(middle, folder / "threshold", header, netlist)}
+    found = {middle: search.threshold_near_dbm(middle, MIDDLE_PRIOR_DBM, folder / "threshold", header, netlist,
+                                               MIDDLE_HALF_DB, MIDDLE_STEPS)}
     if found[middle] is None:
         raise MeasureError(f"the divider does not divide at {middle / 1e9:g} GHz at any level of the search")
 
@@ -312,11 +321,10 @@ def thresholds(folder, header, netlist, search=None):
 
 # model in Verilator
 
-def run_model(folder, params, points):
+def build_model(folder):
+    """The model's simulator, built by Verilator in folder/obj."""
     if shutil.which("verilator") is None:
         raise MeasureError("verilator is not on PATH")
-    (folder / "model_params.txt").write_text("".join(f"{name} {value:.12e}\n" for name, value in params.items()))
-    (folder / "points.txt").write_text("".join(f"{v:g}\n" for v in points))
     build = subprocess.run(
         ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "fleqo_model_tb", "-Mdir", "obj", "-o", "fleqo_model_sim",
          str(ROOT / "model/fleqo_model.sv"), str(ROOT / "model/fleqo_model_tb.sv")],
@@ -324,6 +332,13 @@ def run_model(folder, params, points):
     (folder / "verilator.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         raise MeasureError(f"Verilator build failed (see {folder / 'verilator.log'})")
+
+
+def run_model(folder, params, points, built=False):
+    if not built:
+        build_model(folder)
+    (folder / "model_params.txt").write_text("".join(f"{name} {value:.12e}\n" for name, value in params.items()))
+    (folder / "points.txt").write_text("".join(f"{v:g}\n" for v in points))
     done = subprocess.run(["obj/fleqo_model_sim", "+fleqo_params=model_params.txt", "+points=points.txt"],
                           cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
@@ -357,9 +372,12 @@ def main():
     slices = varactor_slices(netlist)
     print(f"{len(slices)} varactor slice(s) in vco_core", flush=True)
 
-    # The divider's searches run beside the VCO runs, one ngspice run each at a time.
+    # The divider's searches run beside the VCO runs, one ngspice run each at a time,
+    # and the model is built meanwhile, off the searches' path.
     divider = ThreadPoolExecutor(max_workers=1)
     searched = divider.submit(thresholds, folder, header, netlist)
+    builder = ThreadPoolExecutor(max_workers=1)
+    built = builder.submit(build_model, folder)
 
     # transistor VCO at the fit and check points
     points = {}
@@ -378,7 +396,9 @@ def main():
     divider.shutdown()
 
     params, cv_rms = fit(grids, couples, points, found)
-    model = run_model(folder, params, FIT_POINTS + CHECK_POINTS)
+    built.result()
+    builder.shutdown()
+    model = run_model(folder, params, FIT_POINTS + CHECK_POINTS, built=True)
 
     errors = {}
     amplitude_errors = {}

@@ -13,6 +13,9 @@ from fleqo.waves import MeasureError
 # Must match the deck's foreach line; its tran line must match vco_band's
 POINTS = tuple(f"{round(0.05 * step, 2):g}" for step in range(25))
 
+SAVED = ("tx_p", "tx_n", "tap_p", "tap_n", "i(vtap_p)", "i(vtap_n)", "xcore.tune")
+DEVICES = ()
+
 CSV = Path("doc/tuning_curve.csv")
 PNG = Path("doc/tuning_curve.png")
 COLUMNS = ("corner", "vtune_v", "f_ghz", "kvco_ghz_per_v", "tx_dbm", "tap_avail_dbm", "varactor_tune_v", "result")

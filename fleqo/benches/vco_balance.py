@@ -12,6 +12,9 @@ STOP = 3.5e-9
 WINDOW = 0.8e-9
 MIN_CYCLES = 16
 
+SAVED = ("tx_p", "tx_n")
+DEVICES = ()
+
 
 def main():
     waves = load("vco_balance.raw", STOP)

@@ -2,7 +2,7 @@
 
 import sys
 
-from fleqo import counter, stress, swing
+from fleqo import counter, probes, stress, swing
 from fleqo.benches import emit, emit_where, load, run_folder
 from fleqo.tune import TUNE_TOLERANCE, kvco_ratio, local_kvco, tune_figures
 from fleqo.waves import MeasureError
@@ -14,7 +14,6 @@ STOP = 3.5e-9
 WINDOW = 0.8e-9
 MIN_CYCLES = 16
 LOAD_OHM = 100
-TAIL_POINT = "0.6"
 
 BAND = (23.8e9, 26.2e9)
 CENTER = 25e9
@@ -22,6 +21,14 @@ CENTER = 25e9
 # Core pair, by its names in vco_core
 CORE_CELL = "vco_core"
 CORE_PAIR = ("xq_p", "xq_n")
+
+# Supply current of each block, from the bench's ammeters, at the top of the tune range
+# where the chain takes most
+SUPPLIES = {"i_bias_ma": "i(vsupply_bias)", "i_vco_ma": "i(vsupply_vco)"}
+SUPPLY_POINT = "1.2"
+
+SAVED = ("tx_p", "tx_n", "tap_p", "tap_n", "i(vtap_p)", "i(vtap_n)", "xcore.tune", *SUPPLIES.values())
+DEVICES = probes.EVERY
 
 
 def tap_current(waves):
@@ -110,11 +117,11 @@ def main():
             emit(name, value)
             print(f"{name} at vtune {point} V")
 
-    # tail current per side, mean of the two sides at mid tune
-    waves = runs[TAIL_POINT]
-    t = waves.time
-    sides = [swing.mean(t, waves[f"n.xcore.xrtail_{side}.nr1#flow(b_re1)"], STOP - WINDOW, STOP) for side in "pn"]
-    emit("i_tail_ma", 1e3 * sum(sides) / 2)
+    # supply current of each block, for the datasheet's power by block
+    waves = runs[SUPPLY_POINT]
+    for name, current in SUPPLIES.items():
+        emit(name, 1e3 * swing.mean(waves.time, waves[current], STOP - WINDOW, STOP))
+    print(f"{', '.join(SUPPLIES)} at vtune {SUPPLY_POINT} V")
 
     # core pair against the model's valid range, settled
     core_pair(folder, runs)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from fleqo import stress, swing
+from fleqo import probes, stress, swing
 from fleqo.benches import emit, emit_where, load, run_folder
 from fleqo.waves import MeasureError, window
 
@@ -18,6 +18,9 @@ SETTLED = 2e-9
 LATE = 1e-9
 ARRIVED = 0.9
 STEADY = 0.05
+
+SAVED = BIAS
+DEVICES = probes.EVERY
 
 
 def rise_time(t, v):

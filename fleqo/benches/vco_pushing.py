@@ -15,6 +15,9 @@ WINDOW = 0.8e-9
 MIN_CYCLES = 16
 BAND = (23.8e9, 26.2e9)
 
+SAVED = ("tx_p", "tx_n", "vcc")
+DEVICES = ()
+
 
 def frequency_and_supply(name):
     waves = load(name, STOP)

@@ -11,6 +11,9 @@ STOP = 4e-9
 
 WINDOW = 0.2e-9
 
+SAVED = ("tx_p", "tx_n")
+DEVICES = ()
+
 # Half the amplitude of +2 dBm into 100 ohm differential
 MIN_FINAL = 0.5 * math.sqrt(2 * 10 ** (2 / 10) * 1e-3 * 100)
 

@@ -2,6 +2,7 @@
 
 import sys
 
+from fleqo import probes
 from fleqo.benches import emit, emit_stress, load, run_folder
 from fleqo.tune import TUNE_TOLERANCE, tune_figures
 from fleqo.waves import MeasureError
@@ -11,6 +12,9 @@ SETTING = 1.31
 STOP = 3.5e-9
 
 WINDOW = 0.8e-9
+
+SAVED = ("xcore.tune",)
+DEVICES = probes.EVERY
 
 
 def main():

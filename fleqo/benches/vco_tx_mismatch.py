@@ -21,6 +21,9 @@ WINDOW = 0.8e-9
 CASCODE_CELL = "vco_buffer"
 CASCODE = ("xtx_p", "xtx_n")
 
+SAVED = ()
+DEVICES = ((CASCODE_CELL, CASCODE),)
+
 
 def main():
     folder = run_folder()
