@@ -29,8 +29,8 @@ Rtx tx_p tx_n 100
 
 * board input
 * Each pin has 50 fF of pad and reaches the board through a 1 nH bond wire. The
-* board's DC block is taken as settled: each 50 ohm load returns to its pin's
-* own operating-point level, ramped in with the supply.
+* board's DC block is taken as settled: each 50 ohm load returns to the pins'
+* common operating-point level, ramped in with the supply.
 Cpad_p out_p 0 50f
 Cpad_n out_n 0 50f
 Lbond_p out_p board_p 1n
@@ -70,10 +70,12 @@ Ikick_div xchip.xdiv.half_p 0 dc 0 trrandom(2 5p 0 15u 0)
 alter Rboard_p 1e12
 alter Rboard_n 1e12
 op
-let pin_p = v(out_p)
-let pin_n = v(out_n)
-alterparam level_p = $&pin_p
-alterparam level_n = $&pin_n
+* The latches rest in one state at the operating point, which can hold the pins
+* a few hundred millivolts apart under mismatch. A settled DC block carries no
+* current, and each pin of a square output averages to the pins' common level.
+let pin_level = (v(out_p) + v(out_n)) / 2
+alterparam level_p = $&pin_level
+alterparam level_n = $&pin_level
 reset
 
 * The time step is held to 0.4 ps: at 0.5 ps the run at fast_hot and vtune 1.2 V

@@ -23,7 +23,7 @@ Lbond_p out_p board_p 1n
 Lbond_n out_n board_n 1n
 
 * board input
-* As in div_sens, each 50 ohm load returns to its pin's own operating-point level.
+* As in div_sens, both 50 ohm loads return to the pins' common operating-point level.
 Rboard_p board_p level_p 50
 Rboard_n board_n level_n 50
 Vlevel_p level_p 0 pwl(0 0 100p {level_p})
@@ -43,10 +43,12 @@ Ikick xdut.half_p 0 dc 0 trrandom(2 5p 0 15u 0)
 alter Rboard_p 1e12
 alter Rboard_n 1e12
 op
-let pin_p = v(board_p)
-let pin_n = v(board_n)
-alterparam level_p = $&pin_p
-alterparam level_n = $&pin_n
+* The latches rest in one state at the operating point, which can hold the pins
+* a few hundred millivolts apart under mismatch. A settled DC block carries no
+* current, and each pin of a square output averages to the pins' common level.
+let pin_level = (v(board_p) + v(board_n)) / 2
+alterparam level_p = $&pin_level
+alterparam level_n = $&pin_level
 reset
 
 stop after 30000

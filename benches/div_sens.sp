@@ -23,8 +23,8 @@ Xdut in_p in_n out_p out_n vcc 0 div4
 
 * board input
 * Each pin has 50 fF of pad and reaches the board through a 1 nH bond wire. The
-* board's DC block is taken as settled, so each 50 ohm load returns to its pin's
-* own operating-point level, ramped in with the supply. A real cap here would still
+* board's DC block is taken as settled, so each 50 ohm load returns to the pins'
+* common operating-point level, ramped in with the supply. A real cap here would still
 * be charging, and its droop would add to the swing.
 Cpad_p out_p 0 50f
 Cpad_n out_n 0 50f
@@ -62,10 +62,12 @@ Ikick xdut.half_p 0 dc 0 trrandom(2 5p 0 15u 0)
 alter Rboard_p 1e12
 alter Rboard_n 1e12
 op
-let pin_p = v(out_p)
-let pin_n = v(out_n)
-alterparam level_p = $&pin_p
-alterparam level_n = $&pin_n
+* The latches rest in one state at the operating point, which can hold the pins
+* a few hundred millivolts apart under mismatch. A settled DC block carries no
+* current, and each pin of a square output averages to the pins' common level.
+let pin_level = (v(out_p) + v(out_n)) / 2
+alterparam level_p = $&pin_level
+alterparam level_n = $&pin_level
 reset
 
 stop after 20000

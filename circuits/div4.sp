@@ -22,7 +22,7 @@ XRrebias_n replica base2_n gnd rppd w=1u l=7.5u b=0   $ matches XRrebias_p
 * The coupled clock drives followers rather than the clock pair itself. At power-up the
 * coupling caps hold the follower bases near vcc, and the extra Vbe keeps the NMOS tails
 * under 1.32 V until the caps charge.
-XQfollow_p vcc base2_p ck2_p gnd npn13G2 Nx=1     $ 1 mA, near the input followers' current density
+XQfollow_p vcc base2_p ck2_p gnd npn13G2 Nx=1     $ 0.7 mA, near the input followers' current density
 XQfollow_n vcc base2_n ck2_n gnd npn13G2 Nx=1     $ matches XQfollow_p
 XRpull_p ck2_p gnd gnd rppd w=1u l=7.67u b=0     $ 2.06 kohm, 0.7 mA at the clock level, 1 um for the 0.86 mA at fast_hot
 XRpull_n ck2_n gnd gnd rppd w=1u l=7.67u b=0     $ matches XRpull_p

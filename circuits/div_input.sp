@@ -18,7 +18,7 @@ XRtap_bottom tap gnd gnd rppd w=1u l=17.7u b=0  $ 4.6 kohm, draws the 0.5 mA div
 XCtap tap vcc cap_cmim w=52u l=52u              $ 4 pF to vcc
 
 * clock followers
-XQfollow_p collector base_p ck_p gnd npn13G2 Nx=2   $ Nx = 2 keeps Vbe low at 2.5 mA for the clock tail headroom
+XQfollow_p collector base_p ck_p gnd npn13G2 Nx=2   $ Nx = 2 keeps Vbe low at 1.5 mA for the clock tail headroom
 XQfollow_n collector base_n ck_n gnd npn13G2 Nx=2   $ matches XQfollow_p
 XRcollector vcc collector gnd rppd w=8u l=0.65u b=0  $ 30 ohm, 0.15 V off the followers' Vce, which peaks during the supply ramp
 XRpull_p ck_p gnd gnd rppd w=2u l=7.16u b=0     $ 970 ohm, 1.5 mA at the 1.43 V clock level, 2 um for the 1.8 mA at fast_hot
