@@ -17,11 +17,11 @@ Clate_cb vbias_cb 0 {c_late_cb}
 
 * saved vectors, written by make saves
 .save vbias_var vbias_core vbias_cb clock_n clock_p col_n
-.save col_p tap_n tap_p tx_n tx_p xbias.mult
-.save xbuffer.emit_tap_n xbuffer.emit_tap_p xbuffer.emit_tx_n xbuffer.emit_tx_p xcore.base_n xcore.base_p
-.save xcore.emit_n xcore.emit_p xcore.gate_n1 xcore.gate_n2 xcore.gate_n3 xcore.gate_n4
-.save xcore.gate_p1 xcore.gate_p2 xcore.gate_p3 xcore.gate_p4 xcore.tune xdivider.base_n
-.save xdivider.base_p xdivider.collector
+.save col_p tap_n tap_p tx_n tx_p vcc_vco
+.save xbias.mult xbuffer.clamp xbuffer.emit_tap_n xbuffer.emit_tap_p xbuffer.emit_tx_n xbuffer.emit_tx_p
+.save xcore.base_n xcore.base_p xcore.emit_n xcore.emit_p xcore.gate_n1 xcore.gate_n2
+.save xcore.gate_n3 xcore.gate_n4 xcore.gate_p1 xcore.gate_p2 xcore.gate_p3 xcore.gate_p4
+.save xcore.tune xdivider.base_n xdivider.base_p xdivider.collector
 * end of saved vectors
 
 .control

@@ -26,9 +26,9 @@ XRtail_n emit_n gnd gnd rppd w=10u l=1.5u b=0   $ matches XRtail_p
 * The varactors' common-mode charge moves their source and drain node as the
 * swing builds. This RC holds the node and damps the 1 nH bond wire from the
 * board. Keep the resistor small, because its thermal noise
-* frequency-modulates the VCO.
-XRtune vtune tune gnd rppd w=10u l=0.99u b=0   $ 33 ohm, damping ratio 1.1 with the bond wire
-XCtune tune gnd cap_cmim w=54u l=54u           $ 4.4 pF, corner 1.1 GHz, far above a PLL's loop bandwidth
+* frequency-modulates the VCO. The capacitor is sized to keep the damping.
+XRtune vtune tune gnd rppd w=14u l=0.62u b=0   $ 16.5 ohm, damping ratio 1.1 with the bond wire
+XCtune tune gnd cap_cmim w=108u l=108u         $ 17.5 pF, corner 550 MHz, far above a PLL's loop bandwidth
 
 * varactors
 * Four slices a side, their gates at four levels of one ladder, so that they

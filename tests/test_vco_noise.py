@@ -224,18 +224,41 @@ def write_runs(folder, fm_ohms):
 
     write_raw(folder / "vco_noise_op.raw", {"v(xcore.emit_p)": 0.5, "v(n.xcore.xrtail_p.nr1#flow(b_re1))": 6.25e-3}, "Operating Point")
 
+    # each bias node at 1 MHz: its sources in V^2/Hz, and the bench's loop filter, which is left out
+    for key, parts in BIAS_NOISE.items():
+        columns = {"frequency": np.array([1e6, 1.01e6]), "inoise_spectrum": np.ones(2)}
+        columns.update({f"onoise_n.{name}.nr1": math.sqrt(value) * np.ones(2) for name, value in parts.items()})
+        columns["onoise_rloop"] = math.sqrt(1e-18) * np.ones(2)
+        columns["onoise_spectrum"] = math.sqrt(sum(parts.values()) + 1e-18) * np.ones(2)
+        write_raw(folder / f"vco_noise_bias_{key}.raw", columns)
+
 
 FM_OHMS = {"xcore.xrtune": 100, "xcore.xrgate_p1": 250, "xcore.xrgate_n1": 250, "xbias.xrvar_bot": 200, "xbias.xrvar_top": 200}
 
+# 5 nV/rtHz on the core base in all, 1 nV/rtHz on the CB base
+BIAS_NOISE = {"core": {"xbias.xrmult_top": 9e-18, "xbias.xrmult_bot": 16e-18}, "cb": {"xbias.xrcb_top": 1e-18}}
+BIAS_SOURCES = {"core": ["xbias.xrmult_bot", "xbias.xrmult_top"], "cb": ["xbias.xrcb_top"]}
+
+
+def bias_reading(freq, core, cb):
+    return {"freq": freq, "bias": {"core": core, "cb": cb}}
+
+
+# -1 GHz/V on the core base and +0.1 GHz/V on the CB base; each injection moves the other node by a tenth
+BIAS_RUNS = {"centre": bias_reading(25e9, 1.28, 2.44),
+             "inject_core": bias_reading(25e9 - 1e9 * 0.02 + 0.1e9 * 0.002, 1.30, 2.442),
+             "inject_cb": bias_reading(25e9 - 1e9 * 0.001 + 0.1e9 * 0.01, 1.281, 2.45)}
+
 
 def run(tmp_path, capsys, pair=((24.5e9, 0.30), (25.5e9, 0.40)), fm_ohms=None, temp=TEMP_C, missing=None,
-        push=(24.99e9, 25.01e9), sources=SOURCES):
+        push=(24.99e9, 25.01e9), sources=SOURCES, bias_runs=None, bias_sources=None):
     runs = {"below": reading(*pair[0]), "above": reading(*pair[1]),
-            "supply_low": reading(push[0], 0.35, 2.45), "supply_high": reading(push[1], 0.35, 2.55)}
+            "supply_low": reading(push[0], 0.35, 2.45), "supply_high": reading(push[1], 0.35, 2.55),
+            **(BIAS_RUNS if bias_runs is None else bias_runs)}
     write_runs(tmp_path, FM_OHMS if fm_ohms is None else fm_ohms)
     if missing:
         (tmp_path / missing).unlink()
-    vco_noise.figures(tmp_path, temp, GATES, sources, runs)
+    vco_noise.figures(tmp_path, temp, GATES, sources, runs, BIAS_SOURCES if bias_sources is None else bias_sources)
     out = capsys.readouterr().out
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
     return figures, out
@@ -258,7 +281,16 @@ def test_post_script_known_answer(tmp_path, capsys):
     assert figures["pn_fm_dbc"] == pytest.approx(fm, abs=0.01)
     assert figures["push_ghz_per_v"] == pytest.approx(0.2, rel=1e-6)
     assert figures["pn_supply_dbc"] == pytest.approx(supply, abs=0.01)
-    total = 10 * math.log10(10 ** (leeson / 10) + 10 ** (fm / 10) + 10 ** (supply / 10))
+    # 1 GHz/V on 5 nV/rtHz and 0.1 GHz/V on 1 nV/rtHz
+    bias_core = 10 * math.log10(1e18 * 25e-18 / 2e12)
+    bias_cb = 10 * math.log10(1e16 * 1e-18 / 2e12)
+    assert figures["pn_bias_core_dbc"] == pytest.approx(bias_core, abs=0.01)
+    assert figures["pn_bias_cb_dbc"] == pytest.approx(bias_cb, abs=0.01)
+    assert figures["k_bias_core_ghz_per_v"] == pytest.approx(-1.0, rel=1e-6)
+    assert figures["k_bias_cb_ghz_per_v"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["vn_bias_core_nv_rthz"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["vn_bias_cb_nv_rthz"] == pytest.approx(1.0, rel=1e-6)
+    total = 10 * math.log10(sum(10 ** (term / 10) for term in (leeson, fm, supply, bias_core, bias_cb)))
     assert figures["pn_1mhz_dbc"] == pytest.approx(total, abs=0.02)
     assert figures["fm_r_ohm"] == pytest.approx(1000, rel=1e-4)
     assert figures["fm_share_xcore_xrtune_pct"] == pytest.approx(10, abs=0.01)
@@ -270,10 +302,51 @@ def test_post_script_known_answer(tmp_path, capsys):
     assert figures["i_tail_ma"] == pytest.approx(7.5, rel=1e-4)
     lines = out.splitlines()
     for number, line in enumerate(lines):
-        if line.startswith(("pn_1mhz_dbc =", "pn_supply_dbc =")):
+        if line.startswith(("pn_1mhz_dbc =", "pn_bias_cb_dbc =")):
             assert "estimate" in lines[number + 1]
     assert "FM term the largest" in out
     assert "20 nV/rtHz" in out
+
+
+def test_bias_hand_case():
+    # -1 GHz/V on 5.5 nV/rtHz at 1 MHz: 1e18 * 3.025e-17 / 2e12, for either sign of the slope
+    assert vco_noise.bias_dbc(-1e9, 5.5e-9**2) == pytest.approx(-108.203, abs=0.005)
+    assert vco_noise.bias_dbc(1e9, 5.5e-9**2) == pytest.approx(-108.203, abs=0.005)
+    # twice the slope is 6 dB more, twice the density 3 dB
+    assert vco_noise.bias_dbc(-2e9, 5.5e-9**2) == pytest.approx(-102.182, abs=0.005)
+    assert vco_noise.bias_dbc(-1e9, 2 * 5.5e-9**2) == pytest.approx(-105.193, abs=0.005)
+    for slope, density in ((0, 1e-17), (float("nan"), 1e-17), (-1e9, 0), (-1e9, float("inf"))):
+        with pytest.raises(MeasureError):
+            vco_noise.bias_dbc(slope, density)
+
+
+def test_bias_slopes_through_the_string():
+    found = vco_noise.bias_kvco(BIAS_RUNS["centre"], {"core": BIAS_RUNS["inject_core"], "cb": BIAS_RUNS["inject_cb"]})
+    assert found == {"core": pytest.approx(-1e9), "cb": pytest.approx(0.1e9)}
+    # the same with the runs given in the other order
+    assert vco_noise.bias_kvco(BIAS_RUNS["centre"], {"cb": BIAS_RUNS["inject_cb"], "core": BIAS_RUNS["inject_core"]}) == found
+    # the frequency rising with the core base is a positive slope
+    rising = {"core": dict(BIAS_RUNS["inject_core"], freq=25e9 + 1e9 * 0.02 + 0.1e9 * 0.002),
+              "cb": dict(BIAS_RUNS["inject_cb"], freq=25e9 + 1e9 * 0.001 + 0.1e9 * 0.01)}
+    assert vco_noise.bias_kvco(BIAS_RUNS["centre"], rising) == {"core": pytest.approx(1e9), "cb": pytest.approx(0.1e9)}
+
+
+def test_bias_slopes_fail_on_a_dead_injection_or_a_missing_run():
+    centre = BIAS_RUNS["centre"]
+    with pytest.raises(MeasureError):
+        vco_noise.bias_kvco(centre, {"core": bias_reading(24.99e9, 1.2805, 2.44), "cb": BIAS_RUNS["inject_cb"]})
+    with pytest.raises(MeasureError):
+        vco_noise.bias_kvco(centre, {"core": BIAS_RUNS["inject_core"]})
+
+
+def test_a_silent_bias_source_fails(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="xbias.xrmult_mid"):
+        run(tmp_path, capsys, bias_sources={"core": BIAS_SOURCES["core"] + ["xbias.xrmult_mid"], "cb": BIAS_SOURCES["cb"]})
+
+
+def test_post_script_fails_without_a_bias_noise_run(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        run(tmp_path, capsys, missing="vco_noise_bias_core.raw")
 
 
 def test_supply_hand_case():
@@ -292,6 +365,10 @@ def test_post_script_names_the_largest_term_either_way(tmp_path, capsys):
     figures, out = run(tmp_path, capsys, fm_ohms=quiet, push=(24e9, 26e9))
     assert figures["pn_supply_dbc"] > figures["pn_leeson_dbc"]
     assert "supply term the largest" in out
+    steep = dict(BIAS_RUNS, inject_core=dict(BIAS_RUNS["inject_core"], freq=25e9 - 50e9 * 0.02 + 0.1e9 * 0.002))
+    figures, out = run(tmp_path, capsys, fm_ohms=quiet, bias_runs=steep)
+    assert figures["pn_bias_core_dbc"] > figures["pn_leeson_dbc"]
+    assert "bias core term the largest" in out
 
 
 def test_post_script_same_figures_with_the_pair_swapped(tmp_path, capsys):
@@ -434,3 +511,27 @@ def test_search_takes_the_bracketing_chord():
     assert vco_noise.next_setting({0.3: 20e9, 0.5: 21e9}) == pytest.approx(1.15)
     with pytest.raises(MeasureError):
         vco_noise.next_setting({0.3: 25.5e9, 0.5: 25.5e9})
+
+
+def test_each_run_saves_only_what_it_reads():
+    bias = {"core": "vbias_core", "cb": "vbias_cb"}
+    assert vco_noise.saved_nets("search", GATES, bias) == ["tx_p", "tx_n"]
+    assert vco_noise.saved_nets("supply", GATES, bias) == ["tx_p", "tx_n", "vcc"]
+    assert vco_noise.saved_nets("bias", GATES, bias) == ["tx_p", "tx_n", "vbias_core", "vbias_cb"]
+    assert vco_noise.saved_nets("slice", GATES, bias) == ["tx_p", "tx_n", "xcore.gate_p1", "xcore.gate_n1", "xcore.gate_p2", "xcore.gate_n2"]
+    lines = vco_noise.transient("run", 0.3, 1, "bias", GATES, bias, "core")
+    assert "alterparam inject_core = 0.0003" in lines and "alterparam inject_cb = 0" in lines
+    assert lines.index("delete all") < lines.index("save tx_p tx_n vbias_core vbias_cb") < lines.index(f"stop after {vco_noise.STEPS}")
+
+
+def test_bias_nets_from_the_netlist():
+    instances = {"xbias": ("vco_bias", ["vbias_var", "vbias_core", "vbias_cb", "vcc", "0"]),
+                 "xcore": ("vco_core", ["vtune", "col_p", "col_n", "vbias_var", "vbias_core", "vcc", "0"]),
+                 "xbuffer": ("vco_buffer", ["col_p", "col_n", "tx_p", "tx_n", "tap_p", "tap_n", "vbias_cb", "vcc", "0"])}
+    assert vco_noise.bias_nets(stress.Netlist([], instances)) == {"core": "vbias_core", "cb": "vbias_cb"}
+    instances["xbuffer"] = ("vco_buffer", ["col_p", "col_n", "tx_p", "tx_n", "tap_p", "tap_n", "vcb_other", "vcc", "0"])
+    with pytest.raises(MeasureError):
+        vco_noise.bias_nets(stress.Netlist([], instances))
+    del instances["xbuffer"]
+    with pytest.raises(MeasureError):
+        vco_noise.bias_nets(stress.Netlist([], instances))

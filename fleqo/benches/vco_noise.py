@@ -32,15 +32,21 @@ HALF_SPAN = 0.05
 SETTING_RANGE = (0.05, 1.15)
 
 INJECT = 20e-6
+# into each bias node of the core, a few tens of mV behind its source impedance
+INJECT_BIAS = 0.3e-3
 SUPPLY_SCALES = (0.98, 1.02)
 # vcc noise at 1 MHz behind a plain LDO
 SUPPLY_NOISE = 20e-9
+
+# the core's bias nodes, each on its instance's port of the same name
+BIAS = {"core": ("vco_core", "vbias_core"), "cb": ("vco_buffer", "vbias_cb")}
 
 CORE = ("xcore.xq_p", "xcore.xq_n")
 TAILS = ("xcore.xrtail_p", "xcore.xrtail_n")
 FLICKER = "onoise_q.xcore.xq_p.qnpn13g2_1overfbe"
 SHOT = "onoise_q.xcore.xq_p.qnpn13g2_ib"
 CHIP = ("xcore", "xbias")
+BIAS_CHIP = ("xcore", "xbias", "xbuffer")
 
 ESTIMATE = "is an estimate from .noise and transients, not a periodic noise analysis"
 
@@ -98,6 +104,19 @@ def slices(run_netlist):
     return {k: (gates[k]["p"], gates[k]["n"]) for k in sorted(gates)}
 
 
+def bias_nets(run_netlist):
+    """{"core": net, "cb": net}, each bias node as the bench names it, checked against its instance's nets."""
+    found = {}
+    for key, (model, net) in BIAS.items():
+        nodes = [nodes for name, (kind, nodes) in run_netlist.instances.items() if kind == model]
+        if len(nodes) != 1:
+            raise MeasureError(f"the bench holds {len(nodes)} instances of {model}, not one")
+        if net not in nodes[0]:
+            raise MeasureError(f"{model} is not wired to {net}")
+        found[key] = net
+    return found
+
+
 def deck(header, netlist, body, control):
     return "\n".join([
         "VCO phase-noise bench",
@@ -113,11 +132,12 @@ def deck(header, netlist, body, control):
     ]) + "\n"
 
 
-def injection_lines(gates):
-    """A DC current source into both gates of each slice, off unless its parameter is set."""
-    lines = [".param " + " ".join(f"inject_{k}=0" for k in gates)]
+def injection_lines(gates, bias):
+    """A DC current source into both gates of each slice and into each bias node, off unless its parameter is set."""
+    lines = [".param " + " ".join([f"inject_{k}=0" for k in gates] + [f"inject_{key}=0" for key in bias])]
     for k, pair in gates.items():
         lines += [f"Iinject_p{k} 0 {pair[0]} dc {{inject_{k}}}", f"Iinject_n{k} 0 {pair[1]} dc {{inject_{k}}}"]
+    lines += [f"Iinject_{key} 0 {net} dc {{inject_{key}}}" for key, net in bias.items()]
     return lines
 
 
@@ -131,19 +151,46 @@ def weighted_lines(gates, weights):
     return lines, below
 
 
-def transient(name, setting, scale, gates, injected=None):
+# the readings that each kind of run feeds, and the nets that they read
+READINGS = {
+    "search": ("freq",),
+    "pair": ("freq", "tune", "tank", "emitter"),
+    "centre": ("freq", "gates", "bias"),
+    "slice": ("freq", "gates"),
+    "bias": ("freq", "bias"),
+    "supply": ("freq", "supply"),
+}
+NETS = {"freq": ("tx_p", "tx_n"), "supply": ("vcc",), "tune": ("xcore.tune",), "tank": ("xcore.base_p", "xcore.base_n"),
+        "emitter": ("xcore.emit_p", "xcore.emit_n")}
+
+
+def saved_nets(kind, gates, bias):
+    nets = []
+    for reading in READINGS[kind]:
+        if reading == "gates":
+            nets += [net for pair in gates.values() for net in pair]
+        elif reading == "bias":
+            nets += list(bias.values())
+        else:
+            nets += NETS[reading]
+    return nets
+
+
+def transient(name, setting, scale, kind, gates, bias, injected=None):
+    """One run's control lines, saving only the nets that its kind of reading takes."""
     lines = [f"alterparam vtune = {setting:.6f}", f"alterparam supply_scale = {scale}"]
     lines += [f"alterparam inject_{k} = {INJECT if k == injected else 0}" for k in gates]
-    nets = " ".join(net for pair in gates.values() for net in pair)
-    lines += ["reset", f"save tx_p tx_n vcc xcore.base_p xcore.base_n xcore.tune xcore.emit_p xcore.emit_n {nets}",
+    lines += [f"alterparam inject_{key} = {INJECT_BIAS if key == injected else 0}" for key in bias]
+    lines += ["reset", "delete all", f"save {' '.join(saved_nets(kind, gates, bias))}",
               f"stop after {STEPS}", f"tran 0.5p {STOP!r} 0 0.5p", f"write {name}.raw"]
     return lines
 
 
 # readings
 
-def tune_point(waves, gates=None):
-    """Frequency, supply, tune, tank swing, mean emitter and mean gate of each slice, over the window."""
+def tune_point(waves, kind, gates=None, bias=None):
+    """The readings of one kind of run over the window: frequency, and as the kind needs them the supply,
+    tune, tank swing, mean emitter, mean gate of each slice and mean of each bias node."""
     t = waves.time
     start = STOP - WINDOW
     if t[-1] < STOP * (1 - 1e-6):
@@ -151,15 +198,23 @@ def tune_point(waves, gates=None):
     freq = counter.frequency(t, waves["tx_p"] - waves["tx_n"], start, STOP, MIN_CYCLES)
     if freq is None:
         raise MeasureError("no oscillation")
-    return {
-        "freq": freq,
-        "supply": swing.mean(t, waves["vcc"], start, STOP),
-        "tune": swing.mean(t, waves["xcore.tune"], start, STOP),
-        "tank": swing.fundamental_amplitude(t, waves["xcore.base_p"] - waves["xcore.base_n"], freq, start, STOP),
-        "emitter": (swing.mean(t, waves["xcore.emit_p"], start, STOP) + swing.mean(t, waves["xcore.emit_n"], start, STOP)) / 2,
-        "gates": {k: (swing.mean(t, waves[pair[0]], start, STOP) + swing.mean(t, waves[pair[1]], start, STOP)) / 2
-                  for k, pair in (gates or {}).items()},
+
+    def mean(*nets):
+        return sum(swing.mean(t, waves[net], start, STOP) for net in nets) / len(nets)
+
+    readings = {
+        "supply": lambda: mean("vcc"),
+        "tune": lambda: mean("xcore.tune"),
+        "tank": lambda: swing.fundamental_amplitude(t, waves["xcore.base_p"] - waves["xcore.base_n"], freq, start, STOP),
+        "emitter": lambda: mean("xcore.emit_p", "xcore.emit_n"),
+        "gates": lambda: {k: mean(*pair) for k, pair in (gates or {}).items()},
+        "bias": lambda: {key: mean(net) for key, net in (bias or {}).items()},
     }
+    found = {"freq": freq}
+    for reading in READINGS[kind]:
+        if reading != "freq":
+            found[reading] = readings[reading]()
+    return found
 
 
 def next_setting(curve):
@@ -194,6 +249,35 @@ def slice_kvco(centre, injected):
     except np.linalg.LinAlgError:
         raise MeasureError("the injection runs do not separate the slices") from None
     return dict(zip(order, map(float, slopes)))
+
+
+def bias_kvco(centre, injected):
+    """Each bias node's frequency slope in Hz/V against its own voltage.
+
+    injected maps each node to the run with current into it. A run moves the
+    other node a little through the string, so the slopes solve
+    df = sum_n K_n dv_n over all the runs together.
+    """
+    order = sorted(centre["bias"])
+    if sorted(injected) != order:
+        raise MeasureError(f"injection runs for bias nodes {sorted(injected)}, but the nodes are {order}")
+    moves = np.array([[injected[j]["bias"][n] - centre["bias"][n] for n in order] for j in order])
+    shifts = np.array([injected[j]["freq"] - centre["freq"] for j in order])
+    for index, n in enumerate(order):
+        if not moves[index, index] > 1e-3:
+            raise MeasureError(f"the injected current moved bias node {n} by {1e3 * moves[index, index]:.3g} mV")
+    try:
+        slopes = np.linalg.solve(moves, shifts)
+    except np.linalg.LinAlgError:
+        raise MeasureError("the injection runs do not separate the bias nodes") from None
+    return dict(zip(order, map(float, slopes)))
+
+
+def bias_dbc(slope_hz_per_v, density_v2_per_hz, offset_hz=OFFSET):
+    """Phase noise of a bias node's noise through its frequency slope, K^2 S_v / (2 fm^2), for either sign of K."""
+    if not math.isfinite(slope_hz_per_v) or slope_hz_per_v == 0:
+        raise MeasureError(f"the bias node's slope is {slope_hz_per_v}")
+    return noise.fm_dbc(offset_hz, abs(slope_hz_per_v), density_v2_per_hz)
 
 
 def weights(kvco_by_slice):
@@ -245,6 +329,20 @@ def leeson(folder, f0, tank_swing, varactors, temp_c):
                   "total": total, "core": core, "tails": tails, "induced": induced}
 
 
+def chip_density(folder, name, sources, what):
+    """The chip's noise density at FM_POINT in one .noise file, each of sources making some."""
+    spectra = noise.read_spectra(folder / name)
+    found, _ = noise.densities_at(spectra, FM_POINT)
+    chip = {device: value for device, value in found.items() if "." in device}
+    density = sum(chip.values())
+    if not density > 0:
+        raise MeasureError(f"{what} shows no noise from the chip")
+    silent = [device for device in sources if not chip.get(device, 0) > 0]
+    if silent:
+        raise MeasureError(f"{what}: {', '.join(silent)} make no noise in .noise")
+    return density
+
+
 def control_noise(folder, sources):
     """(chip density at FM_POINT, share of each control-path source, bench density, flicker corner)."""
     spectra = noise.read_spectra(folder / "vco_noise_fm.raw")
@@ -264,8 +362,11 @@ def control_noise(folder, sources):
     return density, shares, bench, corner
 
 
-def figures(folder, temp_c, gates, sources, runs):
-    """Print every figure from the runs' readings and the small-signal files in folder."""
+def figures(folder, temp_c, gates, sources, runs, bias_sources):
+    """Print every figure from the runs' readings and the small-signal files in folder.
+
+    bias_sources maps each bias node to the noise sources that it reaches.
+    """
     below, above = runs["below"], runs["above"]
     f0 = (below["freq"] + above["freq"]) / 2
     if abs(f0 - TARGET) > NEAR:
@@ -280,6 +381,12 @@ def figures(folder, temp_c, gates, sources, runs):
     push = pushing(runs["supply_low"], runs["supply_high"])
     supply = supply_dbc(push)
 
+    # bias nodes of the core
+    slopes = bias_kvco(runs["centre"], {key: runs[f"inject_{key}"] for key in bias_sources})
+    densities = {key: chip_density(folder, f"vco_noise_bias_{key}.raw", sources, f"bias node {key}")
+                 for key, sources in bias_sources.items()}
+    bias = {key: bias_dbc(slopes[key], densities[key]) for key in bias_sources}
+
     # DC and oscillating tail current
     operating = noise.read_operating_point(folder / "vco_noise_op.raw")
     tail_dc = operating["v(n.xcore.xrtail_p.nr1#flow(b_re1))"]
@@ -288,14 +395,23 @@ def figures(folder, temp_c, gates, sources, runs):
         raise MeasureError(f"no tail current at the DC point ({tail_dc} A at {emitter_dc} V)")
     tail_oscillating = tail_dc * (below["emitter"] + above["emitter"]) / 2 / emitter_dc
 
-    emit("pn_1mhz_dbc", noise.power_sum_dbc(leeson_term, fm, supply))
+    emit("pn_1mhz_dbc", noise.power_sum_dbc(leeson_term, fm, supply, *bias.values()))
     print(f"pn_1mhz_dbc at 1 MHz from {f0 / 1e9:.3f} GHz {ESTIMATE}")
     emit("pn_leeson_dbc", leeson_term)
     emit("pn_fm_dbc", fm)
     emit("pn_supply_dbc", supply)
-    largest, _ = swing.worst_max({"Leeson": leeson_term, "FM": fm, "supply": supply})
-    print(f"pn_leeson_dbc, pn_fm_dbc and pn_supply_dbc are its terms, the {largest} term the largest; each {ESTIMATE}")
+    for key, term in bias.items():
+        emit(f"pn_bias_{key}_dbc", term)
+    terms = {"Leeson": leeson_term, "FM": fm, "supply": supply, **{f"bias {key}": term for key, term in bias.items()}}
+    largest, _ = swing.worst_max(terms)
+    names = ["pn_leeson_dbc", "pn_fm_dbc", "pn_supply_dbc", *(f"pn_bias_{key}_dbc" for key in bias)]
+    print(f"{', '.join(names[:-1])} and {names[-1]} are its terms, the {largest} term the largest; each {ESTIMATE}")
     print(f"pn_supply_dbc takes {SUPPLY_NOISE * 1e9:g} nV/rtHz on vcc at 1 MHz (a plain LDO) through the pushing")
+    print("each pn_bias term takes its node's noise at 1 MHz from .noise through the frequency slope that a current "
+          "injected into the node gives")
+    for key in bias:
+        emit(f"k_bias_{key}_ghz_per_v", slopes[key] / 1e9)
+        emit(f"vn_bias_{key}_nv_rthz", math.sqrt(densities[key]) * 1e9)
     emit("push_ghz_per_v", push / 1e9)
     emit("f0_ghz", f0 / 1e9)
     emit("vtune_v", (below["tune"] + above["tune"]) / 2)
@@ -326,29 +442,36 @@ def main():
 
     # slices of the netlist under test
     (folder / "vco_noise_circuit.sp").write_text(deck(header, netlist, [], []))
-    gates = slices(stress.netlist(folder, "vco_noise_circuit.sp"))
-    body = injection_lines(gates)
+    circuit = stress.netlist(folder, "vco_noise_circuit.sp")
+    gates = slices(circuit)
+    bias = bias_nets(circuit)
+    body = injection_lines(gates, bias)
 
     # search pair, then one more point on its chord, then the point for 25 GHz
     def search(step, settings):
-        control = [line for index, setting in enumerate(settings) for line in transient(f"vco_noise_search_{step}_{index}", setting, 1, gates)]
+        control = [line for index, setting in enumerate(settings)
+                   for line in transient(f"vco_noise_search_{step}_{index}", setting, 1, "search", gates, bias)]
         ngspice(folder, f"vco_noise_search_{step}.sp", deck(header, netlist, body, control))
-        return {setting: tune_point(read_raw(folder / f"vco_noise_search_{step}_{index}.raw"))["freq"] for index, setting in enumerate(settings)}
+        return {setting: tune_point(read_raw(folder / f"vco_noise_search_{step}_{index}.raw"), "search")["freq"]
+                for index, setting in enumerate(settings)}
 
     curve = search(0, SEARCH)
     curve.update(search(1, (next_setting(curve),)))
     setting = next_setting(curve)
 
-    # pair, centre, one injection per slice and the two supplies, all about the point
-    plan = {"below": (setting - HALF_SPAN, 1, None), "above": (setting + HALF_SPAN, 1, None), "centre": (setting, 1, None)}
-    plan.update({f"inject_{k}": (setting, 1, k) for k in gates})
-    plan.update({"supply_low": (setting, SUPPLY_SCALES[0], None), "supply_high": (setting, SUPPLY_SCALES[1], None)})
-    control = [line for name, (point, scale, injected) in plan.items() for line in transient(f"vco_noise_{name}", point, scale, gates, injected)]
+    # pair, centre, one injection per slice and per bias node, and the two supplies, all about the point
+    plan = {"below": (setting - HALF_SPAN, 1, "pair", None), "above": (setting + HALF_SPAN, 1, "pair", None),
+            "centre": (setting, 1, "centre", None)}
+    plan.update({f"inject_{k}": (setting, 1, "slice", k) for k in gates})
+    plan.update({f"inject_{key}": (setting, 1, "bias", key) for key in bias})
+    plan.update({"supply_low": (setting, SUPPLY_SCALES[0], "supply", None), "supply_high": (setting, SUPPLY_SCALES[1], "supply", None)})
+    control = [line for name, (point, scale, kind, injected) in plan.items()
+               for line in transient(f"vco_noise_{name}", point, scale, kind, gates, bias, injected)]
     ngspice(folder, "vco_noise_runs.sp", deck(header, netlist, body, control))
     runs = {}
-    for name in plan:
+    for name, (_, _, kind, _) in plan.items():
         try:
-            runs[name] = tune_point(read_raw(folder / f"vco_noise_{name}.raw"), gates)
+            runs[name] = tune_point(read_raw(folder / f"vco_noise_{name}.raw"), kind, gates, bias)
         except MeasureError as error:
             raise MeasureError(f"vco_noise_{name}: {error}") from None
     by_slice = slice_kvco(runs["centre"], {k: runs[f"inject_{k}"] for k in gates})
@@ -367,12 +490,16 @@ def main():
         "noise v(xcore.base_p, xcore.base_n) Itank lin 41 20g 30g 1", "setplot previous", "write vco_noise_tank.raw",
         f"noise v(xcore.tune, {weighted}) Itank lin 2 1meg 1.01meg 1", "setplot previous", "write vco_noise_fm.raw",
     ]
+    for key, net in bias.items():
+        control += [f"noise v({net}) Itank lin 2 1meg 1.01meg 1", "setplot previous", f"write vco_noise_bias_{key}.raw"]
     ngspice(folder, "vco_noise_small_signal.sp", deck(header, netlist, body + lines, control))
 
     # every resistor and device that the control voltage sees must make noise
     control_nets = ["xcore.tune"] + [net for pair in gates.values() for net in pair]
-    sources = stress.control_path(stress.netlist(folder, "vco_noise_small_signal.sp"), control_nets, CHIP)
-    figures(folder, temp_c, gates, sources, runs)
+    small_signal = stress.netlist(folder, "vco_noise_small_signal.sp")
+    sources = stress.control_path(small_signal, control_nets, CHIP)
+    bias_sources = {key: stress.control_path(small_signal, [net], BIAS_CHIP) for key, net in bias.items()}
+    figures(folder, temp_c, gates, sources, runs, bias_sources)
     return 0
 
 
