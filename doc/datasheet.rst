@@ -16,12 +16,20 @@ centre-tapped coil. The slices switch at different tune voltages, so that the lo
 KVCO at 25 GHz can stay under 9 GHz/V (row kvco), and the gates see almost no supply
 or resistor noise at 1 MHz.
 
-The gate reference, a diode behind 330 ohm, moves by about 2% of a supply step. The
-CB base is different, and follows vcc with a gain of 0.95 by design. The TX
-collectors sit near vcc through their load coil, so a CB base that held still would
-put the whole supply range across the cascode. With the base following vcc, that
-range falls on the bias string instead. The frequency shift that the CB base brings
-through the collector node is part of the measured pushing (Pushing).
+The gate reference, a diode-connected npn13G2 of Nx = 3 behind 415 ohm, moves by
+about 2% of a supply step. The CB base is different, and follows vcc with a gain of
+0.95 by design. The TX collectors sit near vcc through their load coil, so a CB base
+that held still would put the whole supply range across the cascode. With the base
+following vcc, that range falls on the bias string instead. The frequency shift that
+the CB base brings through the collector node is part of the measured pushing
+(Pushing).
+
+The core is off for most of each cycle, so its collector nodes stand on a floor in
+vco_buffer. A 2 kohm bleed to gnd (0.75 mA a side) keeps the CB pair conducting while
+the core is off. A follower from vcc with its base at 0.8 vcc holds each collector
+node near 1.2 V while the bias is not up, and it is off in normal running. An RC load
+on each node (231 ohm into 0.5 pF to vcc and 0.5 pF to gnd) gives it about 208 ohm at
+25 GHz without any DC current.
 
 ::
 
@@ -30,9 +38,9 @@ through the collector node is part of the measured pushing (Pushing).
              |                                                                   |
              |               vco_bias: vbias_var, vbias_core, vbias_cb           |
              |                                                                   |
-    vtune ---+--[33 ohm]--+--> vco_core ===> vco_buffer =========================+===> tx_p, tx_n
+    vtune ---+-[16.5 ohm]-+--> vco_core ===> vco_buffer =========================+===> tx_p, tx_n
              |            |    Colpitts,     split common-base  ||               |     100 ohm differential
-             |        [4.4 pF] tail R,       cascode            || tap_p, tap_n  |
+             |       [17.5 pF] tail R,       cascode            || tap_p, tap_n  |
              |            |    4 varactor                       ||               |
              |           gnd   slices a side                    \/               |
              |            div4: div_input --> div2 --> div2 --> out_driver ======+===> out_p, out_n
@@ -60,8 +68,8 @@ These are the pins of the top subcircuit, fleqo.
    * - vtune
      - input
      - Tune voltage from the PLL's loop filter, 0 to 1.2 V, absolute maximum 1.31 V.
-       The frequency rises with vtune. On chip the pin passes 33 ohm of rppd into
-       4.4 pF of cmim at the varactors.
+       The frequency rises with vtune. On chip the pin passes 16.5 ohm of rppd into
+       17.5 pF of cmim at the varactors.
    * - tx_p, tx_n
      - output
      - VCO output to the transmit chain, into 100 ohm differential. These are the
@@ -71,7 +79,9 @@ These are the pins of the top subcircuit, fleqo.
    * - out_p, out_n
      - output
      - Divided output, a quarter of the VCO frequency, from a CML pair with 50 ohm
-       back-termination on each side. Each side drives 50 ohm through a DC block.
+       back-termination on each side and a snubber across the pins (50 ohm a side
+       into 50 fF) that damps the first step of each edge. Each side drives 50 ohm
+       through a DC block.
    * - vcc
      - supply
      - 2.5 V.
@@ -101,11 +111,11 @@ Absolute maximum ratings
 
 The varactors' source and drain sit at the tune node inside vco_core, so the tune pin
 has no more headroom than the lv MOS itself. Once the VCO runs, the tune node also
-carries 2 to 7 mV of ripple at twice the VCO frequency (the varactors' common-mode
-current in the 4.4 pF). With the pin at 1.32 V the source and drain then reach 1.3209
-to 1.3221 V, over the limit, and a larger capacitor only shrinks the excess. At
-1.31 V the largest is 1.312 V (design notes, Tune pin at 1.32 V), so the absolute
-maximum is 1.31 V.
+carries a ripple at twice the VCO frequency (the varactors' common-mode current in the
+17.5 pF), 0.6 to 1.8 mV peak to peak over the corners in the results run. Any ripple
+takes a pin at 1.32 V over the limit, and a larger capacitor only shrinks the excess
+(design notes, Tune pin at 1.32 V). At 1.31 V every device stays under 1.32 V (table
+below), so the absolute maximum is 1.31 V.
 
 There is no clamp on chip. A clamp that leaks under 1 uA at 1.2 V at fast_hot would
 still have to hold 1.31 V against a rail at slow_cold, which needs four decades of
@@ -116,7 +126,7 @@ rail. Note that a charge pump out of lock drives the pin to its own rail, and a 
 rail puts about 1.85 V from the varactors' source and drain to their gates.
 
 The vco_tune_max bench holds the tune pin at 1.31 V at every corner and checks every
-device against its limit (results, measured column empty as below):
+device against its limit (results):
 
 .. list-table::
    :header-rows: 1
@@ -127,15 +137,15 @@ device against its limit (results, measured column empty as below):
      - Limit
      - Row
    * - Largest varactor voltage, V
-     - 1.3121 (fast_cold)
+     - 1.3106 (fast_cold)
      - at most 1.32
      - tune_max_varactor
    * - Largest voltage across any sg13_lv device, V
-     - 1.3121 (fast_cold)
+     - 1.3106 (fast_cold)
      - at most 1.32
      - tune_max_vmos
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.5347 (fast_hot)
+     - 1.5588 (fast_hot)
      - at most 1.6
      - tune_max_vce
 
@@ -235,22 +245,23 @@ the specification's limit, or the project's own where it says so. The runs are:
    * - Run
      - What was run
    * - results
-     - The sign-off run of .ci/run on commit f982bea, in which every row was met (its fleqo fault check ended on a full disk): ``signoff run`` on
-       ``signoff/fleqo.toml`` and on ``signoff/div4.toml``, whose tables are in
-       ``doc/results``. Figures that a bench prints beside its rows (tail current,
-       pushing's tune point, the phase-noise contributors) are from the same runs'
-       logs.
+     - The sign-off run of .ci/run on commit 7e9c4a0, in a clean clone with an empty
+       home directory: ``signoff run`` on ``signoff/fleqo.toml``, in which all 50 rows
+       were met and both circuit faults were caught, and on ``signoff/div4.toml``, which
+       passed DRC and LVS and caught its layout fault. Its tables are in
+       ``doc/results``. Figures that a bench prints beside its rows (block currents,
+       tail current, pushing's tune point, the phase-noise terms) are from the same
+       runs' logs.
    * - tuning
-     - ``make tuning-curve`` on commit f982bea: the schematic VCO from 0 to 1.2 V in
-       0.05 V steps at tt, slow_hot and fast_cold (``doc/tuning_curve.csv``).
+     - ``make tuning-curve`` on commit 7e9c4a0 in a clean clone: the schematic VCO from
+       0 to 1.2 V in 0.05 V steps at tt, slow_hot and fast_cold
+       (``doc/tuning_curve.csv``).
    * - sensitivity
-     - ``make sensitivity-curve`` on commit 94c6cd5, whose div4 and div_sens are those
-       of f982bea, in a clean clone whose only local change was the tuning curve
-       that ``make tuning-curve`` had written there just before: the bisection search
-       on the extracted div4 from 10 to 50 GHz at tt and slow_hot
+     - ``make sensitivity-curve`` on commit 7e9c4a0 in a clean clone: the bisection
+       search on the extracted div4 from 10 to 50 GHz at tt and slow_hot
        (``doc/sensitivity_curve.csv``).
    * - div-free
-     - ``make div-free`` on commit 13dc501: ``signoff sim`` of div_free
+     - ``make div-free`` on commit 7e9c4a0 in a clean clone: ``signoff sim`` of div_free
        (``benches/curves.toml``) on the extracted div4 at the five corners.
 
 VCO and buffer, schematic:
@@ -266,91 +277,104 @@ VCO and buffer, schematic:
      - Limit
      - Run
    * - Lowest frequency (vtune 0 V), GHz
-     - 21.74 (slow_hot)
-     - 22.41
-     - 23.13 (fast_cold)
+     - 21.72 (slow_hot)
+     - 22.40
+     - 23.11 (fast_cold)
      - at most 23.8, and 23.33 (project)
      - results
    * - Highest frequency (vtune 1.2 V), GHz
-     - 26.81 (slow_hot)
-     - 28.24
-     - 29.61 (fast_cold)
+     - 26.77 (slow_hot)
+     - 28.21
+     - 29.59 (fast_cold)
      - at least 26.2, and 26.72 (project)
      - results
    * - Local KVCO where the tuning curve crosses 25 GHz, GHz/V
-     - 7.72 (slow_cold)
-     - 7.73
-     - 8.65 (fast_hot)
+     - 7.68 (tt)
+     - 7.68
+     - 8.60 (fast_hot)
      - at most 9 (project)
      - results
    * - Largest over least local KVCO from 23.8 to 26.2 GHz
      - 1.14 (fast_cold)
      - 1.17
-     - 1.67 (slow_hot)
+     - 1.73 (slow_hot)
      - at most 3 (project)
      - results
    * - KVCO, steepest over 0.05 V steps, GHz/V
-     - 8.61 (slow_hot)
+     - 8.60 (slow_hot)
      - 8.83
      - 9.35 (fast_cold)
      -
      - tuning
    * - TX power into 100 ohm differential, least over the ten tune points, dBm
-     - 3.84 (slow_hot)
+     - 3.81 (slow_hot)
      - 5.96
-     - 7.52 (fast_cold)
+     - 7.56 (fast_hot)
      - at least +2, and +3 (project)
-     - results, tuning
+     - results
    * - Tap's available power at the divider, least over the tune points, dBm
-     - -3.90 (slow_hot)
-     - -1.97
+     - -3.95 (slow_cold)
+     - -2.02
      - 0.22 (fast_hot)
      - at least -5 (project)
      - results
-   * - Core tail current per side, oscillating at vtune 0.6 V, mA
-     - 9.3 (slow_cold)
-     - 10.9
-     - 12.9 (fast_hot)
+   * - Core tail current per side, oscillating, at the 25 GHz tune point, mA
+     - 9.0 (slow_cold)
+     - 10.7
+     - 12.7 (fast_hot)
      -
      - results
-   * - TX outputs from antiphase, 20 mismatch runs at tt, degrees
-     - 0.034 (tt)
+   * - TX outputs from antiphase, 20 mismatch runs at tt, vtune 0.3 V, degrees
+     - 0.010 (tt)
      -
-     - 0.491 (tt)
+     - 0.369 (tt)
      - at most 3
      - results
    * - Time to 90% of the final amplitude after a 100 ps supply ramp, vtune 0 V, ns
      - 2.38 (slow_cold)
      -
-     - 2.66 (slow_hot)
+     - 2.60 (slow_hot)
      - at most 3, slow corners
      - results
    * - Least core collector-emitter voltage, settled, V
-     - 0.586 (slow_cold)
-     - 0.635
-     - 0.693 (fast_hot)
+     - 0.606 (slow_cold)
+     - 0.644
+     - 0.691 (fast_hot)
      - at least 0.4 (project)
      - results
    * - Largest core base-collector voltage, settled, V
-     - 0.214 (fast_hot)
-     - 0.326
-     - 0.416 (slow_cold)
+     - 0.216 (fast_hot)
+     - 0.318
+     - 0.393 (slow_cold)
      - at most 0.56 (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.259 (slow_hot)
-     - 1.348
-     - 1.534 (fast_hot)
+     - 1.262 (slow_hot)
+     - 1.364
+     - 1.558 (fast_hot)
      - at most 1.6
      - results
    * - Largest varactor voltage, V
-     - 1.201 (slow_hot)
-     - 1.202
-     - 1.288 (fast_cold)
+     - 1.200 (slow_hot)
+     - 1.200
+     - 1.284 (fast_cold)
      - at most 1.32
      - results
+   * - TX cascode's largest collector-emitter voltage into VSWR 1.5 at four phases, V
+     - 1.314 (slow_cold)
+     -
+     - 1.540 (fast_cold)
+     - at most 1.6, cold corners
+     - results
+   * - Largest npn13G2 collector-emitter voltage in a 100 ps supply ramp with the bias held back, V
+     -
+     -
+     - 1.516 (fast_hot)
+     - at most 1.6, fast_hot
+     - results
 
-Divider, extracted layout, from a 100 ohm differential sine source at -6 dBm:
+Divider, extracted layout, from a 100 ohm differential sine source at -6 dBm, with each
+output behind 1 nH and 50 fF into the board's 50 ohm:
 
 .. list-table::
    :header-rows: 1
@@ -363,41 +387,79 @@ Divider, extracted layout, from a 100 ohm differential sine source at -6 dBm:
      - Limit
      - Run
    * - Division ratio at 23.8, 25.0 and 26.2 GHz
-     - 3.9997 (slow_cold)
-     - 4.0000 to 4.0003
-     - 4.0003 (fast_hot)
+     - 3.99996 (slow_hot)
+     - 4.00024 to 4.00033
+     - 4.00035 (fast_hot)
      - 3.99 to 4.01
      - results
    * - Division ratio, 20 mismatch runs at tt
-     - 3.9996 (tt)
+     - 3.99974 (tt)
      -
-     - 4.0005 (tt)
+     - 4.00076 (tt)
      - 3.99 to 4.01
      - results
-   * - Output swing per side at the board's 50 ohm, behind 1 nH and 50 fF, mVpp
-     - 284 (slow_hot)
-     - 345 to 346
-     - 408 (fast_cold)
+   * - Output swing per side at the board's 50 ohm, mVpp
+     - 268 (slow_hot)
+     - 348 to 349
+     - 413 (fast_cold)
      - at least 250
      - results
    * - Latch output common mode from its input's, mV
-     - 0.17 (fast_cold)
-     - 0.43 to 0.43
-     - 1.02 (slow_hot)
+     - 0.25 (fast_cold)
+     - 0.65 to 0.65
+     - 1.53 (slow_hot)
      - at most 50 (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.368 (slow_hot)
-     - 1.491 to 1.502
-     - 1.579 (slow_cold)
+     - 1.320 (fast_hot)
+     - 1.446 to 1.454
+     - 1.556 (slow_cold)
+     - at most 1.6
+     - results
+   * - Largest npn13G2 collector-emitter voltage from a 0 dBm tap at 23.8 and 26.2 GHz, V
+     - 1.337 (fast_hot)
+     - 1.458 to 1.460
+     - 1.560 (slow_cold)
+     - at most 1.6
+     - results
+   * - The same, 20 mismatch runs at slow_cold and 23.8 GHz, V
+     - 1.546 (slow_cold)
+     -
+     - 1.573 (slow_cold)
      - at most 1.6
      - results
    * - Least NMOS tail drain-source voltage, V
-     - 0.340 (slow_cold)
-     - 0.530 to 0.531
-     - 0.746 (fast_hot)
+     - 0.369 (slow_cold)
+     - 0.561 to 0.561
+     - 0.778 (fast_hot)
      - at least 0.25 (project)
      - results
+   * - Output pair's least collector-emitter voltage, settled, V
+     - 0.689 (fast_hot)
+     - 0.892 to 0.898
+     - 1.094 (slow_cold)
+     - at least 0.6 (project)
+     - results
+   * - The same, 20 mismatch runs at fast_hot and 26.2 GHz, V
+     - 0.662 (fast_hot)
+     -
+     - 0.704 (fast_hot)
+     - at least 0.6 (project)
+     - results
+   * - Output pair's largest base-collector voltage, settled, V
+     - -0.135 (slow_cold)
+     - 0.025 to 0.031
+     - 0.186 (fast_hot)
+     - at most 0.3 (project)
+     - results
+   * - The same, 20 mismatch runs at fast_hot and 26.2 GHz, V
+     - 0.173 (fast_hot)
+     -
+     - 0.201 (fast_hot)
+     - at most 0.3 (project)
+     - results
+
+Division ratios are given to five decimals, as the results run prints them.
 
 Whole chain, schematic VCO driving the extracted divider from a 100 ps supply ramp, at
 vtune 0 and 1.2 V:
@@ -413,47 +475,50 @@ vtune 0 and 1.2 V:
      - Limit
      - Run
    * - Division ratio
-     - 3.9992 (slow_hot)
-     - 4.0001 to 4.0001
-     - 4.0001 (slow_cold)
+     - 3.99964 (slow_hot)
+     - 4.00008 to 4.00008
+     - 4.00015 (slow_cold)
      - 3.99 to 4.01
      - results
    * - VCO frequency at vtune 0 V, GHz
-     - 21.73 (slow_hot)
-     - 22.42
-     - 23.13 (fast_cold)
+     - 21.72 (slow_hot)
+     - 22.40
+     - 23.11 (fast_cold)
      -
      - results
    * - VCO frequency at vtune 1.2 V, GHz
-     - 26.83 (slow_hot)
-     - 28.25
-     - 29.62 (fast_cold)
+     - 26.79 (slow_hot)
+     - 28.23
+     - 29.60 (fast_cold)
      -
      - results
    * - Supply power, mW
-     - 134.3 (slow_cold)
-     - 171.0 to 173.8
-     - 220.5 (fast_hot)
-     - at most 200, tt
+     - 113.5 (slow_cold)
+     - 145.3 to 148.0
+     - 188.4 (fast_hot)
+     - at most 200 at tt, and 150 at tt (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.394 (slow_hot)
-     - 1.479 to 1.479
-     - 1.567 (slow_cold)
+     - 1.411 (slow_hot)
+     - 1.489 to 1.497
+     - 1.587 (fast_hot)
      - at most 1.6
      - results
    * - Largest varactor voltage, V
-     - 0.957 (slow_hot)
-     - 1.020 to 1.212
-     - 1.299 (fast_cold)
+     - 0.954 (slow_hot)
+     - 1.017 to 1.204
+     - 1.290 (fast_cold)
      - at most 1.32
      - results
    * - Settled ripple at the varactors, peak to peak, mV
-     - 2.1 (slow_hot)
-     - 3.5 to 5.1
-     - 6.5 (fast_cold)
+     - 0.55 (slow_hot)
+     - 0.93 to 1.33
+     - 1.67 (fast_cold)
      - at most 40 (project)
      - results
+
+The power rows (power and power_vcc) are checked at tt only. The chain prints the
+supply power at the other corners too, and those figures are given for reference.
 
 Tuning gain
 -----------
@@ -472,37 +537,37 @@ output, so its phase detector sees a quarter of these figures in hertz per volt.
      - slow_hot
      - fast_cold
    * - 0.1
-     - 8.32
-     - 8.61
-     - 7.82
-   * - 0.2
      - 8.31
-     - 7.86
+     - 8.60
+     - 7.84
+   * - 0.2
+     - 8.28
+     - 7.83
      - 8.29
    * - 0.3
-     - 7.93
-     - 7.27
-     - 8.62
+     - 7.90
+     - 7.24
+     - 8.59
    * - 0.4
-     - 7.93
-     - 8.00
-     - 7.82
+     - 7.89
+     - 7.96
+     - 7.77
    * - 0.5
      - 8.83
      - 7.60
      - 9.35
    * - 0.6
-     - 6.36
+     - 6.37
      - 4.42
-     - 7.87
+     - 7.90
    * - 0.8
-     - 1.74
-     - 0.47
+     - 1.73
+     - 0.46
      - 3.48
    * - 1.0
      - 0.42
      - 0.32
-     - 0.64
+     - 0.63
    * - 1.2
      - 0.43
      - 0.33
@@ -528,19 +593,19 @@ magnitude with its tune point (row pushing, at most 0.4 GHz/V, results).
      - Pushing, GHz/V
      - At vtune, V
    * - tt
-     - +0.018
-     - 0.4
+     - -0.048
+     - 0.2
    * - slow_cold
-     - +0.104
-     - 0.3
-   * - slow_hot
-     - +0.183
+     - -0.054
      - 0.5
+   * - slow_hot
+     - +0.118
+     - 0.3
    * - fast_cold
-     - -0.060
+     - -0.098
      - 0.3
    * - fast_hot
-     - -0.055
+     - -0.089
      - 0.4
 
 As an example, 0.4 GHz/V with 20 nV/sqrt(Hz) on vcc at 1 MHz, a plain LDO, gives a
@@ -564,28 +629,28 @@ taken from 2 to 5 ns after a 100 ps supply ramp.
      - Swing per side, mVpp (p, n)
      - Fundamental per side, mV peak (p, n)
    * - tt
-     - 5.88
-     - 335, 334
-     - 191, 192
+     - 5.91
+     - 342, 343
+     - 182, 182
    * - slow_cold
-     - 5.26
-     - 280, 279
-     - 161, 161
+     - 5.29
+     - 286, 286
+     - 152, 152
    * - slow_hot
-     - 4.98
-     - 273, 273
-     - 156, 156
+     - 5.00
+     - 277, 277
+     - 146, 146
    * - fast_cold
-     - 6.78
-     - 398, 397
-     - 225, 225
+     - 6.84
+     - 406, 407
+     - 216, 217
    * - fast_hot
-     - 6.60
-     - 388, 388
-     - 219, 219
+     - 6.64
+     - 395, 396
+     - 209, 209
 
-The band divided by four is 5.95 to 6.55 GHz. The free-running output lies 70 MHz
-below it at tt and 50 MHz above it at fast_hot, with nearly the full swing of a
+The band divided by four is 5.95 to 6.55 GHz. The free-running output lies 40 MHz
+below it at tt and 90 MHz above it at fast_hot, with nearly the full swing of a
 divided output. A PLL that counts its input before the VCO has started therefore
 sees a strong signal close to its target, and its lock detector must not be trusted
 until the VCO runs.
@@ -606,35 +671,105 @@ and margin columns come from the results run.
      - Margin
      - Source and run
    * - Supply
-     - at most 200 mW at tt
-     - 173.8 mW (tt, vtune 1.2 V)
-     - 26.2 mW
+     - at most 200 mW at tt, and 150 mW on vcc at tt (project)
+     - 148.0 mW (tt, vtune 1.2 V)
+     - 52.0 mW, and 2.0 mW under 150 mW
      - schematic VCO, extracted div4, results
    * - VCO to the transmit chain, 100 ohm differential
      - at least +2 dBm, and +3 dBm (project)
-     - +3.84 dBm (slow_hot)
-     - 1.84 dB, and 0.84 dB over +3 dBm
+     - +3.81 dBm (slow_hot)
+     - 1.81 dB, and 0.81 dB over +3 dBm
      - schematic, results
    * - Tap to divider, as available power from 100 ohm, against the project's level
      - at least -5 dBm (project)
-     - -3.90 dBm (slow_hot)
-     - 1.10 dB
+     - -3.95 dBm (slow_cold)
+     - 1.05 dB
      - schematic, results
    * - Tap to divider, as available power from 100 ohm, against the divider's threshold S(f)
      - S(f) at 23.8, 25 and 26.2 GHz at the same corner
-     - -3.90 dBm against -19.5 dBm at 26.2 GHz (slow_hot)
+     - -3.95 dBm against -19.5 dBm at 26.2 GHz (slow_hot)
      - 15.6 dB
      - extracted div4 (model bench), schematic VCO, results
    * - Divider to the board, 50 ohm a side behind 1 nH and 50 fF
      - at least 250 mVpp a side
-     - 283.9 mVpp (slow_hot, 26.2 GHz)
-     - 33.9 mV
+     - 267.9 mVpp (slow_hot, 26.2 GHz)
+     - 17.9 mV
      - extracted, results
    * - Tune pin, settled ripple at the varactors
      - at most 40 mV peak to peak (project)
-     - 6.8 mV (fast_cold, vco_band)
-     - 33.2 mV
-     - schematic VCO, extracted div4, results
+     - 1.8 mV (fast_cold, vco_band)
+     - 38.2 mV
+     - schematic VCO, results
+
+The supply figure is the power on vcc, which is fleqo's only supply pin today. A
+frequency tripler is planned next, and it will take its own supply and 45 mW of the
+specification's 200 mW. The row power sums every supply pin of fleqo, so it will
+count the tripler as well, while the row power_vcc holds the VCO, its bias and
+buffer and the divider on vcc to 150 mW at tt. Both read 148.0 mW now.
+
+The table splits the supply current at tt by block. The first three lines are
+measured in the results run. vco_core and vco_buffer share one figure, because the
+core's current flows on through the cascode and the bench reads it once.
+
+.. list-table:: Power by block at tt, vcc 2.5 V
+   :header-rows: 1
+   :widths: 24 12 12 52
+
+   * - Block
+     - Current, mA
+     - Power, mW
+     - Source and run
+   * - vco_bias
+     - 5.95
+     - 14.9
+     - measured, i_bias_ma of vco_band at tt and vtune 1.2 V, schematic, results
+   * - vco_core and vco_buffer
+     - 23.52
+     - 58.8
+     - measured, i_vco_ma of the same run, schematic, results
+   * - div4
+     - 29.67
+     - 74.2
+     - measured, i_divider_ma of div_sens at tt, 25 GHz and -6 dBm, extracted, results
+   * - Sum
+     - 59.14
+     - 147.9
+     - against 148.0 mW for the whole chain at tt and vtune 1.2 V (row power, results)
+
+Inside div4 the current divides as below. These are design values, set by each
+stage's resistors and reference, and were not measured on their own. Their sum,
+29.5 mA, is within 0.2 mA of the measured figure.
+
+.. list-table:: div4 current by stage at tt, design values
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Stage
+     - Current, mA
+     - Power, mW
+   * - Input followers and their tap
+     - about 3.5
+     - 8.8
+   * - First div2
+     - 4.95
+     - 12.4
+   * - Second div2 (1.0 mA a latch)
+     - 1.97
+     - 4.9
+   * - Second-stage clock followers
+     - 1.4
+     - 3.5
+   * - Output driver: tail 12.7, followers 3.0, reference 0.93
+     - 16.7
+     - 41.8
+   * - Latch bias reference and replica
+     - 1.0
+     - 2.5
+
+The output driver takes more than half of the divider. Its tail sets the swing at the
+board, and its reference follows the supply and the rppd corner, so the tail has
+little room to come down before the swing at slow_hot does (design notes, Divider on
+less current).
 
 The tap's figure is the available power of a 100 ohm source that would give the same
 differential voltage at the divider's pins, which is how the divider's sensitivity
@@ -646,28 +781,80 @@ specified -6 dBm. The revision asks for at least -5 dBm at every corner (row tap
 figure p_tap_avail_dbm of vco_band).
 
 The divider's threshold is the lowest input level from which it divides by four and
-stays locked to its input. The model bench searches it at 25 GHz by bisection from
--64 to 0 dBm to 1 dB, and at 23.8 and 26.2 GHz from a bracket of +-12 dB around the
-25 GHz result to 1.5 dB.
+stays locked to its input. The model bench searches it at 25 GHz by bisection to
+1 dB from a bracket of -46 to -14 dBm, which moves when the threshold lies outside
+it, and at 23.8 and 26.2 GHz from a bracket of +-12 dB around the 25 GHz result to
+1.5 dB.
+
+The sensitivity run searches the same threshold over a wider range, from -64 to 0 dBm
+to 1 dB at each frequency. An entry of none means that the divider did not divide at
+any level up to 0 dBm.
+
+.. list-table:: Divider threshold against input frequency, dBm available from 100 ohm (sensitivity)
+   :header-rows: 1
+
+   * - Input, GHz
+     - tt
+     - slow_hot
+   * - 10
+     - -17
+     - -16
+   * - 15
+     - -22
+     - -23
+   * - 20
+     - -29
+     - -40
+   * - 23.8
+     - -48
+     - -24
+   * - 25
+     - -38
+     - -21
+   * - 26.2
+     - -32
+     - -19
+   * - 30
+     - -24
+     - -14
+   * - 35
+     - -18
+     - none
+   * - 40
+     - -13
+     - none
+   * - 45
+     - -9
+     - none
+   * - 50
+     - none
+     - none
+
+Across 23.8 to 26.2 GHz the divider divides from -32 dBm at tt and from -19 dBm at
+slow_hot, 26 and 13 dB under the specification's -6 dBm. The lowest threshold lies
+near four times the free-running frequency (Divider without input), 23.7 GHz at tt
+and 20.0 GHz at slow_hot, where a static divider needs the least drive. At slow_hot
+it does not divide at 35 GHz or above.
 
 Tune pin
 --------
 
 The tune pin takes 0 to 1.2 V in operation and must never exceed 1.31 V (Absolute
-maximum ratings). Inside vco_core it passes 33 ohm of rppd into 4.4 pF of cmim at the
-varactors, which hold the varactors' source and drain and damp the 1 nH bond wire
-(damping ratio 1.1, corner 1.1 GHz). The corner is far above any PLL loop bandwidth,
-so the board needs only its own loop filter. The series resistor is kept small because
-its thermal noise frequency-modulates the VCO, and 33 ohm still damps the bond wire.
-The board must keep the pin at or below 1.31 V at all times,
-either with a charge pump supplied at or below 1.3 V or with an external clamp.
+maximum ratings). Inside vco_core it passes 16.5 ohm of rppd into 17.5 pF of cmim at
+the varactors, which hold the varactors' source and drain and damp the 1 nH bond wire
+(damping ratio 1.1, RC corner 550 MHz). The corner is far above any PLL loop
+bandwidth, so the board needs only its own loop filter. The series resistor is kept
+small because its thermal noise frequency-modulates the VCO, and the capacitor is
+sized so that 16.5 ohm still damps the bond wire. The board must keep the pin at or
+below 1.31 V at all times, either with a charge pump supplied at or below 1.3 V or
+with an external clamp.
 
 Every VCO testbench and the chain feed the pin through a 1 nH bond wire from a
 stand-in for a 1 MHz loop filter (1 kohm into 330 pF, charged by the operating point),
 so the pin holds its setting from power-up.
 
 Once the VCO runs, the tune node carries a ripple at twice the VCO frequency, which is
-the varactors' common-mode current in the 4.4 pF (rows tune_ripple_band and
+the varactors' common-mode current in the 17.5 pF (rows tune_ripple_band and
 tune_ripple_chain, at most 40 mV peak to peak). It distorts the carrier rather than
 making a spur (design notes, Tune port). The board must not add a slow
 ripple of its own, because any voltage on vtune moves the frequency by KVCO, up to
@@ -679,18 +866,21 @@ Plots
 .. figure:: tuning_curve.png
 
    VCO frequency, TX drive and KVCO against vtune, from ``make tuning-curve`` on the
-   schematic VCO.
+   schematic VCO (tuning run).
 
 .. figure:: sensitivity_curve.png
 
    Divider threshold against input frequency, from ``make sensitivity-curve`` on the
-   extracted div4.
+   extracted div4 (sensitivity run).
 
 .. figure:: output_waveform.png
 
-   Voltage across each 50 ohm load at tt, 25 GHz in, -6 dBm, from ``make
-   output-waveform`` (``signoff sim`` of div_sens on the extracted div4). Each load
-   returns to its pin's operating-point level, as through a settled DC block.
+   Voltage at each output pin at tt, 25 GHz in, -6 dBm, from ``make output-waveform``
+   (``signoff sim`` of div_sens on the extracted div4, commit 7e9c4a0), taken against
+   the level that both board loads return to, the pins' common operating-point level,
+   as through a settled DC block. The pins sit ahead of the 1 nH bond wire and 50 fF
+   pad, so the swing drawn here (431 mVpp) is larger than the 349 mVpp that the
+   board's 50 ohm sees in the same conditions in the results run.
 
 .. figure:: div4_layout.png
 
@@ -698,7 +888,8 @@ Plots
    left to out_p and out_n on the right.
 
 The drawn divider is 28,417 um2. It is DRC clean and matches its schematic in LVS with
-100 devices (design notes, Divider layout).
+103 devices and 6 ports (results). The design notes (Divider layout) describe how it is
+drawn.
 
 Model
 -----
@@ -733,29 +924,29 @@ from 0 to 1.2 V. In a testbench the model reads its parameter file from the plus
      - 0.6 V
      - TX amplitude, worst
    * - tt
-     - -0.096%
-     - -0.079%
+     - -0.097%
+     - -0.078%
      - +0.120%
-     - 1.9%
+     - 1.8%
    * - slow_cold
-     - +0.026%
-     - -0.220%
-     - +0.306%
+     - +0.028%
+     - -0.215%
+     - +0.311%
      - 2.2%
    * - slow_hot
-     - -0.062%
-     - -0.209%
-     - +0.094%
+     - -0.055%
+     - -0.206%
+     - +0.101%
      - 2.2%
    * - fast_cold
-     - -0.146%
-     - +0.023%
-     - +0.094%
-     - 2.6%
+     - -0.150%
+     - +0.020%
+     - +0.081%
+     - 2.9%
    * - fast_hot
-     - -0.319%
-     - -0.206%
-     - -0.074%
+     - -0.307%
+     - -0.198%
+     - -0.080%
      - 2.0%
 
 The specification's limit on the frequency is 1.5% (row model_frequency).
@@ -768,9 +959,9 @@ The specification's limit on the frequency is 1.5% (row model_frequency).
      - 25 GHz
      - 26.2 GHz
    * - tt
-     - -47.5
-     - -37
-     - -31
+     - -48.5
+     - -38
+     - -32
    * - slow_cold
      - -31
      - -28
@@ -780,13 +971,13 @@ The specification's limit on the frequency is 1.5% (row model_frequency).
      - -21
      - -19.5
    * - fast_cold
-     - -33.5
-     - -38
-     - -45.5
-   * - fast_hot
-     - -32.5
+     - -34
      - -37
-     - -47.5
+     - -43
+   * - fast_hot
+     - -31.5
+     - -36
+     - -48
 
 Rows model_threshold_low, model_threshold and model_threshold_high hold each of the
 three at or below -6 dBm.
@@ -794,81 +985,110 @@ three at or below -6 dBm.
 Phase noise
 -----------
 
-Phase noise is an estimate. ngspice has no periodic noise analysis and its devices
-are silent in a transient, so the vco_noise testbench adds three contributors, each
-worked out from small-signal runs near 25 GHz:
+Phase noise is an estimate from .noise. ngspice has no periodic noise analysis and
+its devices are silent in a transient, so the vco_noise testbench finds the tune
+voltage for 25 GHz and adds five terms there, each worked out from small-signal runs
+and transients:
 
 .. list-table::
    :header-rows: 1
    :widths: 20 80
 
-   * - Contributor
+   * - Term
      - How it is found
    * - Leeson
      - Q and the noise factor from .ac and .noise of the tank at its operating point,
        the carrier from a transient, and Leeson's expression.
-   * - Control path
+   * - Control path (pn_fm_dbc)
      - The FM term KVCO²·S_v/(2 fm²), where S_v is the noise on the varactors'
        control voltage (tune against the mean of the gates) from one .noise at
        1 MHz. Every part on that voltage counts: the series tune resistor, each
        slice's coil feed and the resistors across it, the gate ladder and the gate
-       reference in vco_bias.
+       reference in vco_bias. The bench's loop-filter stand-in belongs to the PLL and
+       is left out.
+   * - Core bias and CB bias
+     - The same FM expression for vbias_core and for vbias_cb. A small DC current
+       injected into each node in a transient gives the frequency's slope against
+       that node's voltage (both injections are solved together, because each moves
+       the other node a little through the string). The term is K²·S_v/(2 fm²) with
+       that slope as K and the node's own noise density at 1 MHz from .noise as S_v.
    * - Supply
      - The same FM expression with the pushing in place of KVCO and 20 nV/sqrt(Hz)
        on vcc at 1 MHz, a plain LDO. The pushing comes from two transients at vcc
        2% either side at the same tune voltage.
 
-.. list-table:: Phase-noise estimate at 1 MHz from 25 GHz, schematic VCO (results)
+.. list-table:: Phase-noise estimate from .noise at 1 MHz from 25 GHz, schematic VCO, dBc/Hz (results)
    :header-rows: 1
 
    * - Corner
-     - Estimate
+     - Total
      - Leeson
      - Control path
+     - Core bias
+     - CB bias
      - Supply
-     - KVCO at 25 GHz
+     - KVCO, GHz/V
      - Loaded Q
    * - tt
-     - -97.4 dBc/Hz
+     - -97.5
      - -100.4
-     - -100.4
-     - -132.4
-     - 7.72 GHz/V
+     - -100.8
+     - -114.2
+     - -138.5
+     - -128.3
+     - 7.67
      - 10.6
    * - slow_cold
-     - -97.6 dBc/Hz
-     - -99.3
-     - -102.6
-     - -118.7
-     - 7.71 GHz/V
+     - -97.5
+     - -99.1
+     - -102.8
+     - -119.3
+     - -135.4
+     - -139.8
+     - 7.72
      - 10.3
    * - slow_hot
-     - -95.4 dBc/Hz
-     - -96.8
-     - -101.2
-     - -112.8
-     - 8.24 GHz/V
+     - -95.4
+     - -96.7
+     - -101.4
+     - -113.3
+     - -129.9
+     - -118.2
+     - 8.24
      - 10.4
    * - fast_cold
-     - -98.0 dBc/Hz
-     - -103.0
-     - -99.7
-     - -123.2
-     - 8.50 GHz/V
+     - -98.0
+     - -102.9
+     - -100.0
+     - -112.5
+     - -150.0
+     - -118.1
+     - 8.49
      - 10.6
    * - fast_hot
-     - -96.5 dBc/Hz
-     - -101.1
-     - -98.4
-     - -126.0
-     - 8.76 GHz/V
+     - -96.6
+     - -101.2
+     - -98.7
+     - -112.2
+     - -144.9
+     - -120.6
+     - 8.73
      - 10.8
+
+KVCO and the loaded Q are the bench's own, from its pair of runs 0.05 V either side
+of the 25 GHz tune voltage (0.25 to 0.42 V over the corners). As an example of a bias
+term, at slow_hot vbias_core moves the VCO by -0.79 GHz/V and carries 3.9 nV/sqrt(Hz)
+at 1 MHz, which gives -113.3 dBc/Hz. The estimate leaves out flicker noise. The
+base-current 1/f corner, printed beside it, is 0.5 to 2.0 MHz, and fully upconverted
+it would add 1.7 to 4.7 dB, the most at slow_hot.
 
 The stretch goal is -95 dBc/Hz at every corner, planned as -98.5 dBc/Hz for the
 Leeson term and -98.5 dBc/Hz for the control path and the supply together. The
-first design's estimate was -83.1 to -85.0 dBc/Hz (commit 04cf98e), set by the FM
-noise of its varactor gate bias divider. The stretch goal gates nothing. The design
-notes (Phase-noise estimate, and VCO revision) give the budget of each part.
+estimate meets it with 0.4 dB to spare at slow_hot, where the Leeson term alone is
+-96.7 dBc/Hz. The first design's estimate was -83.1 to -85.0 dBc/Hz (commit 04cf98e), set by the FM noise of
+its varactor gate bias divider. The stretch goal gates nothing. The design notes
+(Phase-noise estimate, VCO revision, and Headroom for the tripler) give the budget of
+each part.
 
 Limitations
 -----------

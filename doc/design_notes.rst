@@ -1043,6 +1043,154 @@ The phase-noise estimate meets the stretch row
    term at slow_hot, -96.8 dBc/Hz, is still 1.7 dB short of the plan's -98.5, because
    the tank swing there is 0.42 V against 0.57 V at tt.
 
+Headroom for the tripler
+------------------------
+
+The tripler that comes next takes its 45 mW out of the specification's 200 mW, so the
+VCO, its bias and buffer and the divider had to come down to 150 mW at tt (row
+power_vcc). The same work held the output driver under mismatch, brought the benches
+under 1 GB of raw files, and re-aimed the coil fault. Figures come from ``signoff
+sim`` runs of the bench named on working copies of the project (development runs, not
+kept), unless a commit is named.
+
+Power for the tripler
+   The VCO side took 35.1 mA at tt (vtune 0), 7.8 mA of it in the collector bleed and hold
+   and 4.9 mA in the gate reference. The hold resistors fed 2.2 mA a side from vcc
+   straight into the bleed, so only 1.7 mA of the 3.9 mA bleed was floor current for the
+   CB pair. The hold is now a follower clamp from vcc whose base sits at 0.8 vcc and
+   which is off once the CB pair conducts, the bleed is 2 kohm (0.75 mA a side), and
+   the gate reference is a diode of Nx = 3 at its old density (3 mA). With the 2.0 mA
+   string of the quieter core-base divider, the VCO side takes 28.4 mA at vtune 0 and
+   29.5 mA at 1.2 V, 6.7 mA less.
+
+Hold and bleed scaled up together
+   Both resistors four times larger (1.55 and 1.81 kohm) kept the parking divider's
+   ratio but slowed it, and in vco_late_bias at fast_hot the tap cascode reached
+   1.859 V at 0.10 ns, because col trailed the 100 ps ramp. The same bench with the
+   hold as a diode and 810 ohm gave 1.857 V, since col then waits a Vbe behind vcc.
+   vco_band at fast_hot also put the core at 1.587 V with the smaller floor.
+
+Capacitors from vcc to col
+   100 fF from vcc to each col (with the diode hold) brought the late-bias case to
+   1.53 V, but the TX swing at slow_hot, vtune 1.2 V fell by 0.85 dB (a scratch
+   transient of the vco_band circuit). vco_band at the five corners on that buffer,
+   with a gate reference of Nx = 8 at 3 mA, missed drive_margin (2.98 dBm at slow_hot),
+   band_high_margin (26.65 GHz at slow_hot) and kvco (9.11 GHz/V at fast_hot).
+
+Gate reference at a lower density
+   Nx = 8 at 3 mA would have cut the gate reference's noise by 38% and its current by
+   1 mA, but vbias_var fell by 42 mV at tt. With the gates lower, the varactors at
+   vtune 1.2 V sit less deep in depletion, so the top of the band falls, and the
+   slices' steps move against each other, which took KVCO at 25 GHz to 9.11 GHz/V at
+   fast_hot (the same vco_band run). The reference keeps its density, with Nx = 3.
+
+Collector floor and the tank
+   Without the hold's 452 ohm, col lost part of its load at 25 GHz, and a bleed of
+   4 kohm under the clamp took the top of the band at slow_hot from 26.81 to
+   26.63 GHz and the tank swing at 25 GHz by 0.44 dB (scratch transients of the
+   vco_band circuit at slow_hot). A 231 ohm and 1 pF shunt from each col to gnd puts
+   the 208 ohm load back without DC current, and the bleed stays at 2 kohm, where the
+   top edge is 26.75 GHz and the tank 0.11 dB under the first cut.
+
+Core-base noise in the phase-noise estimate
+   vco_noise now adds the FM terms of vbias_core and vbias_cb. On the first cut they
+   took slow_hot from -95.37 to -95.11 dBc/Hz (vbias_core -107.5 dBc/Hz, -0.91 GHz/V
+   on 6.5 nV/rtHz). The multiplier's divider now runs at 1.1 mA in wider resistors,
+   and its transistor is Nx = 4, which brings vbias_core to 3.8 nV/rtHz at slow_hot.
+   The first try (Nx = 2, 1.8 mA string, 33 ohm XRtune) gave -95.13 dBc/Hz at slow_hot,
+   short of the -95.3 aimed at: the Leeson term lost 0.3 dB with the tank swing
+   (tail current 1.3% lower at slow_hot and the lighter floor), and the gate
+   reference's share of the control path's noise rose from 38% to 49% with Nx = 3.
+   The tune resistor now has 16.5 ohm against 17.5 pF (the same damping with the bond
+   wire), and the multiplier's rsil share of 60% holds the core base at slow_hot.
+
+CB base lowered for the lighter floor
+   With the CB base 30 mV lower (2.41 V at tt) to take back the core's Vce at fast_hot,
+   vco_tx_mismatch at fast_cold put the TX cascode at 1.596 V into 100 + j40 ohm at
+   vtune 0.6 V, against 1.522 V on the first cut, while the core reached 1.526 V in
+   vco_band at fast_hot. The CB base is back at 2.44 V, which gives 1.540 V there.
+
+Collector damping capacitor in the supply ramp
+   With the damping RC's 1 pF returned to gnd, the chain at tt put the tap cascode at
+   1.576 V at 0.103 ns (chain, both tune settings), since the capacitor held col down
+   while the tap collector rose with vcc. Returned to vcc instead, it lifted col to
+   2.15 V over the core while the core was still off (a scratch transient of the
+   vco_late_bias circuit at fast_hot, first 1.5 ns). Half of it to each (0.5 pF and
+   0.5 pF) gives 1.41 V on the tap cascode and 1.33 V on the core in the same
+   transient, with the same load at 25 GHz.
+
+Saved vectors
+   The decks saved every node and device current. A whole run wrote 9.0 GB into build/,
+   8.8 GB of it raw files, and one development disk filled. ngspice 45 ignores a
+   wildcard in ``save x1.*`` and silently drops a name that is not in the circuit, and
+   a save list that a deck writes with ``shell`` and loads with ``source`` registers
+   nothing. So each post script now names the vectors that it reads and the devices
+   whose terminals its stress figures need, and ``make saves`` (fleqo/saves.py) writes
+   each deck's ``.save`` lines from that list and the circuits, with the divider's inner
+   nets also in their extracted form. A post script fails on any vector that was not
+   saved, and a test fails when a deck's list is stale. Two traps cost full raw files on
+   the way. ``delete all`` drops the ``.save`` cards, so the looped decks put it before
+   ``reset``, which loads them again. A ``save`` given in ``.control`` before ``reset``
+   is dropped, so the threshold search's raw files held every vector (21.8 MB a run)
+   until it took a ``.save`` card. A div_sens run went from 21.3 to 1.8 MB, a vco_band
+   run from 350 to 36 MB and the model bench from 375 to about 14 MB a corner. The tail
+   resistors' current can't be saved (the rppd's inner node is not a vector), so
+   vco_band no longer prints i_tail_ma; vco_noise still does.
+
+Run time
+   KLU solves the extracted divider about a quarter faster with the same figures to six
+   digits, so div_sens, the chain and the threshold searches use it. On the VCO decks it
+   was slower (13.9 against 12.5 s a tune point), and they keep the default solver. The
+   25 GHz threshold search now starts from a bracket of -46 to -14 dBm, which holds every
+   corner's threshold, and reaches 1 dB in six runs instead of seven. The Verilator build
+   runs beside the searches.
+
+Coil fault no longer caught
+   With one base coil half at the model's default 200 pH, the top of the band stayed at
+   26.92 GHz at tt and over 26.72 GHz at the fast corners, and at the slow corners the
+   VCO did not start at vtune 0, so vco_band printed no band there. A row that is not
+   measured is no clean catch. A slipped decimal point in the length of one varactor
+   slice's n side (l=5u where the p side has 0.5u) leaves the VCO running at every
+   corner and takes the top of the band to 26.62 GHz at slow_cold and 26.16 GHz at
+   slow_hot (vco_band), under
+   band_high_margin. It is the planted fault varactor_length, and it reruns vco_band
+   at five corners rather than the model bench.
+
+Divider on less current
+   The divider took 33.1 mA at tt, 16.7 mA of it in the output driver. The driver's
+   tail can't simply come down, because its reference follows vcc and the rppd corner
+   (9.8 mA at slow_hot against 14.6 mA at fast_cold) and the output swing at slow_hot
+   follows the tail at about 29 mV/mA. With the tail at 11.5 mA, the driver's followers
+   at 0.75 mA and the second div2 at 1.0 mA a latch (schematic), the divider took
+   29.5 mA, but the swing at slow_hot fell to 254 mV and the on transistor's Vce at
+   fast_hot to 0.593 V, because weaker followers lift the pair's emitters. With the
+   followers back at 1.5 mA the swing was still 253 mV, and an NMOS shunt that cancels
+   vcc in the reference spread the tail no less (8.9 to 12.5 mA). The savings now come
+   from where the swing doesn't: the input followers at 1.5 mA (the sensitivity margin
+   is large, and the extracted divider still divides at -16 dBm at slow_hot at 23.8, 25
+   and 26.2 GHz), the second-stage followers at 0.7 mA and the second div2 at 1.0 mA a
+   latch. That takes the extracted divider to 29.7 mA at tt (div_sens, 25 GHz).
+
+Output pair under mismatch
+   The second div2 at 1.0 mA alone, drawn, took vce_divider_strong to 1.604 V at
+   fast_cold (26.2 GHz, 0 dBm) in the supply ramp. At each output edge the collector
+   first sees only its 50 ohm back-termination, because the bond wire still carries
+   the board's current, so it steps about twice as far and rings against the pad. A
+   snubber across the pair (50 ohm a side into 50 fF) damps that step: the same corner
+   came to 1.530 V, at 4.5 mV of swing at slow_hot. A 100 ohm and 0.1 pF snubber cost
+   21 mV of swing once extracted, against 1.5 mV on the schematic, and 0.4 pF a side
+   to top cost 36 mV. Even so, the 20 mismatch runs still ended within a millivolt of
+   both limits (1.5994 V at slow_cold, 0.5995 V at fast_hot), both in sample 14. Its
+   driver was normal. The bench was not: each board load returned to its pin's level
+   from an operating point at which the mismatched latches rested in one state, so the
+   levels stood 266 mV apart (211 mV at slow_cold) and each 50 ohm carried about 1 mA
+   of DC that a settled DC block can't carry. Both loads now return to the pins'
+   common level, which a square output averages to, and the nominal runs do not move.
+   In the sign-off run of .ci/run on commit 7e9c4a0 the worst of the 20 runs are
+   1.573 V at slow_cold and 0.662 V (Vce) and 0.201 V (Vbc) at fast_hot. A cmim of
+   1 pF on the driver's tail made both ends worse (0.484 V and 1.577 V on the
+   schematic), and a larger snubber helped only the fast_hot end.
+
 Planted faults
 --------------
 
@@ -1057,11 +1205,10 @@ must turn a met row or check into a failed one.
      - Caught by
    * - tx_split_decimal
      - XRsplit_tx_n in vco_buffer drawn with l=5.8u where the p side has 0.58u
-     - balance (20 mismatch runs at tt)
-   * - coil_default
-     - the n half of the base coil in vco_core left without its l=164p, so it takes
-       the coil model's 200 pH
-     - model_band_high (the model bench at every corner)
+     - balance (20 mismatch runs at tt, vtune 0.3 V)
+   * - varactor_length
+     - XvarN3 in vco_core drawn with l=5u where XvarP3 has 0.5u
+     - band_high_margin (vco_band at every corner)
    * - open_clock_via
      - one cut left out on the second stage's clock path in layout/div4.py
      - LVS of div4
@@ -1075,14 +1222,17 @@ faults: on the first design's vco_balance at tt, one tap split resistor at w=1u 
 1.93 degrees, a coupling capacitor at 12u 0.13 degrees, one base coil half at 117 pH
 0.36 degrees, and one tail resistor at l=28u 3.19 degrees.
 
-On the revised VCO this slip is not caught: in the CI run on commit 369cd5c the model
-bench fitted a top of 26.92 GHz or more at the three corners whose runs finished, so
-model_band_high stayed met. Leaving both halves at the default stops the oscillation
-at vtune 0 (a development run of the model bench at slow_hot and tt), so that row
-errors rather than fails. The fault must be re-aimed. On the first design the slip
-made the tank lopsided and about 3% slower. With it the model bench
-fits a band whose top is 27.19 GHz at tt and 25.90 GHz at slow_hot, under the 26.2 GHz
-of model_band_high, while the model still follows the transistors within 1.13% (the
-fault's own run of the model bench at the five corners). Because the model's band
-edges are its fit points, model_band_low and model_band_high hold the model to the
-band at every corner, which is what an integrator reads from it.
+The split resistor's slip is caught at the balance row's new tune point, 0.3 V, where
+it puts the TX outputs 3.70 to 4.42 degrees from antiphase over the 20 runs (the fault's own
+run in the sign-off run of .ci/run on commit 7e9c4a0).
+
+The varactor slip replaces a base coil half left at the coil model's default
+inductance, which the revised VCO no longer showed cleanly (Headroom for the tripler,
+Coil fault no longer caught). With it the top of the band falls to 26.62 GHz at slow_cold and
+26.16 GHz at slow_hot (the fault's own run of vco_band in the same run), under band_high_margin, while the VCO still starts at
+every corner. The same slip moves the model. A development run of the model bench at
+slow_hot on a patched copy of commit 7e9c4a0 fitted a band of 21.28 to 26.16 GHz
+(tank inductance 168.4 pH), against 21.72 to 26.77 GHz (164.1 pH) in the sign-off run,
+so model_band_high fails there too, while the model still follows the transistors
+within 0.55%. The fault is aimed at vco_band, because the model bench takes about six
+minutes a corner.

@@ -9,7 +9,8 @@ test or run that covers it, and whether that run has been made. For R1 to R20 th
 figures in the last column come from ``make results`` (``signoff run`` on
 ``signoff/fleqo.toml`` and ``signoff/div4.toml``) on commit 04cf98e, the first design,
 whose tables are in ``doc/results``. For R21 to R34 the covering run is the sign-off
-run of .ci/run on commit f982bea, the VCO revision. In both runs the divider ran on
+run of .ci/run on commit f982bea, the VCO revision, and for R39 to R44 the sign-off
+run of .ci/run on commit 7e9c4a0, whose tables are now those in ``doc/results``. In both runs the divider ran on
 its extracted layout and the VCO on its schematic. A figure from another run names it.
 
 First review
@@ -474,3 +475,158 @@ The revision also adds rows band_low_margin and band_high_margin (the band 2% be
 every corner in the sign-off run of .ci/run on commit f982bea (at worst 23.13 GHz,
 26.81 GHz and +3.84 dBm). The phase_noise row stays a stretch row, met by the
 estimate at every corner (at worst -95.4 dBc/Hz at slow_hot).
+
+Review of the tripler plan
+--------------------------
+
+The plan for the frequency tripler and its power detector was reviewed against the
+specification, the built netlists and the VCO revision's results, with a few ngspice
+runs of one npn13G2. Four cases failed and the plan was changed for each. The tripler
+is not built yet, so none of the covering runs below has been made. They are the
+tripler's own rows and will run when it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R35
+     - The VCO-driven output was to be taken in the chain at vtune 0 and 1.2 V, where
+       the VCO runs at 21.7 to 23.1 and 26.8 to 29.6 GHz over the corners. There 3 f0
+       lies at 65 to 69 and 80 to 89 GHz, where two tanks of loaded Q 5 at 75 GHz lose
+       9.4 to 11.8 dB, so a tripler with 3 dB of margin on its own bench would give
+       -4.5 to -7 dBm. Widening the tanks to Q 2 lets the fundamental through only
+       23 dB down.
+     - high
+     - The VCO-driven output is taken on its own bench at the tune points that put the
+       VCO inside 23.8 to 26.2 GHz at each corner (vtune 0.1, 0.35 and 0.6 V). The
+       chain at vtune 0 and 1.2 V keeps its band-edge, ratio and stress rows with the
+       tripler as the TX load.
+     - x3_vco at every corner, and the chain at vtune 0 and 1.2 V. Not run yet: the
+       tripler is not built.
+   * - R36
+     - A tripler and detector drawing 30 mA from their own supply pin would take the
+       chip to about 249 mW at tt, over the specification's 200 mW. A separate pin
+       moves the current but not the product's power.
+     - high
+     - The power row counts every supply pin. The VCO, its bias and buffer and the
+       divider give up power to at most 150 mW at tt (R42), which leaves the tripler
+       and detector 45 mW.
+     - The chain's power figure, which sums every supply pin of fleqo, and a power row
+       for the tripler's own supply on its bench. The chain already sums every
+       supply source that its deck holds. The tripler's row is not run yet.
+   * - R37
+     - With no input the detector reads nothing and the plain bias law parks each
+       core device at its peak current (about 21 mA a device, 160 mW). A +8 dBm
+       drive that arrives before the detector has settled overdrives the core by
+       about 10 dB.
+     - medium
+     - The tripler's bias is limited at its no-input end, near its +3 dBm level.
+     - A no-input case and a turn-on case on the tripler's bench, with the power and
+       stress rows from t = 0. Not run yet.
+   * - R38
+     - One 4 ns transient can't hold both drive levels, because the settling row
+       allows 3 ns after each step, so the tripler's benches take about 70
+       CPU-minutes, not 35, and the plan left out the fault's reruns.
+     - medium
+     - One drive level a transient, the two run one after the other in one deck, the
+       fault aimed at a row of at most five runs, and the sum balanced against the CI
+       log before the rows are added. The existing benches were shortened first
+       (R41).
+     - The CI log's bench times and the whole CI run's wall time. Not run yet for the
+       tripler; the run time without it is under R41.
+
+Review of the VCO revision
+--------------------------
+
+The VCO revision (commit 42b4300) was read as netlists and benches, run through CI on
+a clean clone, and some of its benches were rerun outside CI. Pushing over the whole
+supply range, start-up from a slow ramp and the TX balance at the tune points inside
+the band were found sound. The cases below failed, and each has run in the sign-off
+run of .ci/run on commit 7e9c4a0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R39
+     - In 20 mismatch runs of div_sens at slow_cold, 23.8 GHz and -6 dBm, 6 runs take
+       the output pair over 1.6 V about 0.26 ns into the 100 ps ramp (up to
+       1.632 V), and 30 of 40 runs at the 0 dBm tap do (up to 1.644 V). The rows
+       judged only the nominal runs (1.579 and 1.595 V).
+     - high
+     - A snubber across the output pair (50 ohm a side into 50 fF) damps the first step
+       of each edge, which the bond wire leaves on the back-termination alone. The worst
+       sample's pins had been held 211 mV apart by the bench, whose board loads returned
+       to a latched operating point; both now return to the pins' common level (design
+       notes, Output pair under mismatch).
+     - Row vce_divider_strong_mismatch (div_sens, 20 mismatch runs at slow_cold,
+       23.8 GHz, 0 dBm, at most 1.6 V). Run: met, at worst 1.573 V (sample 1),
+       against 1.644 V before.
+   * - R40
+     - In 20 mismatch runs of div_sens at fast_hot, 26.2 GHz and -6 dBm, the output
+       pair's least Vce falls to 0.554 V (14 runs under the 0.6 V row) and its largest
+       Vbc reaches 0.315 V (one run over 0.3 V). The move of the shared
+       back-termination from 28 to 27 ohm for the bond wire had traded this margin
+       against R39's.
+     - medium
+     - As R39: the snubber takes the ringing under the on transistor's plateau down, and
+       the bench no longer drives 1 mA of DC through each board load.
+     - Rows driver_vce_mismatch and driver_vbc_mismatch (div_sens, 20 mismatch runs
+       at fast_hot, 26.2 GHz, -6 dBm). Run: both met, at worst 0.662 V and 0.201 V,
+       against 0.554 V and 0.315 V before.
+   * - R41
+     - A clean-clone CI run took 30.5 minutes on 8 cores (180 CPU-minutes) and wrote
+       9.0 GB into build/, 8.8 GB of it raw files. A development disk filled and cut
+       a fault check. The coil fault reran the model bench at every corner, and the
+       tripler will add about 70 CPU-minutes.
+     - medium
+     - Each deck saves only the vectors that its post script reads, written by ``make
+       saves`` from the circuits, and a post script fails on a vector that was not
+       saved. KLU on the divider's decks, a bracketed 25 GHz threshold search, and the
+       coil fault replaced by a slip caught on vco_band.
+     - .ci/run prints each bench's run time and the size of build/ at its end. Run:
+       1381 s (23.0 minutes) on 8 cores and 886 MB in build/, both faults caught on
+       vco_band and vco_balance. The planted coil fault, which no longer failed its
+       row cleanly, was replaced by a varactor slip (design notes, Planted faults).
+   * - R42
+     - The revision raised the chain's power from 138.4 to 173.8 mW at tt, which
+       leaves 26 mW under the specification's 200 mW for a tripler whose plan needs
+       45 mW.
+     - high
+     - The collector hold became a follower clamp that is off in normal running, the
+       bleed fell to 0.75 mA a side, the gate reference to Nx = 3 at its old density,
+       and the divider's input followers, second stage and its followers run on less
+       current (design notes, Headroom for the tripler).
+     - Row power_vcc (the chain at tt, vtune 0 and 1.2 V, at most 150 mW on vcc) and
+       the locked power row, which sums every supply pin. Run: 145.3 and 148.0 mW at
+       vtune 0 and 1.2 V.
+   * - R43
+     - vco_balance ran at vtune 0.6 V, which the revision moved to 27.3 GHz at tt,
+       outside the band.
+     - low
+     - vco_balance runs at vtune 0.3 V, inside the band at tt.
+     - Row balance (20 mismatch runs at tt). Run: met, at worst 0.369 degrees.
+   * - R44
+     - The phase-noise estimate left out the core's base bias. vbias_core moves the
+       VCO by -1.0 GHz/V and carries 5.5 nV/√Hz at 1 MHz at tt and 6.5 at slow_hot,
+       mostly the Vbe multiplier's resistors, which is -108.1 and -106.8 dBc/Hz and
+       takes slow_hot from -95.37 to about -95.07 dBc/Hz.
+     - medium
+     - vco_noise injects into vbias_core and vbias_cb, solves for each node's frequency
+       sensitivity and prints the two FM terms beside the others. The Vbe multiplier's
+       divider runs at 1.1 mA in wide resistors with an Nx = 4 transistor, and the tune
+       resistor is 16.5 ohm against 17.5 pF.
+     - vco_noise at every corner, printing the bias terms beside the others, and the
+       phase_noise stretch row. Run: met at every corner with the bias terms in, from
+       -95.36 dBc/Hz at slow_hot (core bias -113.3 dBc/Hz) to -98.00 dBc/Hz at
+       fast_cold.

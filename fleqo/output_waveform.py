@@ -38,8 +38,8 @@ def main(argv):
     waves = read_raw(args.run / "div_sens.raw")
     t = waves.time
 
-    # voltage across each load, last few output cycles
-    loads = {side: waves[f"out_{side}"] - waves[f"level_{side}"] for side in "pn"}
+    # voltage across each board load, behind the bond wire, last few output cycles
+    loads = {side: waves[f"board_{side}"] - waves[f"level_{side}"] for side in "pn"}
     f_out = counter.frequency(t, loads["p"] - loads["n"], SETTLED, t[-1], CYCLES)
     if f_out is None:
         raise MeasureError("the output shows no regular cycles")
@@ -52,7 +52,7 @@ def main(argv):
         swing_mv = 1e3 * swing.peak_to_peak(t, loads[side], start, t[-1])
         plot.plot(1e12 * (t[shown] - start), 1e3 * loads[side][shown], style, label=f"out_{side}, {swing_mv:.0f} mVpp")
     plot.set_xlabel("time (ps)")
-    plot.set_ylabel("across 50 ohm (mV)")
+    plot.set_ylabel("across the board's 50 ohm (mV)")
     plot.grid(alpha=0.3)
     plot.margins(y=0.3)
     plot.legend(fontsize=8, ncol=2, loc="upper center")
@@ -60,7 +60,7 @@ def main(argv):
     fin_ghz = float(values["fin"]) / 1e9
     title = f"make output-waveform: div_sens at {corner}, {fin_ghz:g} GHz, {float(values['pin_dbm']):g} dBm in, {f_out / 1e9:.3f} GHz out"
     caption = (f"signoff sim div_sens --corner {corner} on {plots.commit()}, {plots.run_date()}. {netlist}. "
-               f"Each pin's 50 ohm load returns to its operating-point level, as through a settled DC block.")
+               f"Both 50 ohm loads return to the pins' common operating-point level, as through a settled DC block.")
     plots.save(fig, args.png, title, caption)
     print(f"wrote {args.png}")
     return 0
