@@ -875,12 +875,11 @@ Plots
 
 .. figure:: output_waveform.png
 
-   Voltage at each output pin at tt, 25 GHz in, -6 dBm, from ``make output-waveform``
-   (``signoff sim`` of div_sens on the extracted div4, commit 7e9c4a0), taken against
-   the level that both board loads return to, the pins' common operating-point level,
-   as through a settled DC block. The pins sit ahead of the 1 nH bond wire and 50 fF
-   pad, so the swing drawn here (431 mVpp) is larger than the 349 mVpp that the
-   board's 50 ohm sees in the same conditions in the results run.
+   Voltage across each board 50 ohm load, behind the 1 nH bond wire and 50 fF pad, at
+   tt, 25 GHz in, -6 dBm, from ``make output-waveform`` (``signoff sim`` of div_sens on
+   the extracted div4, commit cb4e8a9, whose circuits and benches are those of
+   7e9c4a0). Both board loads return to the pins' common operating-point level, as
+   through a settled DC block. The swing is 349 mVpp a side.
 
 .. figure:: div4_layout.png
 
