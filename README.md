@@ -146,7 +146,9 @@ top of the band to 26.62 GHz at slow_cold and 26.16 GHz at slow_hot, under
 band_high_margin. A missing cut on the second stage's clock path fails LVS of div4
 (design notes, Planted faults).
 
-CI took 1381 s (23.0 minutes) on 8 cores and left 886 MB in build/. Its log gives each
+CI took 1381 s (23.0 minutes) on 8 cores and left 886 MB in build/. A second run of
+`.ci/run` on commit 448acb6, whose circuits and benches are those of 7e9c4a0, gave the
+same figures in 1437 s and 158.9 CPU-minutes. Its log gives each
 bench's run time: the div_sens runs took 38.8 CPU-minutes in all, the model bench
 28.3, vco_noise 17.5, the chain 14.5, vco_pushing 12.1, the varactor_length fault 8.9
 and every other bench under 11.
@@ -167,7 +169,7 @@ You need:
 | `make test` | the measurement package's tests | 105 s for 273 tests in the CI run on 7e9c4a0, the kick case (which runs div_sens) included |
 | `make saves` | each deck's `.save` lines, from its post script's list and the circuits; run it after changing a circuit | a few seconds |
 | `make gds` | the drawn divider, `build/gds/div4.gds`, from `layout/div4.py` | 2 s |
-| `make chain` | the whole chain at tt, both ends of vtune, after the GDS | 4 min on one core in a fresh clone, set-up and GDS included (two chain runs of about 2 min) |
+| `make chain` | the whole chain at tt, both ends of vtune, after the GDS | 62 s on 8 cores in a fresh clone of 448acb6, set-up and GDS included (two chain runs of about 55 s side by side) |
 | `make div_sens CORNER=slow_cold` | one bench at one corner with nominal devices (likewise vco_band, vco_balance, vco_startup, vco_noise, vco_pushing, vco_tune_max, vco_tx_mismatch, vco_late_bias) | about 20 s a run: div_sens takes 1.2 min on two cores (`JOBS=2`), a VCO bench 20 s to 1 min |
 | `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | about 6 min at tt (5.7 min a corner in the CI run on 7e9c4a0): five VCO runs, the C-V, 17 divider runs for S(f) beside them, the fit and the Verilator build |
 | `make div-free` | the divider running free with no input, at the five corners | about 3 min for the five corners on two cores (`JOBS=2`, the run on 7e9c4a0, beside the curves) |
