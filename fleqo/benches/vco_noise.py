@@ -229,48 +229,35 @@ def next_setting(curve):
     return min(max(setting, SETTING_RANGE[0]), SETTING_RANGE[1])
 
 
-def slice_kvco(centre, injected):
-    """Each slice's KVCO in Hz/V against its own control voltage (tune minus its gate mean).
+def solve_slopes(centre, injected, key, what, sign):
+    """Frequency slopes in Hz/V of the nodes under centre[key], from one injection run a node.
 
-    injected maps each slice to the run with current into its gates. A run moves
-    every gate a little through the shared bias, so the slopes solve
-    df = -sum_k K_k dg_k over all the runs together.
+    A run moves every node a little through the shared bias, so the slopes solve
+    df = sign * sum_k K_k dv_k over all the runs together.
     """
-    order = sorted(centre["gates"])
+    order = sorted(centre[key])
     if sorted(injected) != order:
-        raise MeasureError(f"injection runs for slices {sorted(injected)}, but the slices are {order}")
-    moves = np.array([[injected[j]["gates"][k] - centre["gates"][k] for k in order] for j in order])
+        raise MeasureError(f"injection runs for {what}s {sorted(injected)}, but the {what}s are {order}")
+    moves = np.array([[injected[j][key][k] - centre[key][k] for k in order] for j in order])
     shifts = np.array([injected[j]["freq"] - centre["freq"] for j in order])
     for index, k in enumerate(order):
         if not moves[index, index] > 1e-3:
-            raise MeasureError(f"the injected current moved slice {k}'s gates by {1e3 * moves[index, index]:.3g} mV")
+            raise MeasureError(f"the injected current moved {what} {k} by {1e3 * moves[index, index]:.3g} mV")
     try:
-        slopes = np.linalg.solve(moves, -shifts)
+        slopes = np.linalg.solve(moves, sign * shifts)
     except np.linalg.LinAlgError:
-        raise MeasureError("the injection runs do not separate the slices") from None
+        raise MeasureError(f"the injection runs do not separate the {what}s") from None
     return dict(zip(order, map(float, slopes)))
+
+
+def slice_kvco(centre, injected):
+    """Each slice's KVCO against its own control voltage (tune minus its gate mean), so df = -sum K dg."""
+    return solve_slopes(centre, injected, "gates", "slice", -1)
 
 
 def bias_kvco(centre, injected):
-    """Each bias node's frequency slope in Hz/V against its own voltage.
-
-    injected maps each node to the run with current into it. A run moves the
-    other node a little through the string, so the slopes solve
-    df = sum_n K_n dv_n over all the runs together.
-    """
-    order = sorted(centre["bias"])
-    if sorted(injected) != order:
-        raise MeasureError(f"injection runs for bias nodes {sorted(injected)}, but the nodes are {order}")
-    moves = np.array([[injected[j]["bias"][n] - centre["bias"][n] for n in order] for j in order])
-    shifts = np.array([injected[j]["freq"] - centre["freq"] for j in order])
-    for index, n in enumerate(order):
-        if not moves[index, index] > 1e-3:
-            raise MeasureError(f"the injected current moved bias node {n} by {1e3 * moves[index, index]:.3g} mV")
-    try:
-        slopes = np.linalg.solve(moves, shifts)
-    except np.linalg.LinAlgError:
-        raise MeasureError("the injection runs do not separate the bias nodes") from None
-    return dict(zip(order, map(float, slopes)))
+    """Each bias node's frequency slope against its own voltage, so df = sum K dv."""
+    return solve_slopes(centre, injected, "bias", "bias node", 1)
 
 
 def bias_dbc(slope_hz_per_v, density_v2_per_hz, offset_hz=OFFSET):
