@@ -288,12 +288,12 @@ def in_cell(run_netlist, cell_name, own_names):
 
 def _voltage(waves, net, cache):
     if net not in cache:
-        cache[net] = np.zeros_like(waves.time) if net == GROUND else waves[net]
+        cache[net] = np.zeros_like(waves.scale) if net == GROUND else waves[net]
     return cache[net]
 
 
 def _largest(waves, pairs, magnitude):
-    """(value, device, time) of the largest v(a) - v(b), or of its magnitude, over the pairs."""
+    """(value, device, scale) of the largest v(a) - v(b), or of its magnitude, over the pairs."""
     best = None
     cache = {}
     for device, a, b in pairs:
@@ -302,7 +302,7 @@ def _largest(waves, pairs, magnitude):
             difference = np.abs(difference)
         k = int(np.argmax(difference))
         if best is None or difference[k] > best[0]:
-            best = (float(difference[k]), device.name, float(waves.time[k]))
+            best = (float(difference[k]), device.name, float(waves.scale[k]))
     return best
 
 
@@ -325,7 +325,7 @@ def settled_extreme(waves, pairs, start, stop, largest):
 
 
 def worst(run_folder, waves):
-    """{'vce_max', 'vmos_max', 'vvar_max'}: each (value, device, time), or None without such a device."""
+    """{'vce_max', 'vmos_max', 'vvar_max'}: each (value, device, time or swept level), or None without such a device."""
     found = devices(run_folder)
     npn = [device for device in found if device.model == "npn13g2"]
     mos = [device for device in found if device.model != "npn13g2"]

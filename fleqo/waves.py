@@ -11,12 +11,16 @@ class MeasureError(Exception):
 
 
 class Waves:
-    """Vectors of one transient run, looked up by ngspice's lower-case names."""
+    """Vectors of one transient run or DC sweep, looked up by ngspice's lower-case names.
 
-    def __init__(self, names, columns):
+    The first vector is the scale: time, or the swept source's value.
+    """
+
+    def __init__(self, names, columns, scale="time"):
         names = [name.strip().lower() for name in names]
-        if not names or names[0] != "time":
-            raise MeasureError(f"the first vector is {names[0] if names else 'missing'}, not time")
+        if not names or names[0] != scale:
+            raise MeasureError(f"the first vector is {names[0] if names else 'missing'}, not {scale}")
+        self.scale_name = scale
         if len(columns) != len(names):
             raise MeasureError(f"{len(names)} names for {len(columns)} vectors")
         self._vectors = {}
@@ -26,15 +30,21 @@ class Waves:
             self._vectors.setdefault(name, column)
         self.names = list(self._vectors)
 
-        time = self["time"]
-        if len(time) < 2:
-            raise MeasureError(f"the run holds {len(time)} time points")
-        if np.any(np.diff(time) < 0):
-            raise MeasureError("time runs backwards")
+        points = self.scale
+        if len(points) < 2:
+            raise MeasureError(f"the run holds {len(points)} points")
+        if np.any(np.diff(points) < 0):
+            raise MeasureError(f"{scale} runs backwards")
+
+    @property
+    def scale(self):
+        return self[self.scale_name]
 
     @property
     def time(self):
-        return self["time"]
+        if self.scale_name != "time":
+            raise MeasureError(f"a sweep of {self.scale_name} has no time")
+        return self.scale
 
     def __contains__(self, name):
         return self._find(name) is not None
@@ -112,6 +122,22 @@ def read_raw(path, plot=-1):
     except IndexError:
         raise MeasureError(f"{path} holds {len(transient)} transient plots, not plot {plot}") from None
     return Waves(names, list(values.T))
+
+
+SWEEP = "v(v-sweep)"
+
+
+def read_sweep(path, plot=-1):
+    """A DC sweep of a voltage source from an ngspice raw file, its level as the scale."""
+    plots = read_plots(path)
+    sweeps = [(names, values) for header, names, values in plots if names and names[0] == SWEEP and not header["complex"]]
+    if not sweeps:
+        raise MeasureError(f"{path} holds no DC sweep of a voltage source")
+    try:
+        names, values = sweeps[plot]
+    except IndexError:
+        raise MeasureError(f"{path} holds {len(sweeps)} DC sweeps, not sweep {plot}") from None
+    return Waves(names, list(values.T), scale=SWEEP)
 
 
 def _raw_header(data, position, path):
