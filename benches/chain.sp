@@ -55,15 +55,15 @@ Ikick_div xchip.xdiv.half_p 0 dc 0 trrandom(2 5p 0 15u 0)
 .save xchip.xcore.emit_n xchip.xcore.emit_p xchip.xcore.gate_n1 xchip.xcore.gate_n2 xchip.xcore.gate_n3 xchip.xcore.gate_n4
 .save xchip.xcore.gate_p1 xchip.xcore.gate_p2 xchip.xcore.gate_p3 xchip.xcore.gate_p4 xchip.xdiv.base2_n xchip.xdiv.base2_p
 .save xchip.xdiv.bias xchip.xdiv.ck1_n xchip.xdiv.ck1_p xchip.xdiv.ck2_n xchip.xdiv.ck2_p xchip.xdiv.half_n
-.save xchip.xdiv.half_p xchip.xdiv.quarter_n xchip.xdiv.quarter_p xchip.xdiv.xdriver.base_n xchip.xdiv.xdriver.base_p xchip.xdiv.xdriver.rail
-.save xchip.xdiv.xdriver.tail xchip.xdiv.xdriver_base_n xchip.xdiv.xdriver_base_p xchip.xdiv.xdriver_rail xchip.xdiv.xdriver_tail xchip.xdiv.xfirst.m_n
-.save xchip.xdiv.xfirst.m_p xchip.xdiv.xfirst.xmaster.hold xchip.xdiv.xfirst.xmaster.tail xchip.xdiv.xfirst.xmaster.track xchip.xdiv.xfirst.xslave.hold xchip.xdiv.xfirst.xslave.tail
-.save xchip.xdiv.xfirst.xslave.track xchip.xdiv.xfirst_m_n xchip.xdiv.xfirst_m_p xchip.xdiv.xfirst_xmaster_hold xchip.xdiv.xfirst_xmaster_tail xchip.xdiv.xfirst_xmaster_track
-.save xchip.xdiv.xfirst_xslave_hold xchip.xdiv.xfirst_xslave_tail xchip.xdiv.xfirst_xslave_track xchip.xdiv.xinput.base_n xchip.xdiv.xinput.base_p xchip.xdiv.xinput.collector
-.save xchip.xdiv.xinput_base_n xchip.xdiv.xinput_base_p xchip.xdiv.xinput_collector xchip.xdiv.xsecond.m_n xchip.xdiv.xsecond.m_p xchip.xdiv.xsecond.xmaster.hold
-.save xchip.xdiv.xsecond.xmaster.tail xchip.xdiv.xsecond.xmaster.track xchip.xdiv.xsecond.xslave.hold xchip.xdiv.xsecond.xslave.tail xchip.xdiv.xsecond.xslave.track xchip.xdiv.xsecond_m_n
-.save xchip.xdiv.xsecond_m_p xchip.xdiv.xsecond_xmaster_hold xchip.xdiv.xsecond_xmaster_tail xchip.xdiv.xsecond_xmaster_track xchip.xdiv.xsecond_xslave_hold xchip.xdiv.xsecond_xslave_tail
-.save xchip.xdiv.xsecond_xslave_track
+.save xchip.xdiv.half_p xchip.xdiv.quarter_n xchip.xdiv.quarter_p xchip.xdiv.xdriver.base_n xchip.xdiv.xdriver.base_p xchip.xdiv.xdriver.dump
+.save xchip.xdiv.xdriver.dump_mid xchip.xdiv.xdriver.rail xchip.xdiv.xdriver.tail xchip.xdiv.xdriver_base_n xchip.xdiv.xdriver_base_p xchip.xdiv.xdriver_dump
+.save xchip.xdiv.xdriver_dump_mid xchip.xdiv.xdriver_rail xchip.xdiv.xdriver_tail xchip.xdiv.xfirst.m_n xchip.xdiv.xfirst.m_p xchip.xdiv.xfirst.xmaster.hold
+.save xchip.xdiv.xfirst.xmaster.tail xchip.xdiv.xfirst.xmaster.track xchip.xdiv.xfirst.xslave.hold xchip.xdiv.xfirst.xslave.tail xchip.xdiv.xfirst.xslave.track xchip.xdiv.xfirst_m_n
+.save xchip.xdiv.xfirst_m_p xchip.xdiv.xfirst_xmaster_hold xchip.xdiv.xfirst_xmaster_tail xchip.xdiv.xfirst_xmaster_track xchip.xdiv.xfirst_xslave_hold xchip.xdiv.xfirst_xslave_tail
+.save xchip.xdiv.xfirst_xslave_track xchip.xdiv.xinput.base_n xchip.xdiv.xinput.base_p xchip.xdiv.xinput.collector xchip.xdiv.xinput_base_n xchip.xdiv.xinput_base_p
+.save xchip.xdiv.xinput_collector xchip.xdiv.xsecond.m_n xchip.xdiv.xsecond.m_p xchip.xdiv.xsecond.xmaster.hold xchip.xdiv.xsecond.xmaster.tail xchip.xdiv.xsecond.xmaster.track
+.save xchip.xdiv.xsecond.xslave.hold xchip.xdiv.xsecond.xslave.tail xchip.xdiv.xsecond.xslave.track xchip.xdiv.xsecond_m_n xchip.xdiv.xsecond_m_p xchip.xdiv.xsecond_xmaster_hold
+.save xchip.xdiv.xsecond_xmaster_tail xchip.xdiv.xsecond_xmaster_track xchip.xdiv.xsecond_xslave_hold xchip.xdiv.xsecond_xslave_tail xchip.xdiv.xsecond_xslave_track
 * end of saved vectors
 
 .control

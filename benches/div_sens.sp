@@ -46,15 +46,15 @@ Ikick xdut.half_p 0 dc 0 trrandom(2 5p 0 15u 0)
 .save in_p in_n out_p out_n board_p board_n
 .save level_p level_n i(vcc) vcc xdut.base2_n xdut.base2_p
 .save xdut.bias xdut.ck1_n xdut.ck1_p xdut.ck2_n xdut.ck2_p xdut.half_n
-.save xdut.half_p xdut.quarter_n xdut.quarter_p xdut.xdriver.base_n xdut.xdriver.base_p xdut.xdriver.rail
-.save xdut.xdriver.tail xdut.xdriver_base_n xdut.xdriver_base_p xdut.xdriver_rail xdut.xdriver_tail xdut.xfirst.m_n
-.save xdut.xfirst.m_p xdut.xfirst.xmaster.hold xdut.xfirst.xmaster.tail xdut.xfirst.xmaster.track xdut.xfirst.xslave.hold xdut.xfirst.xslave.tail
-.save xdut.xfirst.xslave.track xdut.xfirst_m_n xdut.xfirst_m_p xdut.xfirst_xmaster_hold xdut.xfirst_xmaster_tail xdut.xfirst_xmaster_track
-.save xdut.xfirst_xslave_hold xdut.xfirst_xslave_tail xdut.xfirst_xslave_track xdut.xinput.base_n xdut.xinput.base_p xdut.xinput.collector
-.save xdut.xinput_base_n xdut.xinput_base_p xdut.xinput_collector xdut.xsecond.m_n xdut.xsecond.m_p xdut.xsecond.xmaster.hold
-.save xdut.xsecond.xmaster.tail xdut.xsecond.xmaster.track xdut.xsecond.xslave.hold xdut.xsecond.xslave.tail xdut.xsecond.xslave.track xdut.xsecond_m_n
-.save xdut.xsecond_m_p xdut.xsecond_xmaster_hold xdut.xsecond_xmaster_tail xdut.xsecond_xmaster_track xdut.xsecond_xslave_hold xdut.xsecond_xslave_tail
-.save xdut.xsecond_xslave_track
+.save xdut.half_p xdut.quarter_n xdut.quarter_p xdut.xdriver.base_n xdut.xdriver.base_p xdut.xdriver.dump
+.save xdut.xdriver.dump_mid xdut.xdriver.rail xdut.xdriver.tail xdut.xdriver_base_n xdut.xdriver_base_p xdut.xdriver_dump
+.save xdut.xdriver_dump_mid xdut.xdriver_rail xdut.xdriver_tail xdut.xfirst.m_n xdut.xfirst.m_p xdut.xfirst.xmaster.hold
+.save xdut.xfirst.xmaster.tail xdut.xfirst.xmaster.track xdut.xfirst.xslave.hold xdut.xfirst.xslave.tail xdut.xfirst.xslave.track xdut.xfirst_m_n
+.save xdut.xfirst_m_p xdut.xfirst_xmaster_hold xdut.xfirst_xmaster_tail xdut.xfirst_xmaster_track xdut.xfirst_xslave_hold xdut.xfirst_xslave_tail
+.save xdut.xfirst_xslave_track xdut.xinput.base_n xdut.xinput.base_p xdut.xinput.collector xdut.xinput_base_n xdut.xinput_base_p
+.save xdut.xinput_collector xdut.xsecond.m_n xdut.xsecond.m_p xdut.xsecond.xmaster.hold xdut.xsecond.xmaster.tail xdut.xsecond.xmaster.track
+.save xdut.xsecond.xslave.hold xdut.xsecond.xslave.tail xdut.xsecond.xslave.track xdut.xsecond_m_n xdut.xsecond_m_p xdut.xsecond_xmaster_hold
+.save xdut.xsecond_xmaster_tail xdut.xsecond_xmaster_track xdut.xsecond_xslave_hold xdut.xsecond_xslave_tail xdut.xsecond_xslave_track
 * end of saved vectors
 
 .control

@@ -34,4 +34,18 @@ XMref rail rail gnd gnd sg13_lv_nmos w=9u l=0.3u ng=2 as=3.06p ad=1.71p ps=19.4u
 XRref vcc rail gnd rppd w=1u l=6.9u b=0           $ 1.85 kohm, 0.93 mA reference
 XCrail rail vcc cap_cmim w=8u l=8u                $ 0.1 pF to vcc, lifts the gate with the supply ramp
 
+* power-up dump
+* While vcc is below about 2.1 V the followers hold the pair's bases too low for its
+* tail, and a pair on a fraction of its current drops almost nothing in the shared
+* resistor, so its collectors sit near vcc over emitters near gnd. These two take the
+* tail instead whenever the reference stands above both bases, and their collectors
+* share it across the back-terminations. The reference sits 0.11 V under the bases'
+* crossing at slow_cold and 2.375 V, so they are off once the supply is in range.
+XQdump_p out_p dump tail gnd npn13G2 Nx=2          $ half the tail a side at power-up
+XQdump_n out_n dump tail gnd npn13G2 Nx=2          $ matches XQdump_p
+XQdump_ref dump dump_mid gnd gnd npn13G2 Nx=1      $ Vbe multiplier, 1.23 V at slow_cold and 1.09 V at slow_hot
+XRdump_top dump dump_mid gnd rppd w=0.5u l=12u b=0     $ 6.2 kohm
+XRdump_bottom dump_mid gnd gnd rppd w=0.5u l=26u b=0   $ 13.3 kohm, 60 uA divider
+XRdump_feed vcc dump gnd rppd w=0.5u l=14u b=0     $ 7.2 kohm, 0.18 mA at tt, and the dumps' base current from vcc 2 V
+
 .ends out_driver

@@ -1191,6 +1191,65 @@ Output pair under mismatch
    1 pF on the driver's tail made both ends worse (0.484 V and 1.577 V on the
    schematic), and a larger snubber helped only the fast_hot end.
 
+Slow power-up
+-------------
+
+A board's supply can take microseconds or milliseconds to rise, so the chain may rest
+at any supply level on the way up. The supply_sweep bench sweeps vcc at DC from 0 to
+its absolute maximum of 2.625 V on the whole chain with the extracted div4, and rows
+vce_supply_sweep, varactor_supply_sweep and vmos_supply_sweep hold every npn13G2,
+varactor and lv MOS to its limit at every corner. Figures come from ``signoff sim`` of
+the bench named, on the commit named or on working copies of the project (development
+runs, not kept).
+
+Output pair starved below 2.1 V
+   On commit c4c8b6d the sweep put the output pair at 1.669 V at slow_cold (vcc 1.70 V,
+   over 1.6 V from 1.625 to 1.80 V) and 1.648 V at fast_cold (vcc 1.675 V). The
+   driver's mirror is on from about 1.6 V, but the followers hold the pair's bases a
+   Vbe under the latch outputs, 0.82 V at slow_cold and vcc 1.70 V. The tail sits in
+   triode with the emitters at 8 mV, and the pair takes only 0.44 mA, so the shared
+   resistor and the back-terminations drop 12 and 11 mV and both collectors stand
+   within 25 mV of vcc. Every other bench ramps vcc in 100 ps, faster than the
+   collectors and bias nodes can follow, and none of them passed through this state.
+
+   The triode tail is not the whole story. With its bases a follower's Vbe under vcc,
+   the off transistor's Vce is about the follower's Vbe plus the on transistor's Vbe,
+   less 27 ohm times the tail current, and below the full tail the last term shrinks
+   faster than the Vbe does. The mirror's reference follows vcc, so the tail keeps
+   growing all the way up to the supply range. With the divider toggling at a fixed low
+   supply (div_sens at 25 GHz and -6 dBm with vdd set from 1.7 to 2.4 V, development
+   runs on the schematic) the settled output pair reached 1.671 V at 1.7 V, 1.611 V at
+   2.0 V and 1.517 V at 2.4 V.
+
+A dump on the shared node
+   A third transistor on the tail, with its collector on the back-terminations' shared
+   node and its base on a Vbe multiplier, took the tail while the pair's bases were low
+   and pulled the shared node down. Its own Vce, however, is the shared node over the
+   tail with no back-termination between. In the sweep the latches rest balanced, so
+   the tail sits half a latch swing lower than in operation, and the dump reached
+   1.641 V at slow_cold and vcc 2.225 V (development run on the schematic, multiplier
+   at 1.19 V).
+
+Dumps on the outputs
+   The dump is now two transistors, one on each output, so their current passes the
+   back-terminations as well as the shared resistor, and their Vce is never above the
+   pair's own. Their bases share a Vbe multiplier at 1.23 V at slow_cold and 1.09 V at
+   slow_hot. They take the tail whenever the reference stands above both of the pair's
+   bases, up to about 2.1 V at slow_cold, and by then the mirror is close to its full
+   current. At 2.375 V the reference is 0.11 V under the bases' crossing at slow_cold,
+   and further under at every other corner, so the dumps carry nothing once the supply
+   is in its range. The multiplier takes 0.18 mA at tt.
+
+   The sweep's worst is now 1.400 V at slow_cold (development run of the drawn divider,
+   which is DRC and LVS clean). With the divider toggling at a fixed supply the settled
+   output pair stayed at or under 1.531 V at slow_cold (vcc 1.8 to 2.375 V, worst at
+   2.3 V) and 1.494 V at fast_cold (1.7 to 2.4 V), development runs on the schematic. A
+   100 ns linear supply ramp gave 1.503 V at slow_cold and 1.467 V at fast_cold on div4
+   alone from -6 dBm at 25 GHz, and 1.508 V and 1.462 V on the whole chain at vtune 0
+   with the VCO running, each output through pad, bond wire and a 20 pF DC block into
+   50 ohm (development runs of the extracted divider). At slow_cold the worst of each
+   ramp falls at its top, where the supply is in range.
+
 Planted faults
 --------------
 

@@ -630,3 +630,8 @@ run of .ci/run on commit 7e9c4a0.
        phase_noise stretch row. Run: met at every corner with the bias terms in, from
        -95.36 dBc/Hz at slow_hot (core bias -113.3 dBc/Hz) to -98.00 dBc/Hz at
        fast_cold.
+   * - R45
+     - A slow supply ramp starves the output pair, 1.669 V at slow_cold and vcc 1.70 V.
+     - high
+     - Two dumps on the outputs take the tail below 2.1 V.
+     - Row vce_supply_sweep, every corner. Run: 1.400 V.

@@ -364,6 +364,10 @@ FOLLOW2_X = SPLIT_X + 27.0               # second-stage followers
 DRIVE_FOLLOW_X, DRIVE_X = 172.0, 180.55  # driver followers and pair
 TAIL2_X = DRIVE_X + 17.0                 # driver tail
 SNUB_X, SNUB_Y = TAIL2_X + 11.75, 8.6    # snubber resistors, clear of the mirror diode
+DUMP_X, DUMP_Y = TAIL2_X + 2.45, 15.5    # power-up dumps, over out_n and under out_p
+DUMP_BASE_Y = DUMP_Y + 2.0               # their base wires on Metal2
+DUMP_REF_X = RIGHT - 3.8                 # reference wire on Metal3, down the right edge
+REF_X, REF_Y = RIGHT - 5.5, 52.0         # Vbe multiplier, right of the shared-node cap
 # Rails and supply vias follow the current limits of IHP's SG13G2 process
 # specification (section Maximum Current Densities, 11 years at 105 C): TopMetal2
 # 16 mA/um, TopMetal1 15 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a cut for Via1 to
@@ -561,6 +565,19 @@ def driver_half():
     # back-termination top to the shared node on TopMetal1
     vias(cell, pair - 0.925, upper.bottom - 0.05, pair + 11.075, upper.bottom + 2.15, 1, 6)
     metal(cell, 6, pair - 5.0, upper.bottom - 0.05, pair + 11.075, upper.bottom + 2.15)
+
+    # power-up dump, turned so that its collector bar faces out_n
+    # The collector stack starts 0.24 um clear of the mirror's gate line under out_p,
+    # and the emitter's Metal5 ends short of the tail's gnd column.
+    place(cell, npn(2), DUMP_X, DUMP_Y, mirror=True)
+    right = DUMP_X + emitter_right(2)
+    vias(cell, DUMP_X - 0.925, 12.0, right, DUMP_Y - 1.02, 1, 4)
+    vias(cell, DUMP_X - 0.925, DUMP_Y - 0.77, right, DUMP_Y + 0.785, 2, 5)
+    metal(cell, 5, DUMP_X - 0.925, 9.3, TAIL2_X + 4.45, DUMP_Y + 0.785)
+    metal(cell, 1, DUMP_X + 1.5, DUMP_Y + 1.02, DUMP_X + 2.5, DUMP_BASE_Y + 0.2)
+    via(cell, DUMP_X + 2.0, DUMP_BASE_Y, 1, 2)
+    hwire(cell, 2, DUMP_BASE_Y, DUMP_X + 2.0, DUMP_REF_X)
+    via(cell, DUMP_REF_X, DUMP_BASE_Y, 2, 3)
     return cell
 
 
@@ -637,6 +654,37 @@ def driver(top):
     vias(top, RIGHT - 9.7, 39.8, RIGHT - 7.5, 42.0, 5, 6)
     metal(top, 6, RIGHT - 9.7, -1.1, RIGHT - 7.5, 42.0)
     vias(top, RIGHT - 9.7, -1.1, RIGHT - 7.5, 1.1, 6, 7)
+
+    dump_reference(top)
+
+
+def dump_reference(top):
+    """The dumps' Vbe multiplier above the rail, and its wire down to both dump bases."""
+    x, y = REF_X, REF_Y
+    place(top, npn(1), x, y)
+
+    # divider: the middle joins the base bar, the bottom resistor's far end the ring
+    middle, ring_end = resistor(top, 0.5, 26, x - 6.9, y - 0.5)
+    middle_top, ref_end = resistor(top, 0.5, 12, x - 4.9, y - 0.5)
+    metal(top, 1, x - 6.9, y - 1.26, x - 0.9, middle.top)
+    metal(top, 1, x - 6.9, ring_end.bottom, x - 6.4, TOP - 0.5)
+
+    # reference node: collector, the top resistor's far end and the feed on Metal1
+    vcc_end, feed_end = resistor(top, 0.5, 14, x + 2.85, 33.0)
+    metal(top, 1, x + 0.9, y + 1.02, x + 3.35, y + 1.46)
+    metal(top, 1, x + 2.85, feed_end.bottom, x + 3.35, ref_end.top)
+    metal(top, 1, x - 4.9, ref_end.bottom, x + 3.35, ref_end.top)
+    metal(top, 1, x + 2.85, VCC_RAIL[1] - 1.0, x + 3.35, vcc_end.top)
+    vias(top, x + 2.5, VCC_RAIL[1] - 2.5, x + 4.7, VCC_RAIL[1] - 0.3, 1, 7)
+
+    # emitter down to the cap's gnd column on Metal2
+    metal(top, 2, x - 0.925, 40.0, x + 0.925, y)
+    metal(top, 2, RIGHT - 9.7, 40.0, x + 0.925, 41.2)
+    vias(top, RIGHT - 9.7, 39.8, RIGHT - 7.5, 42.0, 1, 5)
+
+    # reference wire past out_n and out_p to both dump bases
+    via(top, DUMP_REF_X, y + 1.24, 1, 3)
+    vwire(top, 3, DUMP_REF_X, -DUMP_BASE_Y, y + 1.24)
 
 
 def bypass_caps(top):
