@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 GDS := build/gds/div4.gds
 
 # one-bench targets; those on the drawn divider wait for its GDS
-DIVIDER_BENCHES := div_sens
+DIVIDER_BENCHES := div_sens supply_sweep
 VCO_BENCHES := vco_band vco_balance vco_startup vco_noise vco_pushing vco_tune_max vco_tx_mismatch vco_late_bias
 BENCHES := $(DIVIDER_BENCHES) $(VCO_BENCHES)
 

@@ -81,7 +81,8 @@ These are the pins of the top subcircuit, fleqo.
      - Divided output, a quarter of the VCO frequency, from a CML pair with 50 ohm
        back-termination on each side and a snubber across the pins (50 ohm a side
        into 50 fF) that damps the first step of each edge. Each side drives 50 ohm
-       through a DC block.
+       through a DC block. Two dump transistors on the pins carry the driver's tail
+       while vcc is below about 2.1 V.
    * - vcc
      - supply
      - 2.5 V.
@@ -108,6 +109,14 @@ Absolute maximum ratings
      - 0
      - 1.31
      - V, set by the sg13_lv limit of 1.32 V from the varactors' source and drain to the substrate
+
+The supply may rise at any rate, and fleqo may rest at any level on the way up.
+The supply_sweep bench sweeps vcc at DC from 0 to 2.625 V in 25 mV steps at vtune 0
+and 1.2 V, and every device holds its limit at every corner (rows vce_supply_sweep,
+varactor_supply_sweep and vmos_supply_sweep, results). The largest npn13G2
+collector-emitter voltage over the sweep is 1.400 V (slow_cold, vcc 2.15 V), and the
+largest varactor and lv MOS voltage 1.200 V, from the varactors' source and drain to
+the substrate at vtune 1.2 V.
 
 The varactors' source and drain sit at the tune node inside vco_core, so the tune pin
 has no more headroom than the lv MOS itself. Once the VCO runs, the tune node also
@@ -245,8 +254,8 @@ the specification's limit, or the project's own where it says so. The runs are:
    * - Run
      - What was run
    * - results
-     - The sign-off run of .ci/run on commit 7e9c4a0, in a clean clone with an empty
-       home directory: ``signoff run`` on ``signoff/fleqo.toml``, in which all 50 rows
+     - The sign-off run of .ci/run on commit ea4dbb6, in a clean clone with an empty
+       home directory: ``signoff run`` on ``signoff/fleqo.toml``, in which all 53 rows
        were met and both circuit faults were caught, and on ``signoff/div4.toml``, which
        passed DRC and LVS and caught its layout fault. Its tables are in
        ``doc/results``. Figures that a bench prints beside its rows (block currents,
@@ -257,11 +266,13 @@ the specification's limit, or the project's own where it says so. The runs are:
        0 to 1.2 V in 0.05 V steps at tt, slow_hot and fast_cold
        (``doc/tuning_curve.csv``).
    * - sensitivity
-     - ``make sensitivity-curve`` on commit 7e9c4a0 in a clean clone: the bisection
+     - ``make sensitivity-curve`` on commit ea4dbb6 in a clean clone: the bisection
        search on the extracted div4 from 10 to 50 GHz at tt and slow_hot
-       (``doc/sensitivity_curve.csv``).
+       (``doc/sensitivity_curve.csv``). The file marks the commit with local changes,
+       which were the output-waveform and layout plots that other targets redrew in
+       the same clone while it ran.
    * - div-free
-     - ``make div-free`` on commit 7e9c4a0 in a clean clone: ``signoff sim`` of div_free
+     - ``make div-free`` on commit ea4dbb6 in a clean clone: ``signoff sim`` of div_free
        (``benches/curves.toml``) on the extracted div4 at the five corners.
 
 VCO and buffer, schematic:
@@ -388,20 +399,20 @@ output behind 1 nH and 50 fF into the board's 50 ohm:
      - Run
    * - Division ratio at 23.8, 25.0 and 26.2 GHz
      - 3.99996 (slow_hot)
-     - 4.00024 to 4.00033
-     - 4.00035 (fast_hot)
+     - 4.00025 to 4.00033
+     - 4.00035 (fast_cold)
      - 3.99 to 4.01
      - results
    * - Division ratio, 20 mismatch runs at tt
-     - 3.99974 (tt)
+     - 3.99965 (tt)
      -
-     - 4.00076 (tt)
+     - 4.00065 (tt)
      - 3.99 to 4.01
      - results
    * - Output swing per side at the board's 50 ohm, mVpp
-     - 268 (slow_hot)
-     - 348 to 349
-     - 413 (fast_cold)
+     - 269 (slow_hot)
+     - 349 to 350
+     - 414 (fast_cold)
      - at least 250
      - results
    * - Latch output common mode from its input's, mV
@@ -411,21 +422,21 @@ output behind 1 nH and 50 fF into the board's 50 ohm:
      - at most 50 (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.320 (fast_hot)
-     - 1.446 to 1.454
-     - 1.556 (slow_cold)
+     - 1.318 (fast_hot)
+     - 1.444 to 1.452
+     - 1.549 (slow_cold)
      - at most 1.6
      - results
    * - Largest npn13G2 collector-emitter voltage from a 0 dBm tap at 23.8 and 26.2 GHz, V
-     - 1.337 (fast_hot)
-     - 1.458 to 1.460
-     - 1.560 (slow_cold)
+     - 1.335 (fast_hot)
+     - 1.456 to 1.458
+     - 1.553 (slow_cold)
      - at most 1.6
      - results
    * - The same, 20 mismatch runs at slow_cold and 23.8 GHz, V
-     - 1.546 (slow_cold)
+     - 1.538 (slow_cold)
      -
-     - 1.573 (slow_cold)
+     - 1.568 (slow_cold)
      - at most 1.6
      - results
    * - Least NMOS tail drain-source voltage, V
@@ -435,34 +446,34 @@ output behind 1 nH and 50 fF into the board's 50 ohm:
      - at least 0.25 (project)
      - results
    * - Output pair's least collector-emitter voltage, settled, V
-     - 0.689 (fast_hot)
-     - 0.892 to 0.898
-     - 1.094 (slow_cold)
+     - 0.688 (fast_hot)
+     - 0.890 to 0.897
+     - 1.093 (slow_cold)
      - at least 0.6 (project)
      - results
    * - The same, 20 mismatch runs at fast_hot and 26.2 GHz, V
-     - 0.662 (fast_hot)
+     - 0.648 (fast_hot)
      -
-     - 0.704 (fast_hot)
+     - 0.703 (fast_hot)
      - at least 0.6 (project)
      - results
    * - Output pair's largest base-collector voltage, settled, V
-     - -0.135 (slow_cold)
-     - 0.025 to 0.031
-     - 0.186 (fast_hot)
+     - -0.133 (slow_cold)
+     - 0.027 to 0.034
+     - 0.188 (fast_hot)
      - at most 0.3 (project)
      - results
    * - The same, 20 mismatch runs at fast_hot and 26.2 GHz, V
-     - 0.173 (fast_hot)
+     - 0.177 (fast_hot)
      -
-     - 0.201 (fast_hot)
+     - 0.219 (fast_hot)
      - at most 0.3 (project)
      - results
 
 Division ratios are given to five decimals, as the results run prints them.
 
 Whole chain, schematic VCO driving the extracted divider from a 100 ps supply ramp, at
-vtune 0 and 1.2 V:
+vtune 0 and 1.2 V, and in the last row with vcc swept at DC instead:
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +488,7 @@ vtune 0 and 1.2 V:
    * - Division ratio
      - 3.99964 (slow_hot)
      - 4.00008 to 4.00008
-     - 4.00015 (slow_cold)
+     - 4.00014 (slow_cold)
      - 3.99 to 4.01
      - results
    * - VCO frequency at vtune 0 V, GHz
@@ -493,9 +504,9 @@ vtune 0 and 1.2 V:
      -
      - results
    * - Supply power, mW
-     - 113.5 (slow_cold)
-     - 145.3 to 148.0
-     - 188.4 (fast_hot)
+     - 113.9 (slow_cold)
+     - 145.8 to 148.5
+     - 189.0 (fast_hot)
      - at most 200 at tt, and 150 at tt (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
@@ -515,6 +526,12 @@ vtune 0 and 1.2 V:
      - 0.93 to 1.33
      - 1.67 (fast_cold)
      - at most 40 (project)
+     - results
+   * - Largest npn13G2 collector-emitter voltage with vcc swept at DC from 0 to 2.625 V, V
+     - 1.273 (fast_hot)
+     - 1.340
+     - 1.400 (slow_cold)
+     - at most 1.6
      - results
 
 The power rows (power and power_vcc) are checked at tt only. The chain prints the
@@ -630,24 +647,24 @@ taken from 2 to 5 ns after a 100 ps supply ramp.
      - Fundamental per side, mV peak (p, n)
    * - tt
      - 5.91
-     - 342, 343
-     - 182, 182
+     - 343, 344
+     - 182, 183
    * - slow_cold
      - 5.29
-     - 286, 286
+     - 286, 287
      - 152, 152
    * - slow_hot
      - 5.00
-     - 277, 277
+     - 277, 278
      - 146, 146
    * - fast_cold
      - 6.84
-     - 406, 407
+     - 407, 409
      - 216, 217
    * - fast_hot
      - 6.64
-     - 395, 396
-     - 209, 209
+     - 396, 398
+     - 209, 210
 
 The band divided by four is 5.95 to 6.55 GHz. The free-running output lies 40 MHz
 below it at tt and 90 MHz above it at fast_hot, with nearly the full swing of a
@@ -672,8 +689,8 @@ and margin columns come from the results run.
      - Source and run
    * - Supply
      - at most 200 mW at tt, and 150 mW on vcc at tt (project)
-     - 148.0 mW (tt, vtune 1.2 V)
-     - 52.0 mW, and 2.0 mW under 150 mW
+     - 148.5 mW (tt, vtune 1.2 V)
+     - 51.5 mW, and 1.5 mW under 150 mW
      - schematic VCO, extracted div4, results
    * - VCO to the transmit chain, 100 ohm differential
      - at least +2 dBm, and +3 dBm (project)
@@ -692,8 +709,8 @@ and margin columns come from the results run.
      - extracted div4 (model bench), schematic VCO, results
    * - Divider to the board, 50 ohm a side behind 1 nH and 50 fF
      - at least 250 mVpp a side
-     - 267.9 mVpp (slow_hot, 26.2 GHz)
-     - 17.9 mV
+     - 268.6 mVpp (slow_hot, 26.2 GHz)
+     - 18.6 mV
      - extracted, results
    * - Tune pin, settled ripple at the varactors
      - at most 40 mV peak to peak (project)
@@ -705,7 +722,7 @@ The supply figure is the power on vcc, which is fleqo's only supply pin today. A
 frequency tripler is planned next, and it will take its own supply and 45 mW of the
 specification's 200 mW. The row power sums every supply pin of fleqo, so it will
 count the tripler as well, while the row power_vcc holds the VCO, its bias and
-buffer and the divider on vcc to 150 mW at tt. Both read 148.0 mW now.
+buffer and the divider on vcc to 150 mW at tt. Both read 148.5 mW now.
 
 The table splits the supply current at tt by block. The first three lines are
 measured in the results run. vco_core and vco_buffer share one figure, because the
@@ -728,17 +745,17 @@ core's current flows on through the cascode and the bench reads it once.
      - 58.8
      - measured, i_vco_ma of the same run, schematic, results
    * - div4
-     - 29.67
-     - 74.2
+     - 29.85
+     - 74.6
      - measured, i_divider_ma of div_sens at tt, 25 GHz and -6 dBm, extracted, results
    * - Sum
-     - 59.14
-     - 147.9
-     - against 148.0 mW for the whole chain at tt and vtune 1.2 V (row power, results)
+     - 59.32
+     - 148.3
+     - against 148.5 mW for the whole chain at tt and vtune 1.2 V (row power, results)
 
 Inside div4 the current divides as below. These are design values, set by each
 stage's resistors and reference, and were not measured on their own. Their sum,
-29.5 mA, is within 0.2 mA of the measured figure.
+29.7 mA, is within 0.2 mA of the measured figure.
 
 .. list-table:: div4 current by stage at tt, design values
    :header-rows: 1
@@ -759,9 +776,9 @@ stage's resistors and reference, and were not measured on their own. Their sum,
    * - Second-stage clock followers
      - 1.4
      - 3.5
-   * - Output driver: tail 12.7, followers 3.0, reference 0.93
-     - 16.7
-     - 41.8
+   * - Output driver: tail 12.7, followers 3.0, reference 0.93, dump multiplier 0.18
+     - 16.9
+     - 42.2
    * - Latch bias reference and replica
      - 1.0
      - 2.5
@@ -877,9 +894,9 @@ Plots
 
    Voltage across each board 50 ohm load, behind the 1 nH bond wire and 50 fF pad, at
    tt, 25 GHz in, -6 dBm, from ``make output-waveform`` (``signoff sim`` of div_sens on
-   the extracted div4, commit cb4e8a9, whose circuits and benches are those of
-   7e9c4a0). Both board loads return to the pins' common operating-point level, as
-   through a settled DC block. The swing is 349 mVpp a side.
+   the extracted div4, commit ea4dbb6). Both board loads return to the pins' common
+   operating-point level, as through a settled DC block. The swing is 350 and
+   351 mVpp a side.
 
 .. figure:: div4_layout.png
 
@@ -887,7 +904,7 @@ Plots
    left to out_p and out_n on the right.
 
 The drawn divider is 28,417 um2. It is DRC clean and matches its schematic in LVS with
-103 devices and 6 ports (results). The design notes (Divider layout) describe how it is
+109 devices and 6 ports (results). The design notes (Divider layout) describe how it is
 drawn.
 
 Model

@@ -1240,15 +1240,18 @@ Dumps on the outputs
    and further under at every other corner, so the dumps carry nothing once the supply
    is in its range. The multiplier takes 0.18 mA at tt.
 
-   The sweep's worst is now 1.400 V at slow_cold (development run of the drawn divider,
-   which is DRC and LVS clean). With the divider toggling at a fixed supply the settled
+   The sweep's worst is now 1.400 V at slow_cold and vcc 2.15 V, and every divider and
+   chain row holds as before (the sign-off run of .ci/run on commit ea4dbb6, with the
+   redrawn divider DRC and LVS clean). With the divider toggling at a fixed supply the settled
    output pair stayed at or under 1.531 V at slow_cold (vcc 1.8 to 2.375 V, worst at
    2.3 V) and 1.494 V at fast_cold (1.7 to 2.4 V), development runs on the schematic. A
    100 ns linear supply ramp gave 1.503 V at slow_cold and 1.467 V at fast_cold on div4
    alone from -6 dBm at 25 GHz, and 1.508 V and 1.462 V on the whole chain at vtune 0
    with the VCO running, each output through pad, bond wire and a 20 pF DC block into
    50 ohm (development runs of the extracted divider). At slow_cold the worst of each
-   ramp falls at its top, where the supply is in range.
+   ramp falls at its top, where the supply is in range. The same ramps on commit
+   c4c8b6d gave 1.632 V at slow_cold and 1.614 V at fast_cold, on div4 alone and on the
+   chain alike, on the output pair as vcc passed 1.70 to 1.73 V.
 
 Planted faults
 --------------

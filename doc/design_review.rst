@@ -7,11 +7,12 @@ plan, the first design and the VCO revision plan were each reviewed in turn. Eac
 failing case, its severity, the fix taken in the design (or why there is none), the
 test or run that covers it, and whether that run has been made. For R1 to R20 the
 figures in the last column come from ``make results`` (``signoff run`` on
-``signoff/fleqo.toml`` and ``signoff/div4.toml``) on commit 04cf98e, the first design,
-whose tables are in ``doc/results``. For R21 to R34 the covering run is the sign-off
-run of .ci/run on commit f982bea, the VCO revision, and for R39 to R44 the sign-off
-run of .ci/run on commit 7e9c4a0, whose tables are now those in ``doc/results``. In both runs the divider ran on
-its extracted layout and the VCO on its schematic. A figure from another run names it.
+``signoff/fleqo.toml`` and ``signoff/div4.toml``) on commit 04cf98e, the first design.
+For R21 to R34 the covering run is the sign-off
+run of .ci/run on commit f982bea, the VCO revision, for R39 to R44 the sign-off run
+of .ci/run on commit 7e9c4a0, and for R45 the one on commit ea4dbb6, whose tables are
+now those in ``doc/results``. In every one of these runs the divider ran on its
+extracted layout and the VCO on its schematic. A figure from another run names it.
 
 First review
 ------------

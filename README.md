@@ -34,7 +34,7 @@ so master and slave connect directly with no level shifter.
 
 ## Results
 
-All figures below come from one run, the sign-off run of `.ci/run` on commit 7e9c4a0
+All figures below come from one run, the sign-off run of `.ci/run` on commit ea4dbb6
 (`signoff run` on `signoff/fleqo.toml` and on `signoff/div4.toml`), whose full tables
 are in `doc/results/`. Both configurations ended SIGNOFF PASS: every row was met at
 every corner, and every planted fault was caught. The divider rows ran on the
@@ -45,9 +45,9 @@ fast_cold, fast_hot) and settings, and the last column says where it fell.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| sens | 3.99 to 4.01 | 4.0004 | fast_hot 23.8 GHz -6 dBm | extracted div4 |
-| sens_mismatch | 3.99 to 4.01 | 4.0008 | tt 23.8 GHz -6 dBm sample 12 | extracted div4 |
-| output | at least 250 mV | 267.92 mV | slow_hot 26.2 GHz -6 dBm | extracted div4 |
+| sens | 3.99 to 4.01 | 4.0004 | fast_cold 23.8 GHz -6 dBm | extracted div4 |
+| sens_mismatch | 3.99 to 4.01 | 4.0007 | tt 26.2 GHz -6 dBm sample 8 | extracted div4 |
+| output | at least 250 mV | 268.56 mV | slow_hot 26.2 GHz -6 dBm | extracted div4 |
 | band_low | at most 23.8 GHz | 23.114 GHz | fast_cold | schematic |
 | band_high | at least 26.2 GHz | 26.773 GHz | slow_hot | schematic |
 | drive | at least 2 dBm | 3.8147 dBm | slow_hot | schematic |
@@ -55,7 +55,7 @@ fast_cold, fast_hot) and settings, and the last column says where it fell.
 | startup | at most 3 ns | 2.6034 ns | slow_hot | schematic |
 | chain_typical | 3.99 to 4.01 | 4.0001 | tt vtune 0 | schematic VCO, extracted div4 |
 | chain | 3.99 to 4.01 | 3.9996 | slow_hot vtune 0 | schematic VCO, extracted div4 |
-| power | at most 200 mW | 148.03 mW | tt vtune 1.2 | schematic VCO, extracted div4 |
+| power | at most 200 mW | 148.49 mW | tt vtune 1.2 | schematic VCO, extracted div4 |
 | vce_chain | at most 1.6 V | 1.5869 V | fast_hot vtune 0 | schematic VCO, extracted div4 |
 | varactor_chain | at most 1.32 V | 1.2899 V | fast_cold vtune 1.2 | schematic VCO, extracted div4 |
 | vce_band | at most 1.6 V | 1.5582 V | fast_hot | schematic |
@@ -71,26 +71,26 @@ fast_cold. At slow_hot the Leeson term is -96.71 dBc/Hz, the control path
 -101.44 dBc/Hz, the core base bias -113.29 dBc/Hz, the CB base bias -129.88 dBc/Hz
 and the supply term, for 20 nV/sqrt(Hz) on vcc, -118.19 dBc/Hz.
 
-The chain takes 145.3 mW at vtune 0 and 148.0 mW at vtune 1.2 V at tt, all of it on
+The chain takes 145.8 mW at vtune 0 and 148.5 mW at vtune 1.2 V at tt, all of it on
 vcc, which leaves 45 mW of the specification's 200 mW for the frequency tripler that
 comes next (row power_vcc). At tt and vtune 1.2 V, vco_bias takes 5.95 mA, vco_core
-with vco_buffer 23.52 mA (vco_band) and the extracted div4 29.67 mA (div_sens at
-25 GHz), 147.9 mW in all.
+with vco_buffer 23.52 mA (vco_band) and the extracted div4 29.85 mA (div_sens at
+25 GHz), 148.3 mW in all.
 
-The project's own rows, from the design reviews, the VCO revision and the headroom for
-the tripler, in the same run:
+The project's own rows, from the design reviews, the VCO revision, the headroom for
+the tripler and the slow power-up, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | vmos_chain | at most 1.32 V | 1.2899 V | fast_cold vtune 1.2 |
-| vmos_divider | at most 1.32 V | 0.99303 V | fast_hot 26.2 GHz -6 dBm |
-| vce_divider | at most 1.6 V | 1.5559 V | slow_cold 23.8 GHz -6 dBm |
+| vmos_divider | at most 1.32 V | 0.99304 V | fast_hot 26.2 GHz -6 dBm |
+| vce_divider | at most 1.6 V | 1.5495 V | slow_cold 23.8 GHz -6 dBm |
 | tail_headroom | at least 0.25 V | 0.36903 V | slow_cold 23.8 GHz -6 dBm |
-| driver_vce | at least 0.6 V | 0.68945 V | fast_hot 26.2 GHz -6 dBm |
-| driver_vbc | at most 0.3 V | 0.18591 V | fast_hot 26.2 GHz -6 dBm |
-| vce_divider_strong | at most 1.6 V | 1.5601 V | slow_cold 23.8 GHz 0 dBm |
-| cm_offset | at most 50 mV | 1.5291 mV | slow_hot 23.8 GHz -6 dBm |
-| cm_offset_mismatch | at most 50 mV | 7.1966 mV | tt 23.8 GHz -6 dBm sample 10 |
+| driver_vce | at least 0.6 V | 0.68786 V | fast_hot 26.2 GHz -6 dBm |
+| driver_vbc | at most 0.3 V | 0.18793 V | fast_hot 26.2 GHz -6 dBm |
+| vce_divider_strong | at most 1.6 V | 1.5528 V | slow_cold 23.8 GHz 0 dBm |
+| cm_offset | at most 50 mV | 1.5292 mV | slow_hot 23.8 GHz -6 dBm |
+| cm_offset_mismatch | at most 50 mV | 5.1636 mV | tt 23.8 GHz -6 dBm sample 9 |
 | tune_ripple_chain | at most 40 mV | 1.6652 mV | fast_cold vtune 0 |
 | tune_ripple_band | at most 40 mV | 1.7923 mV | fast_cold |
 | model_band_low | at most 23.8 GHz | 23.114 GHz | fast_cold |
@@ -112,10 +112,13 @@ the tripler, in the same run:
 | tune_max_vce | at most 1.6 V | 1.5588 V | fast_hot |
 | tx_load_vce | at most 1.6 V | 1.5403 V | fast_cold |
 | late_bias_vce | at most 1.6 V | 1.5161 V | fast_hot |
-| power_vcc | at most 150 mW | 148.03 mW | tt vtune 1.2 |
-| vce_divider_strong_mismatch | at most 1.6 V | 1.5734 V | slow_cold 23.8 GHz 0 dBm sample 1 |
-| driver_vce_mismatch | at least 0.6 V | 0.66238 V | fast_hot 26.2 GHz -6 dBm sample 14 |
-| driver_vbc_mismatch | at most 0.3 V | 0.20124 V | fast_hot 26.2 GHz -6 dBm sample 2 |
+| power_vcc | at most 150 mW | 148.49 mW | tt vtune 1.2 |
+| vce_divider_strong_mismatch | at most 1.6 V | 1.5683 V | slow_cold 23.8 GHz 0 dBm sample 11 |
+| driver_vce_mismatch | at least 0.6 V | 0.64835 V | fast_hot 26.2 GHz -6 dBm sample 12 |
+| driver_vbc_mismatch | at most 0.3 V | 0.21853 V | fast_hot 26.2 GHz -6 dBm sample 12 |
+| vce_supply_sweep | at most 1.6 V | 1.4003 V | slow_cold vtune 0 |
+| varactor_supply_sweep | at most 1.32 V | 1.2 V | tt vtune 1.2 |
+| vmos_supply_sweep | at most 1.32 V | 1.2 V | tt vtune 1.2 |
 
 `doc/design_review.rst` lists the findings that these rows cover, and
 `doc/design_notes.rst` argues their limits and records every design failure met on
@@ -127,15 +130,24 @@ as the available power of a 100 ohm source, more than 15 dB above the divider's
 threshold at the same corner. The tune pin's absolute maximum is 1.31 V, because the
 tune node's ripple at twice the VCO frequency would take a 1.32 V pin over the lv MOS
 limit (design notes, Tune pin at 1.32 V). The output pair holds in all 20 mismatch
-runs at both ends of its window, 1.573 V at slow_cold and 0.662 V at fast_hot.
+runs at both ends of its window, 1.568 V at slow_cold and 0.648 V at fast_hot.
 
-The drawn divider is 28,417 um2. It is DRC clean and matches its schematic in LVS.
-Its input sensitivity, from the bisection search on the extracted divider
-(`make sensitivity-curve` on commit 7e9c4a0), is -48, -38 and -32 dBm at 23.8, 25.0 and
-26.2 GHz at tt, and -24, -21 and -19 dBm at slow_hot, within 1 dB of the figures
-before the divider gave up 3.45 mA. At slow_hot it divides up to 30 GHz and no longer at 35 GHz (the
-VCO reaches 26.8 GHz there). Its wiring moves the divider's free-running frequency
-into the band, which deepens the notch of the sensitivity curve there.
+The chain also holds at every supply level from 0 to vcc's absolute maximum of
+2.625 V, as a slow power-up passes through them (bench supply_sweep, at vtune 0 and
+1.2 V, every corner). Below about 2.1 V the output pair's followers leave its bases
+too low for its tail, so two dump transistors on the outputs, based from a Vbe
+multiplier, carry the tail until the bases pass the reference. The largest
+collector-emitter voltage over the sweep is 1.400 V, at slow_cold and vcc 2.15 V, on a
+dump and on the pair transistor that shares its collector. Before the dumps it was
+1.669 V at slow_cold and vcc 1.70 V (design notes, Slow power-up).
+
+The drawn divider is 28,417 um2. It is DRC clean and matches its schematic in LVS. Its
+input sensitivity, from the bisection search on the extracted divider (`make
+sensitivity-curve` on commit ea4dbb6), is -48, -38 and -32 dBm at 23.8, 25.0 and 26.2
+GHz at tt, and -24, -21 and -19 dBm at slow_hot, the same at every frequency as before
+the output driver gained its dumps. At slow_hot it divides up to 30 GHz and no longer
+at 35 GHz (the VCO reaches 26.8 GHz there). Its wiring moves the divider's free-running
+frequency into the band, which deepens the notch of the sensitivity curve there.
 
 ![div4 layout](doc/div4_layout.png)
 
@@ -146,12 +158,13 @@ top of the band to 26.62 GHz at slow_cold and 26.16 GHz at slow_hot, under
 band_high_margin. A missing cut on the second stage's clock path fails LVS of div4
 (design notes, Planted faults).
 
-CI took 1381 s (23.0 minutes) on 8 cores and left 886 MB in build/. A second run of
-`.ci/run` on commit 448acb6, whose circuits and benches are those of 7e9c4a0, gave the
-same figures in 1437 s and 158.9 CPU-minutes. Its log gives each
-bench's run time: the div_sens runs took 38.8 CPU-minutes in all, the model bench
-28.3, vco_noise 17.5, the chain 14.5, vco_pushing 12.1, the varactor_length fault 8.9
-and every other bench under 11.
+CI took 1667 s (27.8 minutes) on 8 cores and left 900 MB in build/. Its log gives each
+bench's run time: the div_sens runs took 42.0 CPU-minutes in all, the model bench
+35.4, vco_noise 21.9, the chain 17.4, vco_pushing 12.5, the varactor_length fault 12.1,
+vco_band 11.8 and every other bench under 7, 174 CPU-minutes with div4's own
+configuration. The VCO benches, whose circuits did not change, took about 10% longer
+than in the run on 7e9c4a0 (vco_band 11.8 against 10.7 CPU-minutes), so part of the
+rise from 23.0 minutes is the machine's.
 
 Only a line that ends SIGNOFF PASS is signed off.
 
@@ -166,16 +179,16 @@ You need:
 
 | Command | What it does | Run time |
 |---|---|---|
-| `make test` | the measurement package's tests | 105 s for 273 tests in the CI run on 7e9c4a0, the kick case (which runs div_sens) included |
+| `make test` | the measurement package's tests | 137 s for 280 tests in the CI run on ea4dbb6, the kick case (which runs div_sens) included |
 | `make saves` | each deck's `.save` lines, from its post script's list and the circuits; run it after changing a circuit | a few seconds |
 | `make gds` | the drawn divider, `build/gds/div4.gds`, from `layout/div4.py` | 2 s |
 | `make chain` | the whole chain at tt, both ends of vtune, after the GDS | 62 s on 8 cores in a fresh clone of 448acb6, set-up and GDS included (two chain runs of about 55 s side by side) |
-| `make div_sens CORNER=slow_cold` | one bench at one corner with nominal devices (likewise vco_band, vco_balance, vco_startup, vco_noise, vco_pushing, vco_tune_max, vco_tx_mismatch, vco_late_bias) | about 20 s a run: div_sens takes 1.2 min on two cores (`JOBS=2`), a VCO bench 20 s to 1 min |
-| `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | about 6 min at tt (5.7 min a corner in the CI run on 7e9c4a0): five VCO runs, the C-V, 17 divider runs for S(f) beside them, the fit and the Verilator build |
-| `make div-free` | the divider running free with no input, at the five corners | about 3 min for the five corners on two cores (`JOBS=2`, the run on 7e9c4a0, beside the curves) |
-| `make sensitivity-curve` | divider threshold from 10 to 50 GHz at tt and slow_hot: `doc/sensitivity_curve.csv` and `.png` | 39 CPU minutes (124 ngspice runs), 16 min on three cores (`CURVE_JOBS=3`) |
+| `make div_sens CORNER=slow_cold` | one bench at one corner with nominal devices (likewise supply_sweep, vco_band, vco_balance, vco_startup, vco_noise, vco_pushing, vco_tune_max, vco_tx_mismatch, vco_late_bias) | about 20 s a run: div_sens takes 1.2 min on two cores (`JOBS=2`), a VCO bench 20 s to 1 min |
+| `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | about 6 min at tt (6.6 to 7.7 min a corner in the CI run on ea4dbb6): five VCO runs, the C-V, 17 divider runs for S(f) beside them, the fit and the Verilator build |
+| `make div-free` | the divider running free with no input, at the five corners | about 2 min for the five corners on two cores (`JOBS=2`, 140 s of runs on ea4dbb6, beside the sensitivity curve) |
+| `make sensitivity-curve` | divider threshold from 10 to 50 GHz at tt and slow_hot: `doc/sensitivity_curve.csv` and `.png` | 37 CPU minutes (124 ngspice runs) on ea4dbb6, 16 min on three cores (`CURVE_JOBS=3`) |
 | `make tuning-curve` | VCO frequency, drive and KVCO over vtune at tt, slow_hot and fast_cold: `doc/tuning_curve.csv` and `.png` | about 7 min on three cores (`CURVE_JOBS=3`, the run on 7e9c4a0) |
-| `make results` | `signoff run` on both configurations, tables copied into `doc/results/` | 23 min on 8 cores (the CI run on 7e9c4a0 took 23.0 min in all) |
+| `make results` | `signoff run` on both configurations, tables copied into `doc/results/` | 28 min on 8 cores (the CI run on ea4dbb6 took 27.8 min in all) |
 
 `JOBS=N` limits a target to N cores (all of them by default), and `CORNER=` picks the
 corner of a one-bench target or of `make model`. Every target that runs on the drawn
@@ -193,14 +206,14 @@ line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 | div_input | `circuits/div_input.sp` | in_p in_n ck_p ck_n | 100 ohm termination, followers | 2 x 1.5 mA, 0.5 mA tap |
 | latch | `circuits/latch.sp` | d_p d_n ck_p ck_n q_p q_n bias | ECL latch, each pair two Nx = 1 units a side, drawn p n n p | 2.5 mA (first stage), 1.0 mA (second) |
 | div2 | `circuits/div2.sp` | ck_p ck_n q_p q_n bias | two latches | |
-| out_driver | `circuits/out_driver.sp` | in_p in_n out_p out_n | followers, a CML pair with 50 ohm back-terminations, and a snubber across the outputs | 13 mA, 2 x 1.5 mA followers, 1 mA reference |
-| div4 | `circuits/div4.sp` | in_p in_n out_p out_n | div_input, two div2 coupled by cmim with 0.7 mA clock followers, out_driver | 29.7 mA in all |
-| fleqo | `circuits/fleqo.sp` | vtune tx_p tx_n out_p out_n | vco_bias, vco_core, vco_buffer and div4 | 58.1 to 59.2 mA |
+| out_driver | `circuits/out_driver.sp` | in_p in_n out_p out_n | followers, a CML pair with 50 ohm back-terminations, a snubber across the outputs, and two power-up dumps on the outputs based from a Vbe multiplier | 13 mA, 2 x 1.5 mA followers, 1 mA reference, 0.18 mA multiplier |
+| div4 | `circuits/div4.sp` | in_p in_n out_p out_n | div_input, two div2 coupled by cmim with 0.7 mA clock followers, out_driver | 29.9 mA in all |
+| fleqo | `circuits/fleqo.sp` | vtune tx_p tx_n out_p out_n | vco_bias, vco_core, vco_buffer and div4 | 58.3 to 59.4 mA |
 
-The div4 current is measured, 29.7 mA in a single `signoff sim` run of div_sens on
-the extracted divider at tt, 25 GHz, -6 dBm. The other currents are the design
-values that set the devices' sizes. The fleqo current is the power row's 145.3 and
-148.0 mW at tt (vtune 0 and 1.2 V, the sign-off run on 7e9c4a0) over 2.5 V. vco_core filters its own tune pin (16.5 ohm
+The div4 current is measured, 29.85 mA in the div_sens run of the sign-off run on
+ea4dbb6, on the extracted divider at tt, 25 GHz, -6 dBm. The other currents are the
+design values that set the devices' sizes. The fleqo current is the power row's 145.8
+and 148.5 mW at tt (vtune 0 and 1.2 V, the same run) over 2.5 V. vco_core filters its own tune pin (16.5 ohm
 rppd in series, 17.5 pF cmim to gnd at the varactors, damping ratio 1.1 with a 1 nH
 bond wire), so the board needs only its loop filter. signoff lists vco_bias, vco_core,
 vco_buffer and div4 as cells. The chain testbench includes `circuits/fleqo.sp`.
@@ -228,19 +241,22 @@ the varactor slices in it. Every VCO testbench shares the circuit and its loads 
 | vco_tune_max | as vco_band with the tune pin at 1.31 V | vtune_v, vvar_max_v, vmos_max_v, vce_max_v |
 | vco_tx_mismatch | as vco_band into VSWR 1.5 (67 and 150 ohm, 100 +- j40 ohm) at vtune 0, 0.6 and 1.2 V, time step held to 0.4 ps | tx_vce_max_v, tx_vce_settled_v |
 | vco_late_bias | as vco_startup at vtune 0.6 V, with bench capacitors that hold every bias net back until vcc is up | vce_max_v, core_vce_max_v, each bias net's rise time |
+| supply_sweep | fleqo with vcc swept at DC from 0 to 2.625 V in 25 mV steps, vtune at its setting, each output through pad, bond wire and a 20 pF DC block into 50 ohm | vce_max_v, vvar_max_v, vmos_max_v, each with the supply level and device where it fell |
 | model | a command: the VCO at vtune 0, 0.15, 0.3, 0.6 and 1.2 V, each varactor slice's C-V and coupling capacitor, the divider's threshold at 23.8, 25 and 26.2 GHz, the fit, and the model in Verilator | freq_err_pct, amp_err_pct, f_low_ghz, f_high_ghz, threshold_low_dbm, threshold_dbm, threshold_high_dbm, the fitted parameters of each slice |
 | div_free (`benches/curves.toml`) | div4 with its inputs terminated by the tap's 100 ohm at 0 V and no signal, outputs as in div_sens, supply ramp | f_free_ghz, swing_p_mv, swing_n_mv, fundamental_p_mv, fundamental_n_mv |
 
 Every VCO bench and the chain feed the tune pin from a stand-in for a 1 MHz loop
 filter (1 kohm into 330 pF, charged by the operating point) through a 1 nH bond wire.
 
-A perfectly balanced oscillator never starts in ngspice, so every bench with the VCO
-injects a seeded trrandom current into one base, and every bench with the divider one
+A perfectly balanced oscillator never starts in ngspice, so every transient bench with
+the VCO injects a seeded trrandom current into one base, and every bench with the divider one
 into half_p, the first divide-by-two's output, a net of div4 that keeps its name in
 the extracted netlist. Each is sized from a .noise run at that node, as the deck says.
 The post scripts look up every kick and probe in the netlist that was simulated and
-fail when one reaches no device. Every deck caps its step count with `stop after`, and
-a post script that finds the run cut short prints no figure.
+fail when one reaches no device. Every transient deck caps its step count with `stop
+after`, and a post script that finds the run cut short prints no figure. The supply
+sweep's post script fails unless the sweep runs from 0 to 2.625 V in steps of at most
+25 mV.
 
 Each deck saves only the vectors that its post script reads. Every post script names
 them (`SAVED`) and the devices whose terminals its stress figures need (`DEVICES`),
@@ -304,7 +320,7 @@ gate feeds is an estimate for a symmetric centre-tapped spiral (design notes, VC
 buffer). The frequency tripler biased by an on-chip power detector, the
 specification's later work, is not built yet and stands in `signoff/pending`. Some
 margins are thin: vce_chain is 1.587 V at fast_hot, band_high_margin 26.77 GHz at
-slow_hot against 26.72 GHz, and power_vcc 148.0 mW against 150 mW.
+slow_hot against 26.72 GHz, and power_vcc 148.5 mW against 150 mW.
 
 ## Documents
 
@@ -313,7 +329,7 @@ slow_hot against 26.72 GHz, and power_vcc 148.0 mW against 150 mW.
   interface budgets, phase-noise contributors and plots.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
-- `doc/results/`: the tables and values of the sign-off run on commit 7e9c4a0, copied
+- `doc/results/`: the tables and values of the sign-off run on commit ea4dbb6, copied
   from that run as `make results` copies them.
 - `doc/tuning_curve.png`, `doc/sensitivity_curve.png`, `doc/output_waveform.png` and
   `doc/div4_layout.png`: the datasheet's plots, each from the make target named in it.

@@ -1,8 +1,8 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Divide-by-four from -6 dBm, 100 ohm source | at least 3.99, at most 4.01 | 4.0004 |  | fast_hot fin=23800000000.0 pin_dbm=-6 | 4 | 4.0004 | met |
-| Divide-by-four from -6 dBm, 20 mismatch runs | at least 3.99, at most 4.01 | 4.0008 |  | tt fin=23800000000.0 pin_dbm=-6 sample 12 | 3.9997 | 4.0008 | met |
-| Divider output swing per side into 50 ohm | at least 250 | 267.92 | mV | slow_hot fin=26200000000.0 pin_dbm=-6 | 267.92 | 413.01 | met |
+| Divide-by-four from -6 dBm, 100 ohm source | at least 3.99, at most 4.01 | 4.0004 |  | fast_cold fin=23800000000.0 pin_dbm=-6 | 4 | 4.0004 | met |
+| Divide-by-four from -6 dBm, 20 mismatch runs | at least 3.99, at most 4.01 | 4.0007 |  | tt fin=26200000000.0 pin_dbm=-6 sample 8 | 3.9996 | 4.0007 | met |
+| Divider output swing per side into 50 ohm | at least 250 | 268.56 | mV | slow_hot fin=26200000000.0 pin_dbm=-6 | 268.56 | 414.42 | met |
 | Lowest VCO frequency over Vtune 0 to 1.2 V | at most 23.8 | 23.114 | GHz | fast_cold | 21.716 | 23.114 | met on the schematic |
 | Highest VCO frequency over Vtune 0 to 1.2 V | at least 26.2 | 26.773 | GHz | slow_hot | 26.773 | 29.592 | met on the schematic |
 | Least VCO output power into 100 ohm differential across the band | at least 2 | 3.8147 | dBm | slow_hot | 3.8147 | 7.5598 | met on the schematic |
@@ -10,7 +10,7 @@
 | VCO time to 90% of final amplitude after a 100 ps supply ramp | at most 3 | 2.6034 | ns | slow_hot | 2.3801 | 2.6034 | met on the schematic |
 | Whole chain divides the VCO by four, typical corner | at least 3.99, at most 4.01 | 4.0001 |  | tt vtune=0 | 4.0001 | 4.0001 | met on the schematic |
 | Whole chain divides the VCO by four | at least 3.99, at most 4.01 | 3.9996 |  | slow_hot vtune=0 | 3.9996 | 4.0001 | met on the schematic |
-| Supply power of the whole chain | at most 200 | 148.03 | mW | tt vtune=1.2 | 145.32 | 148.03 | met on the schematic |
+| Supply power of the whole chain | at most 200 | 148.49 | mW | tt vtune=1.2 | 145.78 | 148.49 | met on the schematic |
 | Largest npn13G2 collector-emitter voltage, whole chain | at most 1.6 | 1.5869 | V | fast_hot vtune=0 | 1.4106 | 1.5869 | met on the schematic |
 | Largest voltage across a varactor, whole chain | at most 1.32 | 1.2899 | V | fast_cold vtune=1.2 | 0.9541 | 1.2899 | met on the schematic |
 | Largest npn13G2 collector-emitter voltage, VCO band bench | at most 1.6 | 1.5582 | V | fast_hot | 1.2619 | 1.5582 | met on the schematic |
@@ -18,14 +18,14 @@
 | Model frequency against the transistor VCO at three tune points | at most 1.5 | 0.3111 | % | slow_cold | 0.12024 | 0.3111 | met on the schematic |
 | Phase noise at 1 MHz from 25 GHz, Leeson estimate from .noise | at most -95 | -95.356 | dBc/Hz | slow_hot | -97.997 | -95.356 | met on the schematic (stretch) |
 | Largest voltage across any sg13_lv device, whole chain from the supply ramp | at most 1.32 | 1.2899 | V | fast_cold vtune=1.2 | 0.9541 | 1.2899 | met on the schematic |
-| Largest voltage across any sg13_lv device, divider from the supply ramp | at most 1.32 | 0.99303 | V | fast_hot fin=26200000000.0 pin_dbm=-6 | 0.79476 | 0.99303 | met |
-| Largest npn13G2 collector-emitter voltage, divider from the supply ramp | at most 1.6 | 1.5559 | V | slow_cold fin=23800000000.0 pin_dbm=-6 | 1.32 | 1.5559 | met |
+| Largest voltage across any sg13_lv device, divider from the supply ramp | at most 1.32 | 0.99304 | V | fast_hot fin=26200000000.0 pin_dbm=-6 | 0.79484 | 0.99304 | met |
+| Largest npn13G2 collector-emitter voltage, divider from the supply ramp | at most 1.6 | 1.5495 | V | slow_cold fin=23800000000.0 pin_dbm=-6 | 1.318 | 1.5495 | met |
 | Least drain-source voltage of any NMOS tail in the divider, settled | at least 0.25 | 0.36903 | V | slow_cold fin=23800000000.0 pin_dbm=-6 | 0.36903 | 0.7777 | met |
-| Least collector-emitter voltage of the output pair, settled | at least 0.6 | 0.68945 | V | fast_hot fin=26200000000.0 pin_dbm=-6 | 0.68945 | 1.0941 | met |
-| Largest base-collector voltage of the output pair, settled | at most 0.3 | 0.18591 | V | fast_hot fin=26200000000.0 pin_dbm=-6 | -0.13497 | 0.18591 | met |
-| Largest npn13G2 collector-emitter voltage, divider from the supply ramp, strongest tap | at most 1.6 | 1.5601 | V | slow_cold fin=23800000000.0 pin_dbm=0 | 1.3372 | 1.5601 | met |
-| Largest offset of a latch's output common mode from its input's | at most 50 | 1.5291 | mV | slow_hot fin=23800000000.0 pin_dbm=-6 | 0.24892 | 1.5291 | met |
-| Largest offset of a latch's output common mode from its input's, 20 mismatch runs | at most 50 | 7.1966 | mV | tt fin=23800000000.0 pin_dbm=-6 sample 10 | 0.26027 | 7.1966 | met |
+| Least collector-emitter voltage of the output pair, settled | at least 0.6 | 0.68786 | V | fast_hot fin=26200000000.0 pin_dbm=-6 | 0.68786 | 1.0925 | met |
+| Largest base-collector voltage of the output pair, settled | at most 0.3 | 0.18793 | V | fast_hot fin=26200000000.0 pin_dbm=-6 | -0.13337 | 0.18793 | met |
+| Largest npn13G2 collector-emitter voltage, divider from the supply ramp, strongest tap | at most 1.6 | 1.5528 | V | slow_cold fin=23800000000.0 pin_dbm=0 | 1.3352 | 1.5528 | met |
+| Largest offset of a latch's output common mode from its input's | at most 50 | 1.5292 | mV | slow_hot fin=23800000000.0 pin_dbm=-6 | 0.24887 | 1.5292 | met |
+| Largest offset of a latch's output common mode from its input's, 20 mismatch runs | at most 50 | 5.1636 | mV | tt fin=23800000000.0 pin_dbm=-6 sample 9 | 0.62389 | 5.1636 | met |
 | Settled peak-to-peak ripple of the tune voltage at the varactors, whole chain | at most 40 | 1.6652 | mV | fast_cold vtune=0 | 0.55369 | 1.6652 | met on the schematic |
 | Settled peak-to-peak ripple of the tune voltage at the varactors, VCO band bench | at most 40 | 1.7923 | mV | fast_cold | 0.90044 | 1.7923 | met on the schematic |
 | Model frequency at vtune 0, fitted from the transistor VCO | at most 23.8 | 23.114 | GHz | fast_cold | 21.715 | 23.114 | met on the schematic |
@@ -47,7 +47,10 @@
 | Largest npn13G2 collector-emitter voltage, tune pin at 1.31 V | at most 1.6 | 1.5588 | V | fast_hot | 1.262 | 1.5588 | met on the schematic |
 | Largest collector-emitter voltage of the TX cascode into VSWR 1.5 at four phases, from t = 0 | at most 1.6 | 1.5403 | V | fast_cold | 1.3135 | 1.5403 | met on the schematic |
 | Largest npn13G2 collector-emitter voltage, 100 ps supply ramp with the bias held back | at most 1.6 | 1.5161 | V | fast_hot | 1.5161 | 1.5161 | met on the schematic |
-| Supply power on vcc: the VCO, its bias and buffer, and the divider | at most 150 | 148.03 | mW | tt vtune=1.2 | 145.32 | 148.03 | met on the schematic |
-| Largest npn13G2 collector-emitter voltage in the divider from a 0 dBm tap, 20 mismatch runs | at most 1.6 | 1.5734 | V | slow_cold fin=23800000000.0 pin_dbm=0 sample 1 | 1.5458 | 1.5734 | met |
-| Least collector-emitter voltage of the output pair, settled, 20 mismatch runs | at least 0.6 | 0.66238 | V | fast_hot fin=26200000000.0 pin_dbm=-6 sample 14 | 0.66238 | 0.704 | met |
-| Largest base-collector voltage of the output pair, settled, 20 mismatch runs | at most 0.3 | 0.20124 | V | fast_hot fin=26200000000.0 pin_dbm=-6 sample 2 | 0.1734 | 0.20124 | met |
+| Supply power on vcc: the VCO, its bias and buffer, and the divider | at most 150 | 148.49 | mW | tt vtune=1.2 | 145.78 | 148.49 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage in the divider from a 0 dBm tap, 20 mismatch runs | at most 1.6 | 1.5683 | V | slow_cold fin=23800000000.0 pin_dbm=0 sample 11 | 1.5378 | 1.5683 | met |
+| Least collector-emitter voltage of the output pair, settled, 20 mismatch runs | at least 0.6 | 0.64835 | V | fast_hot fin=26200000000.0 pin_dbm=-6 sample 12 | 0.64835 | 0.70264 | met |
+| Largest base-collector voltage of the output pair, settled, 20 mismatch runs | at most 0.3 | 0.21853 | V | fast_hot fin=26200000000.0 pin_dbm=-6 sample 12 | 0.17681 | 0.21853 | met |
+| Largest npn13G2 collector-emitter voltage, whole chain, vcc swept at DC from 0 to 2.625 V | at most 1.6 | 1.4003 | V | slow_cold vtune=0 | 1.2731 | 1.4003 | met on the schematic |
+| Largest voltage across a varactor, whole chain, vcc swept at DC from 0 to 2.625 V | at most 1.32 | 1.2 | V | tt vtune=1.2 | 0.82981 | 1.2 | met on the schematic |
+| Largest voltage across any sg13_lv device, whole chain, vcc swept at DC from 0 to 2.625 V | at most 1.32 | 1.2 | V | tt vtune=1.2 | 0.84975 | 1.2 | met on the schematic |
