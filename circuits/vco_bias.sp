@@ -25,7 +25,14 @@ XCcore vbias_core gnd cap_cmim w=21u l=21u                  $ 0.66 pF return for
 * ramp through 31 ohm. XCspeed lifts the core base with the ramp, so that the core
 * conducts before the CB holds its collector high. Behind the multiplier's 60 ohm it
 * couples nothing of the supply at 1 MHz.
-XCspeed vcc vbias_core cap_cmim w=15.2u l=15.2u            $ 0.35 pF, the core at 1.56 V in the chain's ramp at fast_hot; 0.5 pF turned the cascodes on late
+XCspeed vcc vbias_core cap_cmim w=15.2u l=15.2u            $ 0.35 pF, since 0.5 pF turned the cascodes on late
+* The oscillation grows from noise only once the tail current is up, and through the
+* string the base reaches 95% of its level 1 ns after the ramp at slow_hot. This RC
+* brings it up within about 0.4 ns. Its resistor holds the charge back during the
+* ramp itself, where a larger XCspeed turned the core on under the still-rising tap
+* cascode and took that cascode to 1.63 V at fast_cold.
+XClift vcc lift cap_cmim w=24u l=24u                       $ 0.87 pF
+XRlift lift vbias_core gnd rppd w=1u l=1.4u b=0            $ 430 ohm, 0.37 ns with XClift
 
 * CB base
 * The top of the same string. It follows vcc with a gain of 0.95 on purpose:
@@ -39,5 +46,6 @@ XCcb vbias_cb gnd cap_cmim w=30u l=30u                  $ 1.35 pF
 Cwvar vbias_var gnd 10f    $ wire estimate, bias to gate ladder
 Cwcore vbias_core gnd 10f  $ wire estimate, bias to base coil
 Cwcb vbias_cb gnd 10f      $ wire estimate, bias to CB bases
+Cwlift lift gnd 2f         $ wire estimate
 
 .ends vco_bias

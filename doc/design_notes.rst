@@ -1253,6 +1253,59 @@ Dumps on the outputs
    c4c8b6d gave 1.632 V at slow_cold and 1.614 V at fast_cold, on div4 alone and on the
    chain alike, on the output pair as vcc passed 1.70 to 1.73 V.
 
+Start-up over many power-ups
+----------------------------
+
+Every power-up starts the VCO from its own noise, so a single realisation of the kick
+says little about the slow ones. vco_startup_seeds runs the vco_startup deck with the
+trrandom kick replaced by a PWL of the same size, 8 uA rms a 2 ps step from a seeded
+generator, and row startup_seeds holds the worst of 40 seeds at each slow corner to
+3 ns. Figures come from ``signoff sim`` of the bench named on the commit named, or on
+working copies of the project (development runs, not kept), and tau is the e-fold time
+of the envelope between 2% and 30% of its final amplitude.
+
+The slow tail
+   On commit 1a362c5 the 40 seeds gave 2.48 to 3.01 ns at slow_hot (3.014 ns at kick
+   seed 24) and 2.20 to 2.89 ns at slow_cold. In development runs of seeds 21 to 100
+   at slow_hot, 6 of 80 took over 3 ns, up to 3.44 ns. The envelope grows by one e-fold
+   in 0.28 ns at slow_hot and vtune 0 in every seed. What differs is when it leaves the
+   millivolt of noise in the tank: the growing mode starts from the noise's projection
+   on it, which is now and then far below the median, and in seed 95 (3.44 ns) the
+   envelope stayed under 1.3 mV until 1.6 ns. Such a tail falls off by about e^-2 for each further tau, so
+   it is shortened by an earlier start and by a shorter tau. The core base reaches 95%
+   of its level only 1.0 ns after the ramp at slow_hot (1.26 V), through the 576 ohm of
+   the string.
+
+More loop gain
+   Every change that shortened tau raised the tank's swing as well, because the core is
+   current-limited and the same tank sets both, and the fast corners have no room for
+   it at vtune 1.2 V. With XCemit at 0.34 pF and the base coils at 171 pH (tau 0.24 ns
+   at slow_hot) the core's Vce reached 1.645 V at fast_hot and a varactor 1.413 V at
+   fast_cold in vco_band. A 1 nH coil in series with each tail resistor (tau 0.20 ns)
+   gave 1.670 V and 1.342 V. A larger XCbe shrank the tuning range, and the gate-feed
+   resistors at 4 kohm (tau 0.25 ns) raised the swing by 4% at slow_hot as well. Lowering the tail current to
+   take the swing back cost the drive and the tap at slow_hot (2.67 dBm and -5.3 dBm
+   with XCemit at 0.34 pF).
+
+Larger XCspeed
+   XCspeed at 0.6 pF with XCcore at 0.43 pF started the oscillation 0.3 ns earlier at
+   slow_hot, but the core base then rose with the ramp itself, and the tap cascode
+   reached 1.628 V at fast_cold and vtune 1.2 V in the chain at 0.105 ns.
+
+Core base lifted after the ramp
+   A second capacitor from vcc, 0.87 pF behind 430 ohm, now brings the core base up
+   within about 0.4 ns of the ramp while its resistor holds the charge back during the
+   ramp. It changes nothing once the VCO runs, so band, drive, KVCO and the phase-noise
+   estimate stayed as they were (development runs of vco_band at the five corners and
+   of vco_noise at slow_hot, -95.357 dBc/Hz against -95.356). The 40 seeds now give
+   2.05 to 2.76 ns at slow_hot (median 2.32 ns) and 1.77 to 2.37 ns at slow_cold, and
+   100 seeds at slow_hot in development runs at most 2.77 ns. vco_startup's own
+   realisation went from 2.60 to 2.15 ns. The chain's largest Vce fell from 1.587 to
+   1.558 V, because the core's own peak 0.19 ns after the start of the ramp at
+   fast_hot, under collectors already up while its emitters were still low, fell to
+   1.34 V. The top varactor reached 1.291 V at fast_cold against 1.290 V. 1.36 pF
+   behind 550 ohm started sooner still, but took that varactor to 1.300 V.
+
 Planted faults
 --------------
 

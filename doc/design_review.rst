@@ -636,3 +636,8 @@ run of .ci/run on commit 7e9c4a0.
      - high
      - Two dumps on the outputs take the tail below 2.1 V.
      - Row vce_supply_sweep, every corner. Run: 1.400 V.
+   * - R46
+     - One kick realisation hides slow power-ups: 6 of 80 seeds over 3 ns at slow_hot.
+     - medium
+     - An RC from vcc lifts the core base within 0.4 ns after the ramp.
+     - Row startup_seeds, 40 seeds, both slow corners. Run: 2.76 ns.
