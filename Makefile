@@ -7,7 +7,7 @@ GDS := build/gds/div4.gds
 
 # one-bench targets; those on the drawn divider wait for its GDS
 DIVIDER_BENCHES := div_sens supply_sweep
-VCO_BENCHES := vco_band vco_balance vco_startup vco_noise vco_pushing vco_tune_max vco_tx_mismatch vco_late_bias
+VCO_BENCHES := vco_band vco_balance vco_startup vco_startup_seeds vco_noise vco_pushing vco_tune_max vco_tx_mismatch vco_late_bias
 BENCHES := $(DIVIDER_BENCHES) $(VCO_BENCHES)
 
 .PHONY: all setup chain test saves signoff results gds layout-png output-waveform model sensitivity-curve tuning-curve div-free $(BENCHES)

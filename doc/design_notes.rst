@@ -1259,8 +1259,8 @@ Start-up over many power-ups
 Every power-up starts the VCO from its own noise, so a single realisation of the kick
 says little about the slow ones. vco_startup_seeds runs the vco_startup deck with the
 trrandom kick replaced by a PWL of the same size, 8 uA rms a 2 ps step from a seeded
-generator, and row startup_seeds holds the worst of 40 seeds at each slow corner to
-3 ns. Figures come from ``signoff sim`` of the bench named on the commit named, or on
+generator, and rows startup_seeds_hot and startup_seeds_cold hold the worst of 40
+seeds at slow_hot and of 20 at slow_cold to 3 ns. Figures come from ``signoff sim`` of the bench named on the commit named, or on
 working copies of the project (development runs, not kept), and tau is the e-fold time
 of the envelope between 2% and 30% of its final amplitude.
 

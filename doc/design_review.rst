@@ -640,4 +640,4 @@ run of .ci/run on commit 7e9c4a0.
      - One kick realisation hides slow power-ups: 6 of 80 seeds over 3 ns at slow_hot.
      - medium
      - An RC from vcc lifts the core base within 0.4 ns after the ramp.
-     - Row startup_seeds, 40 seeds, both slow corners. Run: 2.76 ns.
+     - Rows startup_seeds_hot and _cold, 40 and 20 seeds. Run: 2.76 ns.

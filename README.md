@@ -183,7 +183,7 @@ You need:
 | `make saves` | each deck's `.save` lines, from its post script's list and the circuits; run it after changing a circuit | a few seconds |
 | `make gds` | the drawn divider, `build/gds/div4.gds`, from `layout/div4.py` | 2 s |
 | `make chain` | the whole chain at tt, both ends of vtune, after the GDS | 62 s on 8 cores in a fresh clone of 448acb6, set-up and GDS included (two chain runs of about 55 s side by side) |
-| `make div_sens CORNER=slow_cold` | one bench at one corner with nominal devices (likewise supply_sweep, vco_band, vco_balance, vco_startup, vco_noise, vco_pushing, vco_tune_max, vco_tx_mismatch, vco_late_bias) | about 20 s a run: div_sens takes 1.2 min on two cores (`JOBS=2`), a VCO bench 20 s to 1 min |
+| `make div_sens CORNER=slow_cold` | one bench at one corner with nominal devices (likewise supply_sweep, vco_band, vco_balance, vco_startup, vco_startup_seeds, vco_noise, vco_pushing, vco_tune_max, vco_tx_mismatch, vco_late_bias) | about 20 s a run: div_sens takes 1.2 min on two cores (`JOBS=2`), a VCO bench 20 s to 1 min |
 | `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | about 6 min at tt (6.6 to 7.7 min a corner in the CI run on ea4dbb6): five VCO runs, the C-V, 17 divider runs for S(f) beside them, the fit and the Verilator build |
 | `make div-free` | the divider running free with no input, at the five corners | about 2 min for the five corners on two cores (`JOBS=2`, 140 s of runs on ea4dbb6, beside the sensitivity curve) |
 | `make sensitivity-curve` | divider threshold from 10 to 50 GHz at tt and slow_hot: `doc/sensitivity_curve.csv` and `.png` | 37 CPU minutes (124 ngspice runs) on ea4dbb6, 16 min on three cores (`CURVE_JOBS=3`) |
@@ -200,7 +200,7 @@ line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 | Block | File | Ports besides vcc, gnd | What it holds | Current at tt |
 |---|---|---|---|---|
 | coil | `circuits/coil.sp` | a b (coil_ct: a b ct) | lumped coil with a Q of 15 at 25 GHz, and a centre-tapped pair with coupled halves | none |
-| vco_bias | `circuits/vco_bias.sp` | vbias_var vbias_core vbias_cb | diode-connected npn13G2 (Nx = 3) behind 415 ohm for the gate reference, Vbe multiplier (Nx = 4, 1.1 mA divider, top resistor 60% rsil) for the core base, CB base at the top of the multiplier's string | about 5.9 mA: 3.9 mA gate reference (0.84 mA of it into the gate ladder), 2.0 mA string |
+| vco_bias | `circuits/vco_bias.sp` | vbias_var vbias_core vbias_cb | diode-connected npn13G2 (Nx = 3) behind 415 ohm for the gate reference, Vbe multiplier (Nx = 4, 1.1 mA divider, top resistor 60% rsil) for the core base, CB base at the top of the multiplier's string, an RC from vcc (0.87 pF behind 430 ohm) that lifts the core base after the supply ramp | about 5.9 mA: 3.9 mA gate reference (0.84 mA of it into the gate ladder), 2.0 mA string |
 | vco_core | `circuits/vco_core.sp` | vtune col_p col_n vbias_var vbias_core | Nx = 10 Colpitts pair with 46 ohm tail resistors, base coils, four varactor slices a side behind coupling cmim, coil feeds from a four-tap gate ladder, tune filter (16.5 ohm, 17.5 pF) | 2 x 9.0 mA |
 | vco_buffer | `circuits/vco_buffer.sp` | col_p col_n tx_p tx_n tap_p tap_n vbias_cb | CB pair split 7:2 between the TX load and the tap, centre-tapped TX coil fed through 5.6 ohm, 2 kohm collector bleed, a follower clamp that holds the collectors while the bias is not up, an RC load on each collector, tap coils | shares the core's current, plus 0.75 mA a side of bleed |
 | div_input | `circuits/div_input.sp` | in_p in_n ck_p ck_n | 100 ohm termination, followers | 2 x 1.5 mA, 0.5 mA tap |
@@ -235,6 +235,7 @@ the varactor slices in it. Every VCO testbench shares the circuit and its loads 
 | vco_band | vco_bias, vco_core, vco_buffer, div_input on the tap, 100 ohm TX load, 10 tune points (0 to 0.7 V in 0.1 V steps, 0.9 and 1.2 V) | f_min_ghz, f_max_ghz, p_min_dbm, p_tap_avail_dbm, kvco_ghz_per_v, kvco_25g_ghz_per_v, kvco_ratio, i_bias_ma, i_vco_ma, core_vce_min_v, core_vbc_max_v, tune_ripple_mv, tune_offset_mv, vce_max_v, vvar_max_v |
 | vco_balance | as vco_band at vtune 0.3 V, inside the band | phase_err_deg |
 | vco_startup | as vco_band at vtune 0 V, from a 100 ps supply ramp | t90_ns |
+| vco_startup_seeds | a command: the vco_startup deck with its kick as a PWL from one seed, given by the row's kick_seed (1 to 40) | t90_ns |
 | chain | fleqo from a 100 ps supply ramp, vtune held at its setting from t = 0, outputs as in div_sens | ratio, f_vco_ghz, f_drift_mhz, vtune_v, tune_ripple_mv, power_mw (every supply pin), power_vcc_mw, swing_mv, tx_swing_mv, vce_max_v, vvar_max_v, vmos_max_v |
 | vco_noise | a command: as vco_band at the tune voltage for 25 GHz, transients at +-0.05 V and at vcc +-2%, .ac and .noise of the tank at its operating point, .noise of the varactors' control voltage at 1 MHz, injections into vbias_core and vbias_cb and .noise of both | pn_1mhz_dbc (an estimate), pn_leeson_dbc, pn_fm_dbc, pn_bias_core_dbc, pn_bias_cb_dbc, pn_supply_dbc, f0_ghz, kvco_ghz_per_v, q_loaded, tank_swing_v, fm_r_ohm and each part's share of it |
 | vco_pushing | as vco_band at vtune 0.1 to 0.6 V, each at vcc 2% either side | push_max_ghz_per_v and push_ghz_per_v at the worst tune point inside 23.8 to 26.2 GHz |
@@ -249,9 +250,13 @@ Every VCO bench and the chain feed the tune pin from a stand-in for a 1 MHz loop
 filter (1 kohm into 330 pF, charged by the operating point) through a 1 nH bond wire.
 
 A perfectly balanced oscillator never starts in ngspice, so every transient bench with
-the VCO injects a seeded trrandom current into one base, and every bench with the divider one
-into half_p, the first divide-by-two's output, a net of div4 that keeps its name in
-the extracted netlist. Each is sized from a .noise run at that node, as the deck says.
+the VCO injects a seeded trrandom current into one base, and every bench with the
+divider one into half_p, the first divide-by-two's output, a net of div4 that keeps its
+name in the extracted netlist. Each is sized from a .noise run at that node, as the
+deck says. Every power-up starts from its own noise, so vco_startup_seeds runs
+vco_startup's deck once for each of 40 seeds at each slow corner, with its kick
+replaced by a PWL of the same size (8 uA rms a 2 ps step) from a seeded generator whose
+stream never changes.
 The post scripts look up every kick and probe in the netlist that was simulated and
 fail when one reaches no device. Every transient deck caps its step count with `stop
 after`, and a post script that finds the run cut short prints no figure. The supply
