@@ -107,21 +107,25 @@ def read_plots(path):
     return plots
 
 
+def _real_plot(path, plot, scale, kind):
+    """Waves of one real plot of the raw file whose first vector is scale, counting only such plots."""
+    found = [(names, values) for header, names, values in read_plots(path) if names and names[0] == scale and not header["complex"]]
+    if not found:
+        raise MeasureError(f"{path} holds no {kind}")
+    try:
+        names, values = found[plot]
+    except IndexError:
+        raise MeasureError(f"{path} holds {len(found)} {kind}s, not {kind} {plot}") from None
+    return Waves(names, list(values.T), scale=scale)
+
+
 def read_raw(path, plot=-1):
     """The transient plot of an ngspice raw file, binary or ascii.
 
     A file that holds several plots (appendwrite) is read whole, and plot
     indexes its transient plots only, so the default is the last run.
     """
-    plots = read_plots(path)
-    transient = [(names, values) for header, names, values in plots if names and names[0] == "time" and not header["complex"]]
-    if not transient:
-        raise MeasureError(f"{path} holds no transient plot")
-    try:
-        names, values = transient[plot]
-    except IndexError:
-        raise MeasureError(f"{path} holds {len(transient)} transient plots, not plot {plot}") from None
-    return Waves(names, list(values.T))
+    return _real_plot(path, plot, "time", "transient plot")
 
 
 SWEEP = "v(v-sweep)"
@@ -129,15 +133,7 @@ SWEEP = "v(v-sweep)"
 
 def read_sweep(path, plot=-1):
     """A DC sweep of a voltage source from an ngspice raw file, its level as the scale."""
-    plots = read_plots(path)
-    sweeps = [(names, values) for header, names, values in plots if names and names[0] == SWEEP and not header["complex"]]
-    if not sweeps:
-        raise MeasureError(f"{path} holds no DC sweep of a voltage source")
-    try:
-        names, values = sweeps[plot]
-    except IndexError:
-        raise MeasureError(f"{path} holds {len(sweeps)} DC sweeps, not sweep {plot}") from None
-    return Waves(names, list(values.T), scale=SWEEP)
+    return _real_plot(path, plot, SWEEP, "DC sweep of a voltage source")
 
 
 def _raw_header(data, position, path):

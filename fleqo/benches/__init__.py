@@ -21,6 +21,16 @@ def run_folder():
     return folder
 
 
+def command_environment(*extra):
+    """(run folder, header, netlist, each extra variable's text) that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", *extra)
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            *(os.environ[name] for name in extra))
+
+
 def load(name, stop):
     """A raw file of this run, which must reach the deck's stop time."""
     waves = read_raw(run_folder() / name)

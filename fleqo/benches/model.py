@@ -1,6 +1,5 @@
 """Model bench: block runs at one corner, the model's fit, and the model in Verilator against the transistors."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from fleqo import counter, sensitivity, stress, swing, tank
-from fleqo.benches import emit, ngspice
+from fleqo.benches import command_environment, emit, ngspice
 from fleqo.benches.vco_band import MIN_CYCLES, STOP, WINDOW, tap_current
 from fleqo.tune import TUNE_TOLERANCE, tune_figures
 from fleqo.waves import MeasureError, read_raw
@@ -41,11 +40,7 @@ NGSPICE_STEPS = 20000
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not set: {', '.join(missing)}")
-    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    return command_environment("SIGNOFF_VDD")[:3]
 
 
 def vco_core_cards(netlist):

@@ -1,7 +1,6 @@
 """Command bench vco_noise: the phase-noise estimate at 1 MHz from 25 GHz."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from fleqo import counter, noise, stress, swing
-from fleqo.benches import emit, ngspice
+from fleqo.benches import command_environment, emit, ngspice
 from fleqo.tune import local_kvco
 from fleqo.waves import MeasureError, read_raw
 
@@ -52,16 +51,12 @@ ESTIMATE = "is an estimate from .noise and transients, not a periodic noise anal
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not set: {', '.join(missing)}")
-    told = os.environ["SIGNOFF_TEMP"]
+    folder, header, netlist, told = command_environment("SIGNOFF_TEMP")
     try:
         temp_c = float(told)
     except ValueError:
         raise MeasureError(f"SIGNOFF_TEMP is {told!r}, not a temperature") from None
-    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), temp_c
+    return folder, header, netlist, temp_c
 
 
 # decks

@@ -1,6 +1,5 @@
 """Command bench vco_startup_seeds: start-up time from one seeded realisation of the start-up kick."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from fleqo import startup, stress
-from fleqo.benches import emit, ngspice, vco_startup
+from fleqo.benches import command_environment, emit, ngspice, vco_startup
 from fleqo.waves import MeasureError, read_raw
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
@@ -34,18 +33,14 @@ def number(word):
 
 def environment():
     """(run folder, header, netlist, kick seed) from signoff's environment."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_KICK_SEED")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not set: {', '.join(missing)}")
-    told = os.environ["SIGNOFF_KICK_SEED"]
+    folder, header, netlist, told = command_environment("SIGNOFF_KICK_SEED")
     try:
         seed = float(told)
     except ValueError:
         seed = None
     if seed is None or seed != int(seed) or seed < 1:
         raise MeasureError(f"SIGNOFF_KICK_SEED is {told!r}, not a seed of 1 or more")
-    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), int(seed)
+    return folder, header, netlist, int(seed)
 
 
 # the kick
