@@ -10,11 +10,12 @@ board's PLL synthesizer, which closes the loop through the tune pin.
 
 The VCO's bias block, vco_bias, sets the varactor gate level from a diode-connected
 npn13G2, the core base from a Vbe multiplier, and the CB base from the top of the
-multiplier's resistor string. Each side's varactor is split into four slices whose
-gates sit on four taps of a ladder from the gate reference, each fed through a
-centre-tapped coil. The slices switch at different tune voltages, so that the local
-KVCO at 25 GHz can stay under 9 GHz/V (row kvco), and the gates see almost no supply
-or resistor noise at 1 MHz.
+multiplier's resistor string. An RC from vcc, 0.87 pF behind 430 ohm, lifts the core
+base within about 0.4 ns of the supply ramp, so that the oscillation can grow early.
+Each side's varactor is split into four slices whose gates sit on four taps of a
+ladder from the gate reference, each fed through a centre-tapped coil. The slices
+switch at different tune voltages, so that the local KVCO at 25 GHz can stay under 9
+GHz/V (row kvco), and the gates see almost no supply or resistor noise at 1 MHz.
 
 The gate reference, a diode-connected npn13G2 of Nx = 3 behind 415 ohm, moves by
 about 2% of a supply step. The CB base is different, and follows vcc with a gain of
@@ -254,15 +255,15 @@ the specification's limit, or the project's own where it says so. The runs are:
    * - Run
      - What was run
    * - results
-     - The sign-off run of .ci/run on commit ea4dbb6, in a clean clone with an empty
-       home directory: ``signoff run`` on ``signoff/fleqo.toml``, in which all 53 rows
+     - The sign-off run of .ci/run on commit e332c53, in a clean clone with an empty
+       home directory: ``signoff run`` on ``signoff/fleqo.toml``, in which all 55 rows
        were met and both circuit faults were caught, and on ``signoff/div4.toml``, which
        passed DRC and LVS and caught its layout fault. Its tables are in
        ``doc/results``. Figures that a bench prints beside its rows (block currents,
        tail current, pushing's tune point, the phase-noise terms) are from the same
        runs' logs.
    * - tuning
-     - ``make tuning-curve`` on commit 7e9c4a0 in a clean clone: the schematic VCO from
+     - ``make tuning-curve`` on commit e332c53 in a clean clone: the schematic VCO from
        0 to 1.2 V in 0.05 V steps at tt, slow_hot and fast_cold
        (``doc/tuning_curve.csv``).
    * - sensitivity
@@ -318,7 +319,7 @@ VCO and buffer, schematic:
      -
      - tuning
    * - TX power into 100 ohm differential, least over the ten tune points, dBm
-     - 3.81 (slow_hot)
+     - 3.82 (slow_hot)
      - 5.96
      - 7.56 (fast_hot)
      - at least +2, and +3 (project)
@@ -338,14 +339,21 @@ VCO and buffer, schematic:
    * - TX outputs from antiphase, 20 mismatch runs at tt, vtune 0.3 V, degrees
      - 0.010 (tt)
      -
-     - 0.369 (tt)
+     - 0.179 (tt)
      - at most 3
      - results
-   * - Time to 90% of the final amplitude after a 100 ps supply ramp, vtune 0 V, ns
-     - 2.38 (slow_cold)
+   * - Time to 90% of the final amplitude after a 100 ps supply ramp, vtune 0 V, worst
+       of 40 seeded realisations of the start-up kick at slow_hot and 20 at slow_cold, ns
+     - 2.31 (slow_cold)
      -
-     - 2.60 (slow_hot)
+     - 2.76 (slow_hot)
      - at most 3, slow corners
+     - results
+   * - The same, median of those realisations, ns
+     - 1.98 (slow_cold)
+     -
+     - 2.32 (slow_hot)
+     -
      - results
    * - Least core collector-emitter voltage, settled, V
      - 0.606 (slow_cold)
@@ -383,6 +391,12 @@ VCO and buffer, schematic:
      - 1.516 (fast_hot)
      - at most 1.6, fast_hot
      - results
+
+Each power-up starts the VCO from its own noise, so the start-up rows read 40 seeded
+realisations of the start-up kick at slow_hot and 20 at slow_cold (bench
+vco_startup_seeds, rows startup_seeds_hot and startup_seeds_cold). The specification's
+start-up row reads the single realisation of vco_startup, 1.91 ns at slow_cold and
+2.15 ns at slow_hot in the same run.
 
 Divider, extracted layout, from a 100 ohm differential sine source at -6 dBm, with each
 output behind 1 nH and 50 fF into the board's 50 ohm:
@@ -486,9 +500,9 @@ vtune 0 and 1.2 V, and in the last row with vcc swept at DC instead:
      - Limit
      - Run
    * - Division ratio
-     - 3.99964 (slow_hot)
+     - 4.00004 (fast_hot)
      - 4.00008 to 4.00008
-     - 4.00014 (slow_cold)
+     - 4.00013 (slow_cold)
      - 3.99 to 4.01
      - results
    * - VCO frequency at vtune 0 V, GHz
@@ -510,21 +524,21 @@ vtune 0 and 1.2 V, and in the last row with vcc swept at DC instead:
      - at most 200 at tt, and 150 at tt (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.411 (slow_hot)
-     - 1.489 to 1.497
-     - 1.587 (fast_hot)
+     - 1.368 (slow_hot)
+     - 1.435 to 1.435
+     - 1.558 (fast_hot)
      - at most 1.6
      - results
    * - Largest varactor voltage, V
-     - 0.954 (slow_hot)
+     - 0.955 (slow_hot)
      - 1.017 to 1.204
-     - 1.290 (fast_cold)
+     - 1.291 (fast_cold)
      - at most 1.32
      - results
    * - Settled ripple at the varactors, peak to peak, mV
      - 0.55 (slow_hot)
-     - 0.93 to 1.33
-     - 1.67 (fast_cold)
+     - 0.93 to 1.32
+     - 1.66 (fast_cold)
      - at most 40 (project)
      - results
    * - Largest npn13G2 collector-emitter voltage with vcc swept at DC from 0 to 2.625 V, V
@@ -694,8 +708,8 @@ and margin columns come from the results run.
      - schematic VCO, extracted div4, results
    * - VCO to the transmit chain, 100 ohm differential
      - at least +2 dBm, and +3 dBm (project)
-     - +3.81 dBm (slow_hot)
-     - 1.81 dB, and 0.81 dB over +3 dBm
+     - +3.82 dBm (slow_hot)
+     - 1.82 dB, and 0.82 dB over +3 dBm
      - schematic, results
    * - Tap to divider, as available power from 100 ohm, against the project's level
      - at least -5 dBm (project)
@@ -946,22 +960,22 @@ from 0 to 1.2 V. In a testbench the model reads its parameter file from the plus
      - 1.8%
    * - slow_cold
      - +0.028%
-     - -0.215%
+     - -0.216%
      - +0.311%
      - 2.2%
    * - slow_hot
      - -0.055%
-     - -0.206%
+     - -0.207%
      - +0.101%
      - 2.2%
    * - fast_cold
-     - -0.150%
-     - +0.020%
+     - -0.151%
+     - +0.019%
      - +0.081%
      - 2.9%
    * - fast_hot
      - -0.307%
-     - -0.198%
+     - -0.199%
      - -0.080%
      - 2.0%
 

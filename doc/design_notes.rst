@@ -1296,15 +1296,18 @@ Core base lifted after the ramp
    A second capacitor from vcc, 0.87 pF behind 430 ohm, now brings the core base up
    within about 0.4 ns of the ramp while its resistor holds the charge back during the
    ramp. It changes nothing once the VCO runs, so band, drive, KVCO and the phase-noise
-   estimate stayed as they were (development runs of vco_band at the five corners and
-   of vco_noise at slow_hot, -95.357 dBc/Hz against -95.356). The 40 seeds now give
-   2.05 to 2.76 ns at slow_hot (median 2.32 ns) and 1.77 to 2.37 ns at slow_cold, and
-   100 seeds at slow_hot in development runs at most 2.77 ns. vco_startup's own
-   realisation went from 2.60 to 2.15 ns. The chain's largest Vce fell from 1.587 to
-   1.558 V, because the core's own peak 0.19 ns after the start of the ramp at
-   fast_hot, under collectors already up while its emitters were still low, fell to
-   1.34 V. The top varactor reached 1.291 V at fast_cold against 1.290 V. 1.36 pF
-   behind 550 ohm started sooner still, but took that varactor to 1.300 V.
+   estimate stayed as they were (-95.357 dBc/Hz at slow_hot against -95.356). In the
+   sign-off run of .ci/run on commit e332c53 the 40 seeds at slow_hot give 2.05 to 2.76
+   ns (median 2.32 ns) and the 20 at slow_cold 1.87 to 2.31 ns, and 100 seeds at
+   slow_hot in development runs gave at most 2.77 ns. vco_startup's own realisation
+   went from 2.60 to 2.15 ns. The chain's largest Vce fell from 1.587 to 1.558 V,
+   because the core's own peak 0.19 ns after the start of the ramp at fast_hot, under
+   collectors already up while its emitters were still low, fell to 1.34 V (a
+   development run). The top varactor reaches 1.291 V at fast_cold against 1.290 V. The
+   balance row's worst of its 20 mismatch runs moved from 0.369 to 0.179 degrees,
+   because the two new devices take mismatch draws of their own and so change every
+   later device's draw (the same runs without them gave 0.369 degrees again). 1.36 pF
+   behind 550 ohm started sooner still, but took the top varactor to 1.300 V.
 
 Planted faults
 --------------

@@ -10,8 +10,8 @@ figures in the last column come from ``make results`` (``signoff run`` on
 ``signoff/fleqo.toml`` and ``signoff/div4.toml``) on commit 04cf98e, the first design.
 For R21 to R34 the covering run is the sign-off
 run of .ci/run on commit f982bea, the VCO revision, for R39 to R44 the sign-off run
-of .ci/run on commit 7e9c4a0, and for R45 the one on commit ea4dbb6, whose tables are
-now those in ``doc/results``. In every one of these runs the divider ran on its
+of .ci/run on commit 7e9c4a0, for R45 the one on commit ea4dbb6, and for R46 the one
+on commit e332c53, whose tables are now those in ``doc/results``. In every one of these runs the divider ran on its
 extracted layout and the VCO on its schematic. A figure from another run names it.
 
 First review

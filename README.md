@@ -34,7 +34,7 @@ so master and slave connect directly with no level shifter.
 
 ## Results
 
-All figures below come from one run, the sign-off run of `.ci/run` on commit ea4dbb6
+All figures below come from one run, the sign-off run of `.ci/run` on commit e332c53
 (`signoff run` on `signoff/fleqo.toml` and on `signoff/div4.toml`), whose full tables
 are in `doc/results/`. Both configurations ended SIGNOFF PASS: every row was met at
 every corner, and every planted fault was caught. The divider rows ran on the
@@ -50,18 +50,18 @@ fast_cold, fast_hot) and settings, and the last column says where it fell.
 | output | at least 250 mV | 268.56 mV | slow_hot 26.2 GHz -6 dBm | extracted div4 |
 | band_low | at most 23.8 GHz | 23.114 GHz | fast_cold | schematic |
 | band_high | at least 26.2 GHz | 26.773 GHz | slow_hot | schematic |
-| drive | at least 2 dBm | 3.8147 dBm | slow_hot | schematic |
-| balance | at most 3 deg | 0.36862 deg | tt sample 17 | schematic |
-| startup | at most 3 ns | 2.6034 ns | slow_hot | schematic |
+| drive | at least 2 dBm | 3.8155 dBm | slow_hot | schematic |
+| balance | at most 3 deg | 0.17927 deg | tt sample 13 | schematic |
+| startup | at most 3 ns | 2.1545 ns | slow_hot | schematic |
 | chain_typical | 3.99 to 4.01 | 4.0001 | tt vtune 0 | schematic VCO, extracted div4 |
-| chain | 3.99 to 4.01 | 3.9996 | slow_hot vtune 0 | schematic VCO, extracted div4 |
-| power | at most 200 mW | 148.49 mW | tt vtune 1.2 | schematic VCO, extracted div4 |
-| vce_chain | at most 1.6 V | 1.5869 V | fast_hot vtune 0 | schematic VCO, extracted div4 |
-| varactor_chain | at most 1.32 V | 1.2899 V | fast_cold vtune 1.2 | schematic VCO, extracted div4 |
+| chain | 3.99 to 4.01 | 4.0001 | slow_cold vtune 0 | schematic VCO, extracted div4 |
+| power | at most 200 mW | 148.48 mW | tt vtune 1.2 | schematic VCO, extracted div4 |
+| vce_chain | at most 1.6 V | 1.5576 V | fast_hot vtune 1.2 | schematic VCO, extracted div4 |
+| varactor_chain | at most 1.32 V | 1.2913 V | fast_cold vtune 1.2 | schematic VCO, extracted div4 |
 | vce_band | at most 1.6 V | 1.5582 V | fast_hot | schematic |
 | varactor_band | at most 1.32 V | 1.2841 V | fast_cold | schematic |
-| model_frequency | at most 1.5 % | 0.3111 % | slow_cold | model against schematic VCO |
-| phase_noise | at most -95 dBc/Hz | -95.356 dBc/Hz | slow_hot | estimate from .noise, schematic VCO |
+| model_frequency | at most 1.5 % | 0.3109 % | slow_cold | model against schematic VCO |
+| phase_noise | at most -95 dBc/Hz | -95.357 dBc/Hz | slow_hot | estimate from .noise, schematic VCO |
 
 The phase-noise row is a stretch row and an estimate from .noise (Leeson's expression
 plus the FM terms of the control path, of the core's two bias nodes and of the supply
@@ -71,6 +71,13 @@ fast_cold. At slow_hot the Leeson term is -96.71 dBc/Hz, the control path
 -101.44 dBc/Hz, the core base bias -113.29 dBc/Hz, the CB base bias -129.88 dBc/Hz
 and the supply term, for 20 nV/sqrt(Hz) on vcc, -118.19 dBc/Hz.
 
+Every power-up starts the VCO from its own noise, so the start-up row's single
+realisation of the kick is backed by 40 seeded realisations at slow_hot and 20 at
+slow_cold (bench vco_startup_seeds). The worst is 2.76 ns at slow_hot (median 2.32 ns)
+and 2.31 ns at slow_cold. vco_bias lifts the core base through an RC from vcc within
+about 0.4 ns of the supply ramp, which is what brings the slowest power-ups under 3 ns
+(design notes, Start-up over many power-ups).
+
 The chain takes 145.8 mW at vtune 0 and 148.5 mW at vtune 1.2 V at tt, all of it on
 vcc, which leaves 45 mW of the specification's 200 mW for the frequency tripler that
 comes next (row power_vcc). At tt and vtune 1.2 V, vco_bias takes 5.95 mA, vco_core
@@ -78,11 +85,11 @@ with vco_buffer 23.52 mA (vco_band) and the extracted div4 29.85 mA (div_sens at
 25 GHz), 148.3 mW in all.
 
 The project's own rows, from the design reviews, the VCO revision, the headroom for
-the tripler and the slow power-up, in the same run:
+the tripler, the slow power-up and the start-up over many power-ups, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| vmos_chain | at most 1.32 V | 1.2899 V | fast_cold vtune 1.2 |
+| vmos_chain | at most 1.32 V | 1.2913 V | fast_cold vtune 1.2 |
 | vmos_divider | at most 1.32 V | 0.99304 V | fast_hot 26.2 GHz -6 dBm |
 | vce_divider | at most 1.6 V | 1.5495 V | slow_cold 23.8 GHz -6 dBm |
 | tail_headroom | at least 0.25 V | 0.36903 V | slow_cold 23.8 GHz -6 dBm |
@@ -91,8 +98,8 @@ the tripler and the slow power-up, in the same run:
 | vce_divider_strong | at most 1.6 V | 1.5528 V | slow_cold 23.8 GHz 0 dBm |
 | cm_offset | at most 50 mV | 1.5292 mV | slow_hot 23.8 GHz -6 dBm |
 | cm_offset_mismatch | at most 50 mV | 5.1636 mV | tt 23.8 GHz -6 dBm sample 9 |
-| tune_ripple_chain | at most 40 mV | 1.6652 mV | fast_cold vtune 0 |
-| tune_ripple_band | at most 40 mV | 1.7923 mV | fast_cold |
+| tune_ripple_chain | at most 40 mV | 1.6632 mV | fast_cold vtune 0 |
+| tune_ripple_band | at most 40 mV | 1.7918 mV | fast_cold |
 | model_band_low | at most 23.8 GHz | 23.114 GHz | fast_cold |
 | model_band_high | at least 26.2 GHz | 26.772 GHz | slow_hot |
 | model_threshold | at most -6 dBm | -21 dBm | slow_hot |
@@ -100,25 +107,27 @@ the tripler and the slow power-up, in the same run:
 | model_threshold_high | at most -6 dBm | -19.5 dBm | slow_hot |
 | band_low_margin | at most 23.33 GHz | 23.114 GHz | fast_cold |
 | band_high_margin | at least 26.72 GHz | 26.773 GHz | slow_hot |
-| drive_margin | at least 3 dBm | 3.8147 dBm | slow_hot |
-| tap | at least -5 dBm | -3.9465 dBm | slow_cold |
+| drive_margin | at least 3 dBm | 3.8155 dBm | slow_hot |
+| tap | at least -5 dBm | -3.9455 dBm | slow_cold |
 | kvco | at most 9 GHz/V | 8.6041 GHz/V | fast_hot |
 | kvco_ratio | at most 3 | 1.7325 | slow_hot |
-| core_vce | at least 0.4 V | 0.60629 V | slow_cold |
-| core_vbc | at most 0.56 V | 0.39325 V | slow_cold |
-| pushing | at most 0.4 GHz/V | 0.11757 GHz/V | slow_hot |
+| core_vce | at least 0.4 V | 0.60626 V | slow_cold |
+| core_vbc | at most 0.56 V | 0.39329 V | slow_cold |
+| pushing | at most 0.4 GHz/V | 0.11769 GHz/V | slow_hot |
 | tune_max_varactor | at most 1.32 V | 1.3106 V | fast_cold |
 | tune_max_vmos | at most 1.32 V | 1.3106 V | fast_cold |
 | tune_max_vce | at most 1.6 V | 1.5588 V | fast_hot |
 | tx_load_vce | at most 1.6 V | 1.5403 V | fast_cold |
-| late_bias_vce | at most 1.6 V | 1.5161 V | fast_hot |
-| power_vcc | at most 150 mW | 148.49 mW | tt vtune 1.2 |
+| late_bias_vce | at most 1.6 V | 1.5159 V | fast_hot |
+| power_vcc | at most 150 mW | 148.48 mW | tt vtune 1.2 |
 | vce_divider_strong_mismatch | at most 1.6 V | 1.5683 V | slow_cold 23.8 GHz 0 dBm sample 11 |
 | driver_vce_mismatch | at least 0.6 V | 0.64835 V | fast_hot 26.2 GHz -6 dBm sample 12 |
 | driver_vbc_mismatch | at most 0.3 V | 0.21853 V | fast_hot 26.2 GHz -6 dBm sample 12 |
 | vce_supply_sweep | at most 1.6 V | 1.4003 V | slow_cold vtune 0 |
 | varactor_supply_sweep | at most 1.32 V | 1.2 V | tt vtune 1.2 |
 | vmos_supply_sweep | at most 1.32 V | 1.2 V | tt vtune 1.2 |
+| startup_seeds_hot | at most 3 ns | 2.7636 ns | slow_hot kick seed 23 |
+| startup_seeds_cold | at most 3 ns | 2.3056 ns | slow_cold kick seed 2 |
 
 `doc/design_review.rst` lists the findings that these rows cover, and
 `doc/design_notes.rst` argues their limits and records every design failure met on
@@ -152,19 +161,19 @@ frequency into the band, which deepens the notch of the sensitivity curve there.
 ![div4 layout](doc/div4_layout.png)
 
 Each planted fault aims at one row, and each was caught in the run above. A slipped
-decimal point in one TX split resistor fails balance (3.70 to 4.42 degrees over the 20
+decimal point in one TX split resistor fails balance (3.91 to 4.48 degrees over the 20
 runs). A slipped decimal point in the length of one varactor slice's n side takes the
 top of the band to 26.62 GHz at slow_cold and 26.16 GHz at slow_hot, under
 band_high_margin. A missing cut on the second stage's clock path fails LVS of div4
 (design notes, Planted faults).
 
-CI took 1667 s (27.8 minutes) on 8 cores and left 900 MB in build/. Its log gives each
-bench's run time: the div_sens runs took 42.0 CPU-minutes in all, the model bench
-35.4, vco_noise 21.9, the chain 17.4, vco_pushing 12.5, the varactor_length fault 12.1,
-vco_band 11.8 and every other bench under 7, 174 CPU-minutes with div4's own
-configuration. The VCO benches, whose circuits did not change, took about 10% longer
-than in the run on 7e9c4a0 (vco_band 11.8 against 10.7 CPU-minutes), so part of the
-rise from 23.0 minutes is the machine's.
+CI took 1399 s (23.3 minutes) on 8 cores and left 924 MB in build/. Its log gives each
+bench's run time: the div_sens runs took 38.5 CPU-minutes in all (div4's own
+configuration included), the model bench 26.2, the chain 16.9, vco_noise 15.8, the 60
+runs of vco_startup_seeds 13.3, vco_band 10.7, vco_pushing 10.1, the varactor_length
+fault 7.7 and every other bench under 5, 155 CPU-minutes in all. The same machine
+takes 10 to 25% longer at other times: the run on a5ec492, with 80 runs of
+vco_startup_seeds, took 1788 s and 195 CPU-minutes.
 
 Only a line that ends SIGNOFF PASS is signed off.
 
@@ -179,16 +188,16 @@ You need:
 
 | Command | What it does | Run time |
 |---|---|---|
-| `make test` | the measurement package's tests | 137 s for 280 tests in the CI run on ea4dbb6, the kick case (which runs div_sens) included |
+| `make test` | the measurement package's tests | 104 s for 288 tests in the CI run on e332c53, the kick case (which runs div_sens) included |
 | `make saves` | each deck's `.save` lines, from its post script's list and the circuits; run it after changing a circuit | a few seconds |
 | `make gds` | the drawn divider, `build/gds/div4.gds`, from `layout/div4.py` | 2 s |
 | `make chain` | the whole chain at tt, both ends of vtune, after the GDS | 62 s on 8 cores in a fresh clone of 448acb6, set-up and GDS included (two chain runs of about 55 s side by side) |
 | `make div_sens CORNER=slow_cold` | one bench at one corner with nominal devices (likewise supply_sweep, vco_band, vco_balance, vco_startup, vco_startup_seeds, vco_noise, vco_pushing, vco_tune_max, vco_tx_mismatch, vco_late_bias) | about 20 s a run: div_sens takes 1.2 min on two cores (`JOBS=2`), a VCO bench 20 s to 1 min |
-| `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | about 6 min at tt (6.6 to 7.7 min a corner in the CI run on ea4dbb6): five VCO runs, the C-V, 17 divider runs for S(f) beside them, the fit and the Verilator build |
+| `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | about 6 min at tt (5.0 to 5.6 min a corner in the CI run on e332c53): five VCO runs, the C-V, 17 divider runs for S(f) beside them, the fit and the Verilator build |
 | `make div-free` | the divider running free with no input, at the five corners | about 2 min for the five corners on two cores (`JOBS=2`, 140 s of runs on ea4dbb6, beside the sensitivity curve) |
 | `make sensitivity-curve` | divider threshold from 10 to 50 GHz at tt and slow_hot: `doc/sensitivity_curve.csv` and `.png` | 37 CPU minutes (124 ngspice runs) on ea4dbb6, 16 min on three cores (`CURVE_JOBS=3`) |
-| `make tuning-curve` | VCO frequency, drive and KVCO over vtune at tt, slow_hot and fast_cold: `doc/tuning_curve.csv` and `.png` | about 7 min on three cores (`CURVE_JOBS=3`, the run on 7e9c4a0) |
-| `make results` | `signoff run` on both configurations, tables copied into `doc/results/` | 28 min on 8 cores (the CI run on ea4dbb6 took 27.8 min in all) |
+| `make tuning-curve` | VCO frequency, drive and KVCO over vtune at tt, slow_hot and fast_cold: `doc/tuning_curve.csv` and `.png` | about 5 min on three cores (`CURVE_JOBS=3`, 4.4 min of runs on e332c53) |
+| `make results` | `signoff run` on both configurations, tables copied into `doc/results/` | 23 to 30 min on 8 cores (the CI run on e332c53 took 23.3 min in all) |
 
 `JOBS=N` limits a target to N cores (all of them by default), and `CORNER=` picks the
 corner of a one-bench target or of `make model`. Every target that runs on the drawn
@@ -211,7 +220,7 @@ line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 | fleqo | `circuits/fleqo.sp` | vtune tx_p tx_n out_p out_n | vco_bias, vco_core, vco_buffer and div4 | 58.3 to 59.4 mA |
 
 The div4 current is measured, 29.85 mA in the div_sens run of the sign-off run on
-ea4dbb6, on the extracted divider at tt, 25 GHz, -6 dBm. The other currents are the
+e332c53, on the extracted divider at tt, 25 GHz, -6 dBm. The other currents are the
 design values that set the devices' sizes. The fleqo current is the power row's 145.8
 and 148.5 mW at tt (vtune 0 and 1.2 V, the same run) over 2.5 V. vco_core filters its own tune pin (16.5 ohm
 rppd in series, 17.5 pF cmim to gnd at the varactors, damping ratio 1.1 with a 1 nH
@@ -324,8 +333,8 @@ and gate-feed coils are lumped models, and the coupling of 0.7 in the TX coil an
 gate feeds is an estimate for a symmetric centre-tapped spiral (design notes, VCO and
 buffer). The frequency tripler biased by an on-chip power detector, the
 specification's later work, is not built yet and stands in `signoff/pending`. Some
-margins are thin: vce_chain is 1.587 V at fast_hot, band_high_margin 26.77 GHz at
-slow_hot against 26.72 GHz, and power_vcc 148.5 mW against 150 mW.
+margins are thin: band_high_margin is 26.77 GHz at slow_hot against 26.72 GHz, and
+power_vcc 148.5 mW against 150 mW.
 
 ## Documents
 
@@ -334,7 +343,7 @@ slow_hot against 26.72 GHz, and power_vcc 148.5 mW against 150 mW.
   interface budgets, phase-noise contributors and plots.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
-- `doc/results/`: the tables and values of the sign-off run on commit ea4dbb6, copied
+- `doc/results/`: the tables and values of the sign-off run on commit e332c53, copied
   from that run as `make results` copies them.
 - `doc/tuning_curve.png`, `doc/sensitivity_curve.png`, `doc/output_waveform.png` and
   `doc/div4_layout.png`: the datasheet's plots, each from the make target named in it.
