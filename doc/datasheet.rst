@@ -917,9 +917,11 @@ Plots
    The drawn div4, from ``make layout-png``. The signal runs from in_p and in_n on the
    left to out_p and out_n on the right.
 
-The drawn divider is 28,417 um2. It is DRC clean and matches its schematic in LVS with
-109 devices and 6 ports (results). The design notes (Divider layout) describe how it is
-drawn.
+The drawn divider is 28,417 um2. It passes signoff's DRC and matches its schematic in
+LVS with 109 devices and 6 ports (results). signoff's DRC does not report the kit's
+wide-line space rules (M1.e, and Mn.e on Metal2 to Metal5); ``tests/test_layout_rules.py``
+checks them on the GDS in ``make test``, and the divider meets them. The design notes
+(Divider layout) describe how it is drawn.
 
 Model
 -----

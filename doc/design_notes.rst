@@ -207,13 +207,13 @@ Current density in the latches and at the driver
    Clock collector to hold or track bar       1.55            Metal2, 0.9 um                      1.8
    Tail emitter bar                           3.10 (1.87)     Metal2, 1.76 um                     3.5
    Hold and track emitter bars                1.55            Metal2, 1.55 um                     3.1
-   Collector tracks                           3.10            Metal3, 1.6 um                      3.2
+   Collector tracks                           3.10            Metal3, 1.56 um                     3.12
    Collector track to lane                    3.10            12 Via3                             4.8
    q lanes, load to hold collectors           3.10            Metal4, 1.75 um                     3.5
    Load to lane                               3.10 (1.87)     24 (12) cuts a level, Via1-Via3     9.6 (4.8)
    Load resistor                              3.10 (1.87)     rppd, 4 (2) um                      4.8 (2.4)
    Tail drain and source bars                 3.10            Metal2, 1.6 um                      3.2
-   Tail finger straps                         0.62            Metal2, 0.46 um                     0.92
+   Tail finger straps                         0.62            Metal2, 0.44 um                     0.88
    Both tails of a div2 to gnd                6.20 (3.75)     28 Via2, 6 TopVia1, 1 TopVia2       11.2, 8.4, 10
    Input follower collector                   3.03            8 Via1                              3.2
    Shared input collector wire                6.06            Metal4, 3.2 um                      6.4
@@ -237,10 +237,10 @@ Current density in the latches and at the driver
    Back-termination resistor                  11.6            rppd, 12 um                         14.4
    Driver emitter                             15.5            93 Via2-Via4, 17 TopVia1            37, 23.8
    Driver tail drain                          15.5            126 Via2 to Via4, 70 TopVia1        50, 98
-   Driver tail source strap, Metal1 share     0.26 to 0.35    Metal1 0.5 um under Metal2-Metal4   0.5
-   Driver tail source strap to gnd column     1.11            Metal2 0.46 um, Metal3-4 0.44 um    2.68
-   Reference diode drain, Metal1 share        0.33 to 0.44    Metal1 0.5 um under Metal2-Metal3   0.5
-   Reference diode drain to its bar           1.10            Metal2 and Metal3, 0.46 um          1.84
+   Driver tail source strap, Metal1 share     0.24 to 0.33    Metal1 0.46 um under Metal2-Metal4  0.46
+   Driver tail source strap to gnd column     1.11            Metal2 to Metal4, 0.44 um           2.64
+   Reference diode drain, Metal1 share        0.32 to 0.43    Metal1 0.46 um under Metal2-Metal3  0.46
+   Reference diode drain to its bar           1.10            Metal2 and Metal3, 0.44 um          1.76
    Driver tail to gnd                         15.5            44 TopVia1, 10 TopVia2              61.6, 100
    out_p and out_n                            3.9 (AC only)   Metal4, 2 um                        4.0
    Shared back-termination resistor           15.5            rppd, 20 um                         24
@@ -287,13 +287,13 @@ Current density in the latches and at the driver
    the place of the old Metal3 plate. A strip's 1.11 mA divides by the conductance of
    each level. With the sheet resistances of the process specification (section
    Resistances, Line Width Deltas, Temperature Coefficients: Metal1 85 to 135 mohm,
-   Metal2 to Metal4 73 to 103 mohm), Metal1 takes 0.26 mA at typical values and 0.35 mA
+   Metal2 to Metal4 73 to 103 mohm), Metal1 takes 0.24 mA at typical values and 0.33 mA
    with Metal1 at its lowest and the others at their highest. With Metal2 alone above it,
    Metal1 took 0.52 to 0.63 mA. The 0.7 um of strap between the fingers and the gnd
    column also carried the whole 1.11 mA on 0.46 um of Metal2 before, and now has Metal3
    and Metal4 beside it. The reference diode's drain strip is doubled on Metal3 in the
-   same way, with nine Via2 cuts along it and four at its Via1 pad, so Metal1 takes 0.33
-   to 0.44 mA of its 1.10 mA and the 0.9 um run to its drain bar has both levels.
+   same way, with nine Via2 cuts along it and four at its Via1 pad, so Metal1 takes 0.32
+   to 0.43 mA of its 1.10 mA and the 0.9 um run to its drain bar has both levels.
 
    The block's outline did not change (28417 um2). Its extracted wiring capacitance rose
    from 728 fF to 877 fF with the wider latch paths, and to 942 fF with the wider
@@ -306,6 +306,24 @@ Current density in the latches and at the driver
    resistors were widened) and 0.53 V across the latch tails (out folders h4-divsens and
    h5-divsens). Every div_sens row is met at all five corners, both on the extracted
    divider (h5-divsens) and on the schematic (h5-divsens-sch).
+
+Wide-line spaces
+   The kit's layout rules M1.e and Mn.e ask 0.22 um on Metal1 and 0.24 um on Metal2 to
+   Metal5 beside a line wider than 0.3 or 0.39 um, where two lines run side by side for
+   more than 1 um. signoff's DRC of div4 does not report these rules, and the drawing
+   broke them in three places: the MOS finger straps at their 0.68 um pitch, 0.5 um of
+   Metal1 and 0.46 um of Metal2 (0.18 and 0.22 um apart, in every tail and both mirror
+   diodes), a row's two 1.6 um Metal3 collector tracks (0.21 um apart), and the track
+   row's n collector track under the load landings (0.23 um on Metal2 and Metal3), 60,
+   62 and 16 gaps on Metal1, Metal2 and Metal3. The straps are now 0.46 um on Metal1 and
+   0.44 um on Metal2, 0.22 and 0.24 um apart, and the collector tracks 1.56 um, 0.25 um
+   from each other and from the landings. The current table above holds the narrower
+   straps and tracks.
+   ``tests/test_layout_rules.py`` checks both rules on Metal1 to Metal5 of the GDS in
+   ``make test``, and first on drawn pairs of lines at and across the limits. The
+   extracted wiring capacitance fell from 980 fF to 951 fF (the capacitors of the
+   netlist that ``signoff run signoff/div4.toml --only drc,lvs,pex`` writes, summed,
+   before and after), and DRC and LVS passed.
 
 Divider benches and rows
 ------------------------

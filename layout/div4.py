@@ -134,20 +134,22 @@ def mos(name, fingers, finger_width, length=0.3, bar=0.6):
 
     # strip straps: sources (even) run down to their bar, drains (odd) up to theirs
     # Straps are as wide as the 0.68 um pitch allows, because an inner strip of the
-    # driver's tail carries 1.1 mA along its length.
+    # driver's tail carries 1.1 mA along its length: 0.46 um on Metal1 and 0.44 um on
+    # Metal2 leave the 0.22 and 0.24 um that the kit asks between lines wider than
+    # 0.3 and 0.39 um over a run of more than 1 um.
     for k, x in enumerate(strips):
-        metal(cell, 1, x - 0.25, 0, x + 0.25, top)
+        metal(cell, 1, x - 0.23, 0, x + 0.23, top)
         rows = int((top - 0.2 - 0.19) / 0.41) + 1
         start = top / 2 - ((rows - 1) * 0.41 + 0.19) / 2
         for j in range(rows):
             box(cell, CUT[1], x - 0.095, start + j * 0.41, x + 0.095, start + j * 0.41 + 0.19)
         if k % 2 == 0:
-            metal(cell, 2, x - 0.23, -0.9 - bar, x + 0.23, top)
+            metal(cell, 2, x - 0.22, -0.9 - bar, x + 0.22, top)
         else:
-            metal(cell, 2, x - 0.23, 0, x + 0.23, top + 0.9 + bar)
+            metal(cell, 2, x - 0.22, 0, x + 0.22, top + 0.9 + bar)
     bars = {"gate": db.DBox(gates[0] - length / 2, top + 0.19, gates[-1] + length / 2, top + 0.45),
-            "source": db.DBox(strips[0] - 0.23, -0.9 - bar, strips[-1] + 0.23, -0.9),
-            "drain": db.DBox(strips[1] - 0.23, top + 0.9, strips[-2] + 0.23, top + 0.9 + bar)}
+            "source": db.DBox(strips[0] - 0.22, -0.9 - bar, strips[-1] + 0.22, -0.9),
+            "drain": db.DBox(strips[1] - 0.22, top + 0.9, strips[-2] + 0.22, top + 0.9 + bar)}
     for key in ("source", "drain"):
         area = bars[key]
         metal(cell, 2, area.left, area.bottom, area.right, area.top)
@@ -167,7 +169,7 @@ LANE_WIDTH = 1.75   # from the loads down to the hold collectors, 0.3 um below
 TRACK_LEFT, TRACK_RIGHT = -1.0, 21.1
 TAIL_X = 25.6    # left edge of the tail's Activ
 TAIL_BAR = 1.6   # the tail's drain and source bars carry the whole tail current
-COLLECTOR_TRACK = 1.6
+COLLECTOR_TRACK = 1.56  # a row's two tracks 0.25 um apart, where the kit asks 0.24 um beside lines over 0.39 um wide
 # Metal3 tracks, in the latch's own frame. A row's collector tracks start on its
 # collector bar, the p units' one first.
 TRACKS = {"hold_base_p": 7.2, "hold_base_n": 7.9,          # hold bases: p units on q_p, n units on q_n
@@ -620,10 +622,10 @@ def driver(top):
 
     # The diode's one drain strip carries the whole 1.1 mA, so it is doubled on Metal3.
     strip = tail_x + 9.0 + 0.83
-    vias(top, strip - 0.23, -7.8, strip + 0.23, -3.3, 2, 3)
+    vias(top, strip - 0.22, -7.8, strip + 0.22, -3.3, 2, 3)
     vias(top, tail_x + 7.65, -9.8, tail_x + 8.7, -8.7, 2, 3)
     metal(top, 3, tail_x + 7.65, -9.3, strip + 0.23, -8.7)
-    metal(top, 3, strip - 0.23, -9.3, strip + 0.23, -3.3)
+    metal(top, 3, strip - 0.22, -9.3, strip + 0.22, -3.3)
     metal(top, 2, tail_x + 7.3, source.bottom, source.right, source.top)
     metal(top, 1, gate.left, -11.76, gate.right, gate.bottom + 0.1)
     metal(top, 1, gate.left, -11.76, tail_x + 18.7, -11.5)

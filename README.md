@@ -150,7 +150,10 @@ collector-emitter voltage over the sweep is 1.400 V, at slow_cold and vcc 2.15 V
 dump and on the pair transistor that shares its collector. Before the dumps it was
 1.669 V at slow_cold and vcc 1.70 V (design notes, Slow power-up).
 
-The drawn divider is 28,417 um2. It is DRC clean and matches its schematic in LVS. Its
+The drawn divider is 28,417 um2. It passes signoff's DRC and matches its schematic in
+LVS. signoff's DRC does not report the kit's wide-line space rules (M1.e, and Mn.e on
+Metal2 to Metal5), so `tests/test_layout_rules.py` checks them on the GDS in `make
+test`, and the divider meets them (design notes, Wide-line spaces). Its
 input sensitivity, from the bisection search on the extracted divider (`make
 sensitivity-curve` on commit ea4dbb6), is -48, -38 and -32 dBm at 23.8, 25.0 and 26.2
 GHz at tt, and -24, -21 and -19 dBm at slow_hot, the same at every frequency as before
@@ -328,7 +331,8 @@ The stretch row phase_noise gates nothing, and its estimate meets it at every co
 One test case is a listed miss: `tests/test_kick.py` expects a divider without its
 start-up kick to stay balanced (design review R8), but in ngspice 45 solver round-off
 starts it, on the schematic and on the drawn divider, so the case is marked as an
-expected failure. vco_bias, vco_core and vco_buffer are not drawn. The base, TX, tap
+expected failure. signoff's DRC of div4 does not report the kit's wide-line space rules
+M1.e and Mn.e; `tests/test_layout_rules.py` checks them in their place. vco_bias, vco_core and vco_buffer are not drawn. The base, TX, tap
 and gate-feed coils are lumped models, and the coupling of 0.7 in the TX coil and the
 gate feeds is an estimate for a symmetric centre-tapped spiral (design notes, VCO and
 buffer). The frequency tripler biased by an on-chip power detector, the
