@@ -255,7 +255,7 @@ the specification's limit, or the project's own where it says so. The runs are:
    * - Run
      - What was run
    * - results
-     - The sign-off run of .ci/run on commit e332c53, in a clean clone with an empty
+     - The sign-off run of .ci/run on commit 2636ae9, in a clean clone with an empty
        home directory: ``signoff run`` on ``signoff/fleqo.toml``, in which all 55 rows
        were met and both circuit faults were caught, and on ``signoff/div4.toml``, which
        passed DRC and LVS and caught its layout fault. Its tables are in
@@ -267,13 +267,13 @@ the specification's limit, or the project's own where it says so. The runs are:
        0 to 1.2 V in 0.05 V steps at tt, slow_hot and fast_cold
        (``doc/tuning_curve.csv``).
    * - sensitivity
-     - ``make sensitivity-curve`` on commit ea4dbb6 in a clean clone: the bisection
+     - ``make sensitivity-curve`` on commit 2636ae9 in a clean clone: the bisection
        search on the extracted div4 from 10 to 50 GHz at tt and slow_hot
        (``doc/sensitivity_curve.csv``). The file marks the commit with local changes,
        which were the output-waveform and layout plots that other targets redrew in
        the same clone while it ran.
    * - div-free
-     - ``make div-free`` on commit ea4dbb6 in a clean clone: ``signoff sim`` of div_free
+     - ``make div-free`` on commit 2636ae9 in a clean clone: ``signoff sim`` of div_free
        (``benches/curves.toml``) on the extracted div4 at the five corners.
 
 VCO and buffer, schematic:
@@ -412,21 +412,21 @@ output behind 1 nH and 50 fF into the board's 50 ohm:
      - Limit
      - Run
    * - Division ratio at 23.8, 25.0 and 26.2 GHz
-     - 3.99996 (slow_hot)
+     - 3.99992 (slow_cold)
      - 4.00025 to 4.00033
-     - 4.00035 (fast_cold)
+     - 4.00034 (fast_hot)
      - 3.99 to 4.01
      - results
    * - Division ratio, 20 mismatch runs at tt
-     - 3.99965 (tt)
+     - 3.99967 (tt)
      -
-     - 4.00065 (tt)
+     - 4.00064 (tt)
      - 3.99 to 4.01
      - results
    * - Output swing per side at the board's 50 ohm, mVpp
-     - 269 (slow_hot)
+     - 272 (slow_hot)
      - 349 to 350
-     - 414 (fast_cold)
+     - 413 (fast_cold)
      - at least 250
      - results
    * - Latch output common mode from its input's, mV
@@ -436,21 +436,21 @@ output behind 1 nH and 50 fF into the board's 50 ohm:
      - at most 50 (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.318 (fast_hot)
-     - 1.444 to 1.452
+     - 1.319 (fast_hot)
+     - 1.443 to 1.451
      - 1.549 (slow_cold)
      - at most 1.6
      - results
    * - Largest npn13G2 collector-emitter voltage from a 0 dBm tap at 23.8 and 26.2 GHz, V
-     - 1.335 (fast_hot)
-     - 1.456 to 1.458
-     - 1.553 (slow_cold)
+     - 1.334 (fast_hot)
+     - 1.455 to 1.456
+     - 1.552 (slow_cold)
      - at most 1.6
      - results
    * - The same, 20 mismatch runs at slow_cold and 23.8 GHz, V
      - 1.538 (slow_cold)
      -
-     - 1.568 (slow_cold)
+     - 1.567 (slow_cold)
      - at most 1.6
      - results
    * - Least NMOS tail drain-source voltage, V
@@ -460,27 +460,27 @@ output behind 1 nH and 50 fF into the board's 50 ohm:
      - at least 0.25 (project)
      - results
    * - Output pair's least collector-emitter voltage, settled, V
-     - 0.688 (fast_hot)
-     - 0.890 to 0.897
-     - 1.093 (slow_cold)
+     - 0.692 (fast_hot)
+     - 0.894 to 0.901
+     - 1.095 (slow_cold)
      - at least 0.6 (project)
      - results
    * - The same, 20 mismatch runs at fast_hot and 26.2 GHz, V
-     - 0.648 (fast_hot)
+     - 0.653 (fast_hot)
      -
-     - 0.703 (fast_hot)
+     - 0.707 (fast_hot)
      - at least 0.6 (project)
      - results
    * - Output pair's largest base-collector voltage, settled, V
-     - -0.133 (slow_cold)
-     - 0.027 to 0.034
-     - 0.188 (fast_hot)
+     - -0.137 (slow_cold)
+     - 0.022 to 0.029
+     - 0.182 (fast_hot)
      - at most 0.3 (project)
      - results
    * - The same, 20 mismatch runs at fast_hot and 26.2 GHz, V
-     - 0.177 (fast_hot)
+     - 0.172 (fast_hot)
      -
-     - 0.219 (fast_hot)
+     - 0.213 (fast_hot)
      - at most 0.3 (project)
      - results
 
@@ -500,9 +500,9 @@ vtune 0 and 1.2 V, and in the last row with vcc swept at DC instead:
      - Limit
      - Run
    * - Division ratio
-     - 4.00004 (fast_hot)
-     - 4.00008 to 4.00008
-     - 4.00013 (slow_cold)
+     - 4.00003 (slow_hot)
+     - 4.00008 to 4.00009
+     - 4.00012 (slow_cold)
      - 3.99 to 4.01
      - results
    * - VCO frequency at vtune 0 V, GHz
@@ -524,8 +524,8 @@ vtune 0 and 1.2 V, and in the last row with vcc swept at DC instead:
      - at most 200 at tt, and 150 at tt (project)
      - results
    * - Largest npn13G2 collector-emitter voltage, V
-     - 1.368 (slow_hot)
-     - 1.435 to 1.435
+     - 1.370 (slow_hot)
+     - 1.439 to 1.439
      - 1.558 (fast_hot)
      - at most 1.6
      - results
@@ -660,31 +660,31 @@ taken from 2 to 5 ns after a 100 ps supply ramp.
      - Swing per side, mVpp (p, n)
      - Fundamental per side, mV peak (p, n)
    * - tt
-     - 5.91
+     - 6.15
      - 343, 344
-     - 182, 183
+     - 181, 182
    * - slow_cold
-     - 5.29
+     - 5.49
      - 286, 287
-     - 152, 152
+     - 151, 152
    * - slow_hot
-     - 5.00
+     - 5.18
      - 277, 278
-     - 146, 146
+     - 145, 146
    * - fast_cold
-     - 6.84
-     - 407, 409
-     - 216, 217
+     - 7.17
+     - 406, 408
+     - 213, 215
    * - fast_hot
-     - 6.64
-     - 396, 398
-     - 209, 210
+     - 6.92
+     - 395, 397
+     - 207, 208
 
-The band divided by four is 5.95 to 6.55 GHz. The free-running output lies 40 MHz
-below it at tt and 90 MHz above it at fast_hot, with nearly the full swing of a
-divided output. A PLL that counts its input before the VCO has started therefore
-sees a strong signal close to its target, and its lock detector must not be trusted
-until the VCO runs.
+The band divided by four is 5.95 to 6.55 GHz. The free-running output lies inside it
+at tt, 0.37 GHz above it at fast_hot and 0.62 GHz above it at fast_cold, with nearly
+the full swing of a divided output. A PLL that counts its input before the VCO has
+started therefore sees a strong signal at or close to its target, and its lock
+detector must not be trusted until the VCO runs.
 
 Power budget
 ------------
@@ -718,13 +718,13 @@ and margin columns come from the results run.
      - schematic, results
    * - Tap to divider, as available power from 100 ohm, against the divider's threshold S(f)
      - S(f) at 23.8, 25 and 26.2 GHz at the same corner
-     - -3.95 dBm against -19.5 dBm at 26.2 GHz (slow_hot)
-     - 15.6 dB
+     - -3.95 dBm against -20 dBm at 26.2 GHz (slow_hot)
+     - 16.1 dB
      - extracted div4 (model bench), schematic VCO, results
    * - Divider to the board, 50 ohm a side behind 1 nH and 50 fF
      - at least 250 mVpp a side
-     - 268.6 mVpp (slow_hot, 26.2 GHz)
-     - 18.6 mV
+     - 271.8 mVpp (slow_hot, 26.2 GHz)
+     - 21.8 mV
      - extracted, results
    * - Tune pin, settled ripple at the varactors
      - at most 40 mV peak to peak (project)
@@ -831,41 +831,41 @@ any level up to 0 dBm.
      - -17
      - -16
    * - 15
-     - -22
-     - -23
-   * - 20
-     - -29
-     - -40
-   * - 23.8
-     - -48
-     - -24
-   * - 25
-     - -38
      - -21
+     - -22
+   * - 20
+     - -28
+     - -36
+   * - 23.8
+     - -42
+     - -26
+   * - 25
+     - -48
+     - -23
    * - 26.2
-     - -32
-     - -19
+     - -37
+     - -20
    * - 30
-     - -24
-     - -14
+     - -26
+     - -15
    * - 35
-     - -18
-     - none
+     - -19
+     - -6
    * - 40
-     - -13
+     - -15
      - none
    * - 45
-     - -9
+     - -10
      - none
    * - 50
      - none
      - none
 
-Across 23.8 to 26.2 GHz the divider divides from -32 dBm at tt and from -19 dBm at
-slow_hot, 26 and 13 dB under the specification's -6 dBm. The lowest threshold lies
-near four times the free-running frequency (Divider without input), 23.7 GHz at tt
-and 20.0 GHz at slow_hot, where a static divider needs the least drive. At slow_hot
-it does not divide at 35 GHz or above.
+Across 23.8 to 26.2 GHz the divider divides from -37 dBm at tt and from -20 dBm at
+slow_hot, 31 and 14 dB under the specification's -6 dBm. The lowest threshold lies
+near four times the free-running frequency (Divider without input), 24.6 GHz at tt
+and 20.7 GHz at slow_hot, where a static divider needs the least drive. At slow_hot
+it divides up to 35 GHz, from -6 dBm there, and not at 40 GHz or above.
 
 Tune pin
 --------
@@ -908,9 +908,9 @@ Plots
 
    Voltage across each board 50 ohm load, behind the 1 nH bond wire and 50 fF pad, at
    tt, 25 GHz in, -6 dBm, from ``make output-waveform`` (``signoff sim`` of div_sens on
-   the extracted div4, commit ea4dbb6). Both board loads return to the pins' common
-   operating-point level, as through a settled DC block. The swing is 350 and
-   351 mVpp a side.
+   the extracted div4, commit 2636ae9). Both board loads return to the pins' common
+   operating-point level, as through a settled DC block. The swing is 349 and
+   350 mVpp a side.
 
 .. figure:: div4_layout.png
 
@@ -920,7 +920,7 @@ Plots
 The drawn divider is 28,417 um2. It passes signoff's DRC and matches its schematic in
 LVS with 109 devices and 6 ports (results). signoff's DRC does not report the kit's
 wide-line space rules (M1.e, and Mn.e on Metal2 to Metal5); ``tests/test_layout_rules.py``
-checks them on the GDS in ``make test``, and the divider meets them. The design notes
+checks them on the GDS in ``make test``, and the divider meets them (results). The design notes
 (Divider layout) describe how it is drawn.
 
 Model
@@ -991,25 +991,25 @@ The specification's limit on the frequency is 1.5% (row model_frequency).
      - 25 GHz
      - 26.2 GHz
    * - tt
-     - -48.5
-     - -38
-     - -32
+     - -42.25
+     - -48.25
+     - -36.25
    * - slow_cold
+     - -35.5
      - -31
-     - -28
-     - -25
+     - -26.5
    * - slow_hot
-     - -24
-     - -21
-     - -19.5
+     - -26
+     - -23
+     - -20
    * - fast_cold
+     - -31
      - -34
      - -37
-     - -43
    * - fast_hot
-     - -31.5
-     - -36
-     - -48
+     - -29
+     - -32
+     - -36.5
 
 Rows model_threshold_low, model_threshold and model_threshold_high hold each of the
 three at or below -6 dBm.

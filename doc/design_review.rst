@@ -10,8 +10,9 @@ figures in the last column come from ``make results`` (``signoff run`` on
 ``signoff/fleqo.toml`` and ``signoff/div4.toml``) on commit 04cf98e, the first design.
 For R21 to R34 the covering run is the sign-off
 run of .ci/run on commit f982bea, the VCO revision, for R39 to R44 the sign-off run
-of .ci/run on commit 7e9c4a0, for R45 the one on commit ea4dbb6, and for R46 the one
-on commit e332c53, whose tables are now those in ``doc/results``. In every one of these runs the divider ran on its
+of .ci/run on commit 7e9c4a0, for R45 the one on commit ea4dbb6, for R46 the one on
+commit e332c53, and for R47 the one on commit 2636ae9, whose tables are now those in
+``doc/results``. In every one of these runs the divider ran on its
 extracted layout and the VCO on its schematic. A figure from another run names it.
 
 First review
@@ -641,3 +642,13 @@ run of .ci/run on commit 7e9c4a0.
      - medium
      - An RC from vcc lifts the core base within 0.4 ns after the ramp.
      - Rows startup_seeds_hot and _cold, 40 and 20 seeds. Run: 2.76 ns.
+   * - R47
+     - The drawn div4 passes signoff's DRC while it breaks the kit's wide-line space
+       rules M1.e and Mn.e: 60, 62 and 16 gaps on Metal1, Metal2 and Metal3 at the MOS
+       finger straps, the collector tracks and the load landings.
+     - high
+     - Finger straps 0.46 um on Metal1 and 0.44 um on Metal2, collector tracks 1.56 um
+       (design notes, Wide-line spaces).
+     - ``tests/test_layout_rules.py`` in ``make test``: M1.e and Mn.e on Metal1 to
+       Metal5 of the GDS. Run: no gap under either rule, and every divider row met on
+       the extracted layout.

@@ -34,7 +34,7 @@ so master and slave connect directly with no level shifter.
 
 ## Results
 
-All figures below come from one run, the sign-off run of `.ci/run` on commit e332c53
+All figures below come from one run, the sign-off run of `.ci/run` on commit 2636ae9
 (`signoff run` on `signoff/fleqo.toml` and on `signoff/div4.toml`), whose full tables
 are in `doc/results/`. Both configurations ended SIGNOFF PASS: every row was met at
 every corner, and every planted fault was caught. The divider rows ran on the
@@ -45,17 +45,17 @@ fast_cold, fast_hot) and settings, and the last column says where it fell.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| sens | 3.99 to 4.01 | 4.0004 | fast_cold 23.8 GHz -6 dBm | extracted div4 |
-| sens_mismatch | 3.99 to 4.01 | 4.0007 | tt 26.2 GHz -6 dBm sample 8 | extracted div4 |
-| output | at least 250 mV | 268.56 mV | slow_hot 26.2 GHz -6 dBm | extracted div4 |
+| sens | 3.99 to 4.01 | 4.0003 | fast_hot 23.8 GHz -6 dBm | extracted div4 |
+| sens_mismatch | 3.99 to 4.01 | 4.0006 | tt 26.2 GHz -6 dBm sample 8 | extracted div4 |
+| output | at least 250 mV | 271.8 mV | slow_hot 26.2 GHz -6 dBm | extracted div4 |
 | band_low | at most 23.8 GHz | 23.114 GHz | fast_cold | schematic |
 | band_high | at least 26.2 GHz | 26.773 GHz | slow_hot | schematic |
 | drive | at least 2 dBm | 3.8155 dBm | slow_hot | schematic |
 | balance | at most 3 deg | 0.17927 deg | tt sample 13 | schematic |
 | startup | at most 3 ns | 2.1545 ns | slow_hot | schematic |
-| chain_typical | 3.99 to 4.01 | 4.0001 | tt vtune 0 | schematic VCO, extracted div4 |
+| chain_typical | 3.99 to 4.01 | 4.0001 | tt vtune 1.2 | schematic VCO, extracted div4 |
 | chain | 3.99 to 4.01 | 4.0001 | slow_cold vtune 0 | schematic VCO, extracted div4 |
-| power | at most 200 mW | 148.48 mW | tt vtune 1.2 | schematic VCO, extracted div4 |
+| power | at most 200 mW | 148.47 mW | tt vtune 1.2 | schematic VCO, extracted div4 |
 | vce_chain | at most 1.6 V | 1.5576 V | fast_hot vtune 1.2 | schematic VCO, extracted div4 |
 | varactor_chain | at most 1.32 V | 1.2913 V | fast_cold vtune 1.2 | schematic VCO, extracted div4 |
 | vce_band | at most 1.6 V | 1.5582 V | fast_hot | schematic |
@@ -90,21 +90,21 @@ the tripler, the slow power-up and the start-up over many power-ups, in the same
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | vmos_chain | at most 1.32 V | 1.2913 V | fast_cold vtune 1.2 |
-| vmos_divider | at most 1.32 V | 0.99304 V | fast_hot 26.2 GHz -6 dBm |
-| vce_divider | at most 1.6 V | 1.5495 V | slow_cold 23.8 GHz -6 dBm |
-| tail_headroom | at least 0.25 V | 0.36903 V | slow_cold 23.8 GHz -6 dBm |
-| driver_vce | at least 0.6 V | 0.68786 V | fast_hot 26.2 GHz -6 dBm |
-| driver_vbc | at most 0.3 V | 0.18793 V | fast_hot 26.2 GHz -6 dBm |
-| vce_divider_strong | at most 1.6 V | 1.5528 V | slow_cold 23.8 GHz 0 dBm |
-| cm_offset | at most 50 mV | 1.5292 mV | slow_hot 23.8 GHz -6 dBm |
-| cm_offset_mismatch | at most 50 mV | 5.1636 mV | tt 23.8 GHz -6 dBm sample 9 |
+| vmos_divider | at most 1.32 V | 0.99235 V | fast_hot 26.2 GHz -6 dBm |
+| vce_divider | at most 1.6 V | 1.549 V | slow_cold 23.8 GHz -6 dBm |
+| tail_headroom | at least 0.25 V | 0.36857 V | slow_cold 23.8 GHz -6 dBm |
+| driver_vce | at least 0.6 V | 0.6924 V | fast_hot 26.2 GHz -6 dBm |
+| driver_vbc | at most 0.3 V | 0.18234 V | fast_hot 26.2 GHz -6 dBm |
+| vce_divider_strong | at most 1.6 V | 1.5524 V | slow_cold 23.8 GHz 0 dBm |
+| cm_offset | at most 50 mV | 1.5304 mV | slow_hot 23.8 GHz -6 dBm |
+| cm_offset_mismatch | at most 50 mV | 5.1648 mV | tt 23.8 GHz -6 dBm sample 9 |
 | tune_ripple_chain | at most 40 mV | 1.6632 mV | fast_cold vtune 0 |
 | tune_ripple_band | at most 40 mV | 1.7918 mV | fast_cold |
 | model_band_low | at most 23.8 GHz | 23.114 GHz | fast_cold |
 | model_band_high | at least 26.2 GHz | 26.772 GHz | slow_hot |
-| model_threshold | at most -6 dBm | -21 dBm | slow_hot |
-| model_threshold_low | at most -6 dBm | -24 dBm | slow_hot |
-| model_threshold_high | at most -6 dBm | -19.5 dBm | slow_hot |
+| model_threshold | at most -6 dBm | -23 dBm | slow_hot |
+| model_threshold_low | at most -6 dBm | -26 dBm | slow_hot |
+| model_threshold_high | at most -6 dBm | -20 dBm | slow_hot |
 | band_low_margin | at most 23.33 GHz | 23.114 GHz | fast_cold |
 | band_high_margin | at least 26.72 GHz | 26.773 GHz | slow_hot |
 | drive_margin | at least 3 dBm | 3.8155 dBm | slow_hot |
@@ -119,10 +119,10 @@ the tripler, the slow power-up and the start-up over many power-ups, in the same
 | tune_max_vce | at most 1.6 V | 1.5588 V | fast_hot |
 | tx_load_vce | at most 1.6 V | 1.5403 V | fast_cold |
 | late_bias_vce | at most 1.6 V | 1.5159 V | fast_hot |
-| power_vcc | at most 150 mW | 148.48 mW | tt vtune 1.2 |
-| vce_divider_strong_mismatch | at most 1.6 V | 1.5683 V | slow_cold 23.8 GHz 0 dBm sample 11 |
-| driver_vce_mismatch | at least 0.6 V | 0.64835 V | fast_hot 26.2 GHz -6 dBm sample 12 |
-| driver_vbc_mismatch | at most 0.3 V | 0.21853 V | fast_hot 26.2 GHz -6 dBm sample 12 |
+| power_vcc | at most 150 mW | 148.47 mW | tt vtune 1.2 |
+| vce_divider_strong_mismatch | at most 1.6 V | 1.5673 V | slow_cold 23.8 GHz 0 dBm sample 11 |
+| driver_vce_mismatch | at least 0.6 V | 0.65329 V | fast_hot 26.2 GHz -6 dBm sample 12 |
+| driver_vbc_mismatch | at most 0.3 V | 0.21327 V | fast_hot 26.2 GHz -6 dBm sample 12 |
 | vce_supply_sweep | at most 1.6 V | 1.4003 V | slow_cold vtune 0 |
 | varactor_supply_sweep | at most 1.32 V | 1.2 V | tt vtune 1.2 |
 | vmos_supply_sweep | at most 1.32 V | 1.2 V | tt vtune 1.2 |
@@ -139,7 +139,7 @@ as the available power of a 100 ohm source, more than 15 dB above the divider's
 threshold at the same corner. The tune pin's absolute maximum is 1.31 V, because the
 tune node's ripple at twice the VCO frequency would take a 1.32 V pin over the lv MOS
 limit (design notes, Tune pin at 1.32 V). The output pair holds in all 20 mismatch
-runs at both ends of its window, 1.568 V at slow_cold and 0.648 V at fast_hot.
+runs at both ends of its window, 1.567 V at slow_cold and 0.653 V at fast_hot.
 
 The chain also holds at every supply level from 0 to vcc's absolute maximum of
 2.625 V, as a slow power-up passes through them (bench supply_sweep, at vtune 0 and
@@ -153,13 +153,13 @@ dump and on the pair transistor that shares its collector. Before the dumps it w
 The drawn divider is 28,417 um2. It passes signoff's DRC and matches its schematic in
 LVS. signoff's DRC does not report the kit's wide-line space rules (M1.e, and Mn.e on
 Metal2 to Metal5), so `tests/test_layout_rules.py` checks them on the GDS in `make
-test`, and the divider meets them (design notes, Wide-line spaces). Its
-input sensitivity, from the bisection search on the extracted divider (`make
-sensitivity-curve` on commit ea4dbb6), is -48, -38 and -32 dBm at 23.8, 25.0 and 26.2
-GHz at tt, and -24, -21 and -19 dBm at slow_hot, the same at every frequency as before
-the output driver gained its dumps. At slow_hot it divides up to 30 GHz and no longer
-at 35 GHz (the VCO reaches 26.8 GHz there). Its wiring moves the divider's free-running
-frequency into the band, which deepens the notch of the sensitivity curve there.
+test`, where the divider meets them in the CI run on 2636ae9 (design notes, Wide-line
+spaces). Its input sensitivity, from the bisection search on the extracted divider
+(`make sensitivity-curve` on commit 2636ae9), is -42, -48 and -37 dBm at 23.8, 25.0
+and 26.2 GHz at tt, and -26, -23 and -20 dBm at slow_hot. At slow_hot it divides up to
+35 GHz and no longer at 40 GHz (the VCO reaches 26.8 GHz there). Running free, it puts
+out 6.15 GHz at tt (`make div-free` on 2636ae9); four times that lies inside the band,
+and so does the notch of the sensitivity curve.
 
 ![div4 layout](doc/div4_layout.png)
 
@@ -170,13 +170,13 @@ top of the band to 26.62 GHz at slow_cold and 26.16 GHz at slow_hot, under
 band_high_margin. A missing cut on the second stage's clock path fails LVS of div4
 (design notes, Planted faults).
 
-CI took 1399 s (23.3 minutes) on 8 cores and left 924 MB in build/. Its log gives each
-bench's run time: the div_sens runs took 38.5 CPU-minutes in all (div4's own
-configuration included), the model bench 26.2, the chain 16.9, vco_noise 15.8, the 60
-runs of vco_startup_seeds 13.3, vco_band 10.7, vco_pushing 10.1, the varactor_length
-fault 7.7 and every other bench under 5, 155 CPU-minutes in all. The same machine
-takes 10 to 25% longer at other times: the run on a5ec492, with 80 runs of
-vco_startup_seeds, took 1788 s and 195 CPU-minutes.
+CI took 797 s (13.3 minutes) on 8 cores and left 924 MB in build/. Its log gives each
+bench's run time: the div_sens runs took 19.3 CPU-minutes in all (div4's own
+configuration included), the model bench 15.3, vco_noise 9.6, the 60 runs of
+vco_startup_seeds 7.9, the chain 7.4, vco_pushing 7.0, the varactor_length fault 5.5
+and every other bench under 5, 86 CPU-minutes in all. The same machine takes much
+longer at other times: the run on e332c53, with the same benches, took 1399 s and
+155 CPU-minutes.
 
 Only a line that ends SIGNOFF PASS is signed off.
 
@@ -191,16 +191,16 @@ You need:
 
 | Command | What it does | Run time |
 |---|---|---|
-| `make test` | the measurement package's tests | 104 s for 288 tests in the CI run on e332c53, the kick case (which runs div_sens) included |
+| `make test` | the measurement package's tests | 58 s for 299 tests in the CI run on 2636ae9, the kick case (which runs div_sens) included |
 | `make saves` | each deck's `.save` lines, from its post script's list and the circuits; run it after changing a circuit | a few seconds |
 | `make gds` | the drawn divider, `build/gds/div4.gds`, from `layout/div4.py` | 2 s |
 | `make chain` | the whole chain at tt, both ends of vtune, after the GDS | 62 s on 8 cores in a fresh clone of 448acb6, set-up and GDS included (two chain runs of about 55 s side by side) |
 | `make div_sens CORNER=slow_cold` | one bench at one corner with nominal devices (likewise supply_sweep, vco_band, vco_balance, vco_startup, vco_startup_seeds, vco_noise, vco_pushing, vco_tune_max, vco_tx_mismatch, vco_late_bias) | about 20 s a run: div_sens takes 1.2 min on two cores (`JOBS=2`), a VCO bench 20 s to 1 min |
-| `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | about 6 min at tt (5.0 to 5.6 min a corner in the CI run on e332c53): five VCO runs, the C-V, 17 divider runs for S(f) beside them, the fit and the Verilator build |
-| `make div-free` | the divider running free with no input, at the five corners | about 2 min for the five corners on two cores (`JOBS=2`, 140 s of runs on ea4dbb6, beside the sensitivity curve) |
-| `make sensitivity-curve` | divider threshold from 10 to 50 GHz at tt and slow_hot: `doc/sensitivity_curve.csv` and `.png` | 37 CPU minutes (124 ngspice runs) on ea4dbb6, 16 min on three cores (`CURVE_JOBS=3`) |
+| `make model` | the model bench at tt, then the model in Verilator from 0 to 1.2 V | 4 to 6 min at tt (2.8 to 3.8 min a corner in the CI run on 2636ae9, 5.0 to 5.6 min in the one on e332c53): five VCO runs, the C-V, 17 divider runs for S(f) beside them, the fit and the Verilator build |
+| `make div-free` | the divider running free with no input, at the five corners | 1 to 2 min for the five corners on two cores (`JOBS=2`, 44 s on 2636ae9 beside the sensitivity curve, 140 s on ea4dbb6) |
+| `make sensitivity-curve` | divider threshold from 10 to 50 GHz at tt and slow_hot: `doc/sensitivity_curve.csv` and `.png` | 20 CPU minutes (130 ngspice runs) and 7.2 min on three cores (`CURVE_JOBS=3`) on 2636ae9, 16 min on ea4dbb6 |
 | `make tuning-curve` | VCO frequency, drive and KVCO over vtune at tt, slow_hot and fast_cold: `doc/tuning_curve.csv` and `.png` | about 5 min on three cores (`CURVE_JOBS=3`, 4.4 min of runs on e332c53) |
-| `make results` | `signoff run` on both configurations, tables copied into `doc/results/` | 23 to 30 min on 8 cores (the CI run on e332c53 took 23.3 min in all) |
+| `make results` | `signoff run` on both configurations, tables copied into `doc/results/` | 13 to 30 min on 8 cores (the CI run on 2636ae9 took 13.3 min in all, the one on e332c53 23.3 min) |
 
 `JOBS=N` limits a target to N cores (all of them by default), and `CORNER=` picks the
 corner of a one-bench target or of `make model`. Every target that runs on the drawn
@@ -223,7 +223,7 @@ line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 | fleqo | `circuits/fleqo.sp` | vtune tx_p tx_n out_p out_n | vco_bias, vco_core, vco_buffer and div4 | 58.3 to 59.4 mA |
 
 The div4 current is measured, 29.85 mA in the div_sens run of the sign-off run on
-e332c53, on the extracted divider at tt, 25 GHz, -6 dBm. The other currents are the
+2636ae9, on the extracted divider at tt, 25 GHz, -6 dBm. The other currents are the
 design values that set the devices' sizes. The fleqo current is the power row's 145.8
 and 148.5 mW at tt (vtune 0 and 1.2 V, the same run) over 2.5 V. vco_core filters its own tune pin (16.5 ohm
 rppd in series, 17.5 pF cmim to gnd at the varactors, damping ratio 1.1 with a 1 nH
@@ -347,7 +347,7 @@ power_vcc 148.5 mW against 150 mW.
   interface budgets, phase-noise contributors and plots.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
-- `doc/results/`: the tables and values of the sign-off run on commit e332c53, copied
+- `doc/results/`: the tables and values of the sign-off run on commit 2636ae9, copied
   from that run as `make results` copies them.
 - `doc/tuning_curve.png`, `doc/sensitivity_curve.png`, `doc/output_waveform.png` and
   `doc/div4_layout.png`: the datasheet's plots, each from the make target named in it.
