@@ -314,20 +314,22 @@ Wide-line spaces
    broke them in three places: the MOS finger straps at their 0.68 um pitch, 0.5 um of
    Metal1 and 0.46 um of Metal2 (0.18 and 0.22 um apart, in every tail and both mirror
    diodes), a row's two 1.6 um Metal3 collector tracks (0.21 um apart), and the track
-   row's n collector track under the load landings (0.23 um on Metal2 and Metal3), 60,
-   62 and 16 gaps on Metal1, Metal2 and Metal3. The straps are now 0.46 um on Metal1 and
-   0.44 um on Metal2, 0.22 and 0.24 um apart, and the collector tracks 1.56 um, 0.25 um
-   from each other and from the landings. The current table above holds the narrower
-   straps and tracks.
-   ``tests/test_layout_rules.py`` checks both rules on Metal1 to Metal5 of the GDS in
-   ``make test``, and first on drawn pairs of lines at and across the limits. The
-   extracted wiring capacitance fell from 980 fF to 951 fF (the capacitors of the
-   netlist that ``signoff run signoff/div4.toml --only drc,lvs,pex`` writes, summed,
-   before and after), and DRC and LVS passed. With less capacitance the divider runs
-   free faster, 6.15 GHz at tt against 5.91 GHz (``make div-free`` on 2636ae9 and on
-   ea4dbb6), and the notch of its sensitivity curve moves from 23.8 to 25 GHz: -42,
-   -48 and -37 dBm at 23.8, 25 and 26.2 GHz at tt, and -26, -23 and -20 dBm at slow_hot
-   (``make sensitivity-curve`` on 2636ae9).
+   row's n collector track under the load landings (0.23 um on Metal2 and Metal3). The
+   check of ``tests/test_layout_rules.py``, run on the GDS of commit 6579c7f, finds 60,
+   62 and 16 gaps on Metal1, Metal2 and Metal3 there. The straps are now 0.46 um on
+   Metal1 and 0.44 um on Metal2 (``STRAP_M1``, ``STRAP_M2``), 0.22 and 0.24 um apart,
+   and the collector tracks 1.56 um, 0.25 um from each other and from the landings. The
+   current table above holds the narrower straps and tracks. The test checks both rules
+   on Metal1 to Metal5 of the GDS in ``make test``, and first on drawn pairs of lines at
+   and across the limits.
+
+   The extracted wiring capacitance fell from 980 fF to 951 fF (the capacitors of the
+   netlist that ``signoff run signoff/div4.toml --only drc,lvs,pex`` writes, summed, on
+   6579c7f and on 2636ae9), and DRC and LVS passed. With less capacitance the extracted
+   divider runs free faster, 6.15 GHz at tt against 5.91 GHz (``make div-free`` on
+   2636ae9 and on ea4dbb6), and the notch of its sensitivity curve moves from 23.8 to
+   25 GHz: -42, -48 and -37 dBm at 23.8, 25 and 26.2 GHz at tt, and -26, -23 and
+   -20 dBm at slow_hot (``make sensitivity-curve`` on the extracted divider, 2636ae9).
 
 Divider benches and rows
 ------------------------

@@ -113,6 +113,11 @@ def emitter_right(nx):
 
 
 # MOS with strapped fingers
+# Strap widths: as wide as the 0.68 um finger pitch allows while leaving the 0.22 um
+# (Metal1) and 0.24 um (Metal2) that the kit asks beside lines wider than 0.3 and
+# 0.39 um over a run of more than 1 um.
+STRAP_M1 = 0.46
+STRAP_M2 = 0.44
 
 def mos(name, fingers, finger_width, length=0.3, bar=0.6):
     """An sg13_lv_nmos PCell with its gates joined on a poly bar above the fingers,
@@ -133,23 +138,22 @@ def mos(name, fingers, finger_width, length=0.3, bar=0.6):
     metal(cell, 1, gates[0] - length / 2, top + 0.19, gates[-1] + length / 2, top + 0.45)
 
     # strip straps: sources (even) run down to their bar, drains (odd) up to theirs
-    # Straps are as wide as the 0.68 um pitch allows, because an inner strip of the
-    # driver's tail carries 1.1 mA along its length: 0.46 um on Metal1 and 0.44 um on
-    # Metal2 leave the 0.22 and 0.24 um that the kit asks between lines wider than
-    # 0.3 and 0.39 um over a run of more than 1 um.
+    # Straps are as wide as the pitch allows, because an inner strip of the driver's
+    # tail carries 1.1 mA along its length.
+    m1, m2 = STRAP_M1 / 2, STRAP_M2 / 2
     for k, x in enumerate(strips):
-        metal(cell, 1, x - 0.23, 0, x + 0.23, top)
+        metal(cell, 1, x - m1, 0, x + m1, top)
         rows = int((top - 0.2 - 0.19) / 0.41) + 1
         start = top / 2 - ((rows - 1) * 0.41 + 0.19) / 2
         for j in range(rows):
             box(cell, CUT[1], x - 0.095, start + j * 0.41, x + 0.095, start + j * 0.41 + 0.19)
         if k % 2 == 0:
-            metal(cell, 2, x - 0.22, -0.9 - bar, x + 0.22, top)
+            metal(cell, 2, x - m2, -0.9 - bar, x + m2, top)
         else:
-            metal(cell, 2, x - 0.22, 0, x + 0.22, top + 0.9 + bar)
+            metal(cell, 2, x - m2, 0, x + m2, top + 0.9 + bar)
     bars = {"gate": db.DBox(gates[0] - length / 2, top + 0.19, gates[-1] + length / 2, top + 0.45),
-            "source": db.DBox(strips[0] - 0.22, -0.9 - bar, strips[-1] + 0.22, -0.9),
-            "drain": db.DBox(strips[1] - 0.22, top + 0.9, strips[-2] + 0.22, top + 0.9 + bar)}
+            "source": db.DBox(strips[0] - m2, -0.9 - bar, strips[-1] + m2, -0.9),
+            "drain": db.DBox(strips[1] - m2, top + 0.9, strips[-2] + m2, top + 0.9 + bar)}
     for key in ("source", "drain"):
         area = bars[key]
         metal(cell, 2, area.left, area.bottom, area.right, area.top)
@@ -622,10 +626,10 @@ def driver(top):
 
     # The diode's one drain strip carries the whole 1.1 mA, so it is doubled on Metal3.
     strip = tail_x + 9.0 + 0.83
-    vias(top, strip - 0.22, -7.8, strip + 0.22, -3.3, 2, 3)
+    vias(top, strip - STRAP_M2 / 2, -7.8, strip + STRAP_M2 / 2, -3.3, 2, 3)
     vias(top, tail_x + 7.65, -9.8, tail_x + 8.7, -8.7, 2, 3)
     metal(top, 3, tail_x + 7.65, -9.3, strip + 0.23, -8.7)
-    metal(top, 3, strip - 0.22, -9.3, strip + 0.22, -3.3)
+    metal(top, 3, strip - STRAP_M2 / 2, -9.3, strip + STRAP_M2 / 2, -3.3)
     metal(top, 2, tail_x + 7.3, source.bottom, source.right, source.top)
     metal(top, 1, gate.left, -11.76, gate.right, gate.bottom + 0.1)
     metal(top, 1, gate.left, -11.76, tail_x + 18.7, -11.5)
